@@ -40,5 +40,15 @@ vsel1 sel1 0 dc 0
 vsel2 sel2 0 dc 0
 vsel3 sel3 0 dc 0
 
+* operating point guess
+* every amplifier also has a stable state with its outputs near 0 V, so newton is started
+* from the working point; cm_err_mv printed by every bench shows a dead filter
+.nodeset v(xdut.s1ip)=1.0 v(xdut.s1in)=1.0 v(xdut.s1qp)=1.0 v(xdut.s1qn)=1.0
+.nodeset v(xdut.b1ip)=1.0 v(xdut.b1in)=1.0 v(xdut.b1qp)=1.0 v(xdut.b1qn)=1.0
+.nodeset v(outip)=1.0 v(outin)=1.0 v(outqp)=1.0 v(outqn)=1.0
+.nodeset v(xdut.s1vgip)=1.0 v(xdut.s1vgin)=1.0 v(xdut.s1vgqp)=1.0 v(xdut.s1vgqn)=1.0
+.nodeset v(xdut.b1vgip)=1.0 v(xdut.b1vgin)=1.0 v(xdut.b1vgqp)=1.0 v(xdut.b1vgqn)=1.0
+.nodeset v(xdut.b2vgip)=1.0 v(xdut.b2vgin)=1.0 v(xdut.b2vgqp)=1.0 v(xdut.b2vgqn)=1.0
+
 xdut vdd vss inip inin inqp inqn outip outin outqp outqn vcm atest
 + code0 code1 code2 code3 short sel0 sel1 sel2 sel3 ossiq_core

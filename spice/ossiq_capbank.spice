@@ -1,4 +1,4 @@
-.subckt ossiq_capbank a b code0 code1 code2 code3 vdd vss
+.subckt ossiq_capbank a b code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss
 * unit 18.315 um square: 0.682 pF with the kit's edge term, 22 units give 15.0 pF at tt
 
 * fixed
@@ -42,5 +42,5 @@ xc8_6 g8 a sky130_fd_pr__cap_mim_m3_1 w=18.315 l=18.315
 xc8_7 g8 a sky130_fd_pr__cap_mim_m3_1 w=18.315 l=18.315
 xc8_8 g8 a sky130_fd_pr__cap_mim_m3_1 w=18.315 l=18.315
 
-xswitch b f g1 g2 g4 g8 code0 code1 code2 code3 vdd vss ossiq_capswitch
+xswitch b f g1 g2 g4 g8 code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_capswitch
 .ends

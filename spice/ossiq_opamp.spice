@@ -1,4 +1,4 @@
-.subckt ossiq_opamp inp inn outp outn cmfb cm zg ibg ibc code0 code1 code2 code3 vdd vss
+.subckt ossiq_opamp inp inn outp outn cmfb cm zg ibg ibc code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss
 
 * bias receivers
 * 2/1 um unit at 5 uA, long so the tail ratio holds at low drain voltage
@@ -8,38 +8,27 @@ xmbiasc ibc ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 
 * input pair and tail
 * 48 units, 226 uA at tt, drain near 0.28 V at ss_cold
-xmtail tail ibg vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=48 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtail tail ibg vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=48 mult=48 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 192/1 um near weak inversion, area set by flicker noise and offset
-xminp firstn inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=24 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xminp firstn inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=24 mult=24 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * matched to minp
-xminn firstp inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=24 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xminn firstp inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=24 mult=24 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * first stage loads steered by cmfb
 * 6x the cmfb diode, short so the cmfb node pole stays above 200 MHz
-xmloadn firstn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmloadn firstn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * matched to mloadn
-xmloadp firstp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmloadp firstp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * second stage
 * 60/0.25 um keeps the gate near vdd-1.0 V and the output pole high
-xmdrvp outp firstn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 m=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmdrvp outp firstn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 m=10 mult=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * matched to mdrvp
-xmdrvn outn firstp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 m=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmdrvn outn firstp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 m=10 mult=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 42 units, 0.21 mA from the cold-holding reference
-xmsinkp outp ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=42 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsinkp outp ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=42 mult=42 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * matched to msinkp
-xmsinkn outn ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=42 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* code complements
-* minimum logic inverter
-xminvp0 codeb0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xminvn0 codeb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xminvp1 codeb1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xminvn1 codeb1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xminvp2 codeb2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xminvn2 codeb2 code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xminvp3 codeb3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xminvn3 codeb3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsinkn outn ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=42 mult=42 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * zero resistor gate drivers
 * the pull-up is sourced from zg, so an enabled group gets exactly the replica gate level
@@ -55,11 +44,11 @@ xmgaten3 gate3 codeb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 
 * miller bank at outp
 * each group's series switch is its zero resistor, one 1/0.5 um triode unit per capacitor unit, so rz*c is the same in every group and the zero does not move with the code
-xmzeropf firstn zg toppf vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmzeropf firstn zg toppf vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmzerop1 firstn gate0 topp1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmzerop2 firstn gate1 topp2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmzerop4 firstn gate2 topp4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmzerop8 firstn gate3 topp8 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmzerop2 firstn gate1 topp2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmzerop4 firstn gate2 topp4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmzerop8 firstn gate3 topp8 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 6.45 um unit, 86.8 fF, sets gm/c near 175 MHz at code 6
 xcmillpf_0 toppf outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
 xcmillpf_1 toppf outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
@@ -95,11 +84,11 @@ xcmillp8_7 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
 
 * miller bank at outn
 * each group's series switch is its zero resistor, one 1/0.5 um triode unit per capacitor unit, so rz*c is the same in every group and the zero does not move with the code
-xmzeronf firstp zg topnf vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmzeronf firstp zg topnf vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmzeron1 firstp gate0 topn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmzeron2 firstp gate1 topn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmzeron4 firstp gate2 topn4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmzeron8 firstp gate3 topn8 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmzeron2 firstp gate1 topn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmzeron4 firstp gate2 topn4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmzeron8 firstp gate3 topn8 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 6.45 um unit, 86.8 fF, sets gm/c near 175 MHz at code 6
 xcmillnf_0 topnf outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
 xcmillnf_1 topnf outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
@@ -132,6 +121,17 @@ xcmilln8_4 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
 xcmilln8_5 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
 xcmilln8_6 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
 xcmilln8_7 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
+
+* off miller group holds
+* weak pull-downs give an off group a defined level without loading the output
+xmholdp1 topp1 codeb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmholdp2 topp2 codeb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmholdp4 topp4 codeb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmholdp8 topp8 codeb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmholdn1 topn1 codeb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmholdn2 topn2 codeb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmholdn4 topn4 codeb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmholdn8 topn8 codeb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * start-up clamp
 * long device, under 1 uA so the detector rests near vss

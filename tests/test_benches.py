@@ -116,8 +116,8 @@ def test_noise_scale(tmp_path):
 def test_im3_known(tmp_path, params):
     code, figures, log = run_bench(tmp_path, "im3", params)
     assert code == 0, log
-    # k x^3 on 175 mV tones: products 3/4 k A^3, tones grown by 9/4 k A^3
-    assert figures["im3_dbc"] == pytest.approx(-39.75, abs=0.3)
+    # k x^3 on 175 mV tones: products 3/4 k A^3 against tones grown to A + 9/4 k A^3
+    assert figures["im3_dbc"] == pytest.approx(-40.26, abs=0.3)
 
 
 def test_missing_core_fails(tmp_path):

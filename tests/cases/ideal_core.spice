@@ -86,8 +86,8 @@ ratest atest vss 1meg
 rsupply vdd vss {supply_load}
 
 * output stage with optional gain, offset and cubic terms
-bop outip vcm v = (offset_i + out_i * v(o2ip, o2in) + cubic_i * v(o2ip, o2in)^3) / 2
-bon outin vcm v = -(offset_i + out_i * v(o2ip, o2in) + cubic_i * v(o2ip, o2in)^3) / 2
-boqp outqp vcm v = (offset_q + out_q * v(o2qp, o2qn) + cubic_q * v(o2qp, o2qn)^3) / 2
-boqn outqn vcm v = -(offset_q + out_q * v(o2qp, o2qn) + cubic_q * v(o2qp, o2qn)^3) / 2
+bop outip vcm v = (offset_i + out_i * v(o2ip, o2in) + cubic_i * v(o2ip, o2in)*v(o2ip, o2in)*v(o2ip, o2in)) / 2
+bon outin vcm v = -(offset_i + out_i * v(o2ip, o2in) + cubic_i * v(o2ip, o2in)*v(o2ip, o2in)*v(o2ip, o2in)) / 2
+boqp outqp vcm v = (offset_q + out_q * v(o2qp, o2qn) + cubic_q * v(o2qp, o2qn)*v(o2qp, o2qn)*v(o2qp, o2qn)) / 2
+boqn outqn vcm v = -(offset_q + out_q * v(o2qp, o2qn) + cubic_q * v(o2qp, o2qn)*v(o2qp, o2qn)*v(o2qp, o2qn)) / 2
 .ends
