@@ -21,3 +21,4 @@ stat -liberty $liberty
 
 file mkdir build
 write_verilog -noattr -noexpr build/ossiq_ctrl.v
+write_json build/ossiq_ctrl.json

@@ -1,0 +1,286 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import system_bench as bench  # noqa: E402
+
+VDD = 1.8
+
+
+def uneven_times(stop, count, seed=1):
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, count)
+    times = np.concatenate([[0.0], np.cumsum(steps)])
+    return times * stop / times[-1]
+
+
+def pwl_value(pwl, time_ns):
+    words = pwl[len("pwl("):-1].split()
+    times = [float(word[:-1]) for word in words[0::2]]
+    values = [float(word) for word in words[1::2]]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    return np.interp(time_ns, times, values)
+
+
+# single-bin DFT
+
+def test_tone_phasor_known_answer():
+    frequency = 2.5e6
+    times = uneven_times(4e-6, 4000)
+    values = 1.0 + 0.1 * np.cos(2 * np.pi * frequency * times + 0.3) + 0.05 * np.cos(2 * np.pi * 2 * frequency * times)
+    phasor = bench.tone_phasor(times, values, frequency, 0.8e-6, 8)
+    assert abs(phasor) == pytest.approx(0.1, rel=1e-3)
+    assert np.angle(phasor) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_tone_phasor_sees_sign_of_quadrature():
+    frequency = 2.5e6
+    times = uneven_times(4e-6, 4000)
+    leading = bench.tone_phasor(times, np.sin(2 * np.pi * frequency * times), frequency, 0, 8)
+    lagging = bench.tone_phasor(times, -np.sin(2 * np.pi * frequency * times), frequency, 0, 8)
+    assert np.angle(leading) == pytest.approx(-np.pi / 2, abs=1e-3)
+    assert np.angle(lagging) == pytest.approx(np.pi / 2, abs=1e-3)
+
+
+def test_tone_phasor_refuses_short_or_broken_waveforms():
+    times = uneven_times(2e-6, 2000)
+    values = np.cos(2 * np.pi * 2.5e6 * times)
+    with pytest.raises(bench.BenchError, match="window"):
+        bench.tone_phasor(times, values, 2.5e6, 0, 8)
+    with pytest.raises(bench.BenchError, match="points"):
+        bench.tone_phasor(times[::100], values[::100], 2.5e6, 0, 4)
+    values[10] = np.nan
+    with pytest.raises(bench.BenchError, match="non-number"):
+        bench.tone_phasor(times, values, 2.5e6, 0, 4)
+    with pytest.raises(bench.BenchError):
+        bench.tone_phasor([], [], 2.5e6, 0, 4)
+
+
+def test_rejection_db_orders_wanted_over_image():
+    assert bench.rejection_db(1.0, 0.1) == pytest.approx(20.0)
+    assert bench.rejection_db(0.1, 1.0) == pytest.approx(-20.0)
+    with pytest.raises(bench.BenchError):
+        bench.rejection_db(1.0, 0.0)
+    with pytest.raises(bench.BenchError):
+        bench.rejection_db(float("nan"), 0.1)
+
+
+def test_worst_picks_lowest_in_either_order():
+    assert bench.worst({"i": 30.0, "q": 29.0}) == ("q", 29.0)
+    assert bench.worst({"i": 29.0, "q": 30.0}) == ("i", 29.0)
+    with pytest.raises(bench.BenchError):
+        bench.worst({})
+    with pytest.raises(bench.BenchError):
+        bench.worst({"i": float("nan"), "q": 30.0})
+
+
+# control word and serial port
+
+def test_word_bits_and_pins():
+    bits = bench.word_bits(5, 1, 9)
+    assert bits == [0, 1, 0, 1, 1, 1, 0, 0, 1]
+    levels = bench.pin_levels(bits)
+    assert [levels[f"code{index}"] for index in range(4)] == [1, 0, 1, 0]
+    assert levels["short"] == 1
+    assert [levels[f"sel{index}"] for index in range(4)] == [1, 0, 0, 1]
+    with pytest.raises(bench.BenchError):
+        bench.word_bits(16, 0, 0)
+
+
+def test_compare_bits_finds_wrong_and_undecided_pins():
+    expected = bench.pin_levels(bench.word_bits(6, 0, 0))
+    volts = {pin: VDD if level else 0.0 for pin, level in expected.items()}
+    assert bench.compare_bits(volts, expected, VDD) == []
+    volts["code1"] = 0.0
+    volts["sel3"] = 0.9
+    assert bench.compare_bits(volts, expected, VDD) == ["code1", "sel3"]
+    del volts["short"]
+    with pytest.raises(bench.BenchError):
+        bench.compare_bits(volts, expected, VDD)
+
+
+def test_serial_sources_shift_msb_first_and_load_with_clock_low():
+    words = [bench.word_bits(10, 1, 15), bench.word_bits(5, 0, 0)]
+    sources, reads = bench.serial_sources(words, VDD)
+    grid = np.arange(0, reads[-1], 0.05)
+    sclk = pwl_value(sources["sclk"], grid)
+    sdi = pwl_value(sources["sdi"], grid)
+    sload = pwl_value(sources["sload"], grid)
+    rst = pwl_value(sources["rst_n"], grid)
+    assert rst[0] == 0 and rst[-1] == VDD
+    assert np.all(sclk[sload > 0.1 * VDD] == 0)
+
+    # replay the shift register and latch on the waveforms
+    rises = np.flatnonzero((sclk[:-1] < VDD / 2) & (sclk[1:] >= VDD / 2))
+    loads = np.flatnonzero((sload[:-1] >= VDD / 2) & (sload[1:] < VDD / 2))
+    assert len(rises) == 18 and len(loads) == 2
+    shift, latched = [0] * 9, []
+    for index in range(len(grid) - 1):
+        if index in rises:
+            assert abs(sdi[index - 20] - sdi[index + 20]) < 1e-9
+            shift = shift[1:] + [int(sdi[index] > VDD / 2)]
+        if index in loads:
+            latched.append(list(shift))
+    assert latched == words
+    assert all(read > grid[index] for read, index in zip(reads, loads))
+
+
+# image rejection on the top-level waveforms
+
+def top_waveforms(image_i, image_q, words, levels_at_reads=None):
+    plan = bench.top_plan()
+    times = uneven_times(plan["stop"], 30000)
+    omega = 2 * np.pi * bench.TONE_HZ
+    columns = {}
+    for path, image in (("i", image_i), ("q", image_q)):
+        wanted = 2 * bench.TONE_VOLTS * 2
+        phase = 0.0 if path == "i" else -np.pi / 2
+        amplitude = np.where(times < plan["switch"], wanted, image)
+        differential = amplitude * np.cos(omega * times + phase)
+        columns[f"v(out{path}p)"] = 1.0 + differential / 2
+        columns[f"v(out{path}n)"] = 1.0 - differential / 2
+    _, reads = bench.serial_sources(words, VDD)
+    for pin in bench.PINS:
+        trace = np.zeros_like(times)
+        for bits, read in zip(words, reads):
+            level = (levels_at_reads or bench.pin_levels(bits))[pin]
+            trace[times >= (read - 30) * 1e-9] = level * VDD
+        columns[f"v(xtop.{pin})"] = trace
+    return times, columns, reads
+
+
+def test_judge_top_known_rejection_worst_path_either_way():
+    tuned = bench.word_bits(5, 0, 0)
+    words = [[1 - bit for bit in tuned], tuned]
+    wanted = 4 * bench.TONE_VOLTS
+    for image_i, image_q, worst_path in ((wanted / 40, wanted / 30, "q"), (wanted / 30, wanted / 40, "i")):
+        times, columns, reads = top_waveforms(image_i, image_q, words)
+        failures, report, (path, irr) = bench.judge_top(times, columns, VDD, words, reads)
+        assert failures == []
+        assert path == worst_path
+        assert irr == pytest.approx(20 * math.log10(30), abs=0.05)
+        assert "gain_i_db = 6.021" in report
+
+
+def test_judge_top_flags_a_wrong_bit_and_a_dead_filter():
+    tuned = bench.word_bits(5, 0, 0)
+    words = [[1 - bit for bit in tuned], tuned]
+    wrong = dict(bench.pin_levels(tuned), sel2=1)
+    times, columns, reads = top_waveforms(0.003, 0.003, words, levels_at_reads=wrong)
+    failures, _, _ = bench.judge_top(times, columns, VDD, words, reads)
+    assert any("sel2" in failure for failure in failures)
+    for path in ("i", "q"):
+        for side in "pn":
+            columns[f"v(out{path}{side})"] = 1.0 + (columns[f"v(out{path}{side})"] - 1.0) / 10
+    failures, _, _ = bench.judge_top(times, columns, VDD, words, reads)
+    assert any("not working" in failure for failure in failures)
+
+
+# core checks
+
+def core_figures(short_on=0.05, swap=None, open_mux=False):
+    figures = {"short_off_i": 1.94, "short_off_q": 1.94, "short_on_i": short_on, "short_on_q": short_on / 2,
+               "tap0_atest_dc": 0.001, "tap15_atest_dc": 0.001}
+    rng = np.random.default_rng(3)
+    dc = {tap: 1.0 + 0.002 * tap for tap in bench.TAPS}
+    dc[14] = 0.62
+    frequencies = [0.5e6, 1.58e6, 5e6]
+    ac = {tap: rng.normal(size=3) + 1j * rng.normal(size=3) for tap in bench.TAPS if tap < 13}
+    for sel in bench.TAPS:
+        seen = swap.get(sel, sel) if swap else sel
+        figures[f"tap{sel}_atest_dc"] = 0.001 if open_mux else dc[seen] * bench.pad_divider(0).real
+        for tap in bench.TAPS:
+            figures[f"tap{sel}_t{tap}_dc"] = dc[tap]
+        if sel >= 13:
+            continue
+        for point, frequency in enumerate(frequencies):
+            figures[f"tap{sel}_freq_f{point}"] = frequency
+            atest = 0 if open_mux else bench.pad_divider(frequency) * ac[seen][point]
+            figures[f"tap{sel}_atest_f{point}_re"] = np.real(atest)
+            figures[f"tap{sel}_atest_f{point}_im"] = np.imag(atest)
+            for tap in ac:
+                figures[f"tap{sel}_t{tap}_f{point}_re"] = ac[tap][point].real
+                figures[f"tap{sel}_t{tap}_f{point}_im"] = ac[tap][point].imag
+    return figures
+
+
+def test_judge_core_passes_a_working_short_and_mux():
+    failures, report = bench.judge_core(core_figures())
+    assert failures == []
+    assert "tap_errors = 0" in report
+    assert "short_db = 31.78" in report
+
+
+def test_judge_core_flags_weak_short_open_mux_and_swapped_taps():
+    failures, _ = bench.judge_core(core_figures(short_on=0.5))
+    assert len(failures) == 1 and "short" in failures[0]
+    failures, report = bench.judge_core(core_figures(open_mux=True))
+    assert "tap_errors = 14" in report
+    failures, report = bench.judge_core(core_figures(swap={1: 2, 2: 1, 7: 11, 13: 14}))
+    assert "tap_errors = 4" in report
+    assert any("sel 7" in failure and "outqp" in failure for failure in failures)
+
+
+def test_judge_core_needs_every_figure():
+    figures = core_figures()
+    del figures["tap9_t4_f1_im"]
+    with pytest.raises(bench.BenchError, match="tap9_t4_f1_im"):
+        bench.judge_core(figures)
+
+
+# simulator output
+
+def test_read_figures_and_need():
+    figures = bench.read_figures("code = 5\n  cm_err_mv = 1.9 \nrow x = y\nirr_db = nan\n")
+    assert figures["code"] == 5 and figures["cm_err_mv"] == 1.9
+    with pytest.raises(bench.BenchError):
+        bench.need(figures, "irr_db")
+    with pytest.raises(bench.BenchError):
+        bench.need(figures, "short_on_i")
+
+
+def test_read_table(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text(" time v(a) v(b)\n 0 1 2\n 1e-9 1.5 2.5\n")
+    times, columns = bench.read_table(good, ["v(b)"])
+    assert list(times) == [0, 1e-9] and list(columns["v(b)"]) == [2, 2.5]
+    with pytest.raises(bench.BenchError, match="no column"):
+        bench.read_table(good, ["v(c)"])
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(" time v(a)\n 0 1\n 1e-9 #oops\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_table(garbled, ["v(a)"])
+    short = tmp_path / "short.dat"
+    short.write_text(" time v(a)\n 0 1 2\n 1 1 2\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_table(short, ["v(a)"])
+    with pytest.raises(bench.BenchError, match="no simulator output"):
+        bench.read_table(tmp_path / "missing.dat", ["v(a)"])
+
+
+def test_run_ngspice_fails_on_a_broken_deck(tmp_path):
+    deck = "broken\nr1 a 0 1k\nx1 a b nosuchcell\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(bench.BenchError, match="ngspice failed"):
+        bench.run_ngspice(deck, tmp_path, "broken")
+
+
+def test_subcircuits_leave_out_listed_cells(tmp_path):
+    (tmp_path / "leaf.spice").write_text(".subckt leaf a b\nr1 a b 1k\n.ends\n")
+    (tmp_path / "top.spice").write_text("* top\n.include leaf.spice\n.subckt top a\nx1 a 0 leaf\n.ends top\n")
+    listed = tmp_path / "cells.spice"
+    listed.write_text(f".include \"{tmp_path / 'leaf.spice'}\"\n")
+    blocks = bench.subcircuits(tmp_path / "top.spice", bench.listed_cells(listed))
+    assert len(blocks) == 1 and blocks[0].startswith(".subckt top a")
+    assert len(bench.subcircuits(tmp_path / "top.spice", set())) == 2
+    (tmp_path / "open.spice").write_text(".subckt open a\nr1 a 0 1k\n")
+    with pytest.raises(bench.BenchError, match="no .ends"):
+        bench.subcircuits(tmp_path / "open.spice", set())
+
+
+def test_main_needs_signoff_environment(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main() != 0
