@@ -14,8 +14,12 @@ build/ossiq_ctrl.spice: build/ossiq_ctrl.json tools/ctrl_spice.py
 
 test: ctrl
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/ossiq.toml
+
+unit: ctrl
+	$(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf build
 
-.PHONY: all ctrl test clean
+.PHONY: all ctrl test unit clean

@@ -49,6 +49,7 @@ vsel3 sel3 0 dc 0
 .nodeset v(xdut.s1vgip)=1.0 v(xdut.s1vgin)=1.0 v(xdut.s1vgqp)=1.0 v(xdut.s1vgqn)=1.0
 .nodeset v(xdut.b1vgip)=1.0 v(xdut.b1vgin)=1.0 v(xdut.b1vgqp)=1.0 v(xdut.b1vgqn)=1.0
 .nodeset v(xdut.b2vgip)=1.0 v(xdut.b2vgin)=1.0 v(xdut.b2vgqp)=1.0 v(xdut.b2vgqn)=1.0
+.nodeset v(xdut.xbias.gate)=0.72 v(xdut.xbias.pgate)=0.69 v(xdut.xbias.cgate)=0.69 v(xdut.xbias.sense)=0.8 v(xdut.xbias.vgs)=0.94
 
 xdut vdd vss inip inin inqp inqn outip outin outqp outqn vcm atest
 + code0 code1 code2 code3 short sel0 sel1 sel2 sel3 ossiq_core

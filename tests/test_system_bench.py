@@ -181,7 +181,7 @@ def test_judge_top_flags_a_wrong_bit_and_a_dead_filter():
 
 # core checks
 
-def core_figures(short_on=0.05, swap=None, open_mux=False):
+def core_figures(short_on=0.05, swap=None, open_mux=False, path=27.5e3):
     figures = {"short_off_i": 1.94, "short_off_q": 1.94, "short_on_i": short_on, "short_on_q": short_on / 2,
                "tap0_atest_dc": 0.001, "tap15_atest_dc": 0.001}
     rng = np.random.default_rng(3)
@@ -191,14 +191,14 @@ def core_figures(short_on=0.05, swap=None, open_mux=False):
     ac = {tap: rng.normal(size=3) + 1j * rng.normal(size=3) for tap in bench.TAPS if tap < 13}
     for sel in bench.TAPS:
         seen = swap.get(sel, sel) if swap else sel
-        figures[f"tap{sel}_atest_dc"] = 0.001 if open_mux else dc[seen] * bench.pad_divider(0).real
+        figures[f"tap{sel}_atest_dc"] = 0.001 if open_mux else dc[seen] * bench.pad_divider(0, path).real
         for tap in bench.TAPS:
             figures[f"tap{sel}_t{tap}_dc"] = dc[tap]
         if sel >= 13:
             continue
         for point, frequency in enumerate(frequencies):
             figures[f"tap{sel}_freq_f{point}"] = frequency
-            atest = 0 if open_mux else bench.pad_divider(frequency) * ac[seen][point]
+            atest = 0 if open_mux else bench.pad_divider(frequency, path) * ac[seen][point]
             figures[f"tap{sel}_atest_f{point}_re"] = np.real(atest)
             figures[f"tap{sel}_atest_f{point}_im"] = np.imag(atest)
             for tap in ac:
@@ -222,6 +222,19 @@ def test_judge_core_flags_weak_short_open_mux_and_swapped_taps():
     failures, report = bench.judge_core(core_figures(swap={1: 2, 2: 1, 7: 11, 13: 14}))
     assert "tap_errors = 4" in report
     assert any("sel 7" in failure and "outqp" in failure for failure in failures)
+
+
+def test_judge_core_finds_the_path_resistance():
+    for path in (20e3, 27.5e3, 60e3):
+        failures, report = bench.judge_core(core_figures(path=path))
+        assert failures == []
+        assert f"tap_path_kohm = {path / 1e3:.4g}" in report
+    # a path too slow for the pad fails, even though every tap is still told apart
+    failures, report = bench.judge_core(core_figures(path=236e3))
+    assert len(failures) == 1 and "236 kohm path" in failures[0]
+    # one miswired tap does not move the path estimate
+    failures, report = bench.judge_core(core_figures(swap={3: 4}))
+    assert "tap_path_kohm = 27.5" in report
 
 
 def test_judge_core_needs_every_figure():

@@ -22,6 +22,8 @@ TAP_DC_TOLERANCE = 0.01
 PAD_OHMS = 1e6
 PAD_FARADS = 10e-12
 TAP_OHMS = 20e3
+# the pad must settle within about 10 us through a tap
+PATH_MAX_OHMS = 100e3
 TAP_SWEEP = "ac dec 2 0.5meg 5meg"
 TAP_POINTS = 3
 GAIN_RANGE_DB = (3.0, 9.0)
@@ -187,13 +189,33 @@ def need(figures, name):
 
 # core checks
 
-def pad_divider(frequency):
-    """atest over the tapped node: the isolation resistor into the pad load."""
+def pad_divider(frequency, path_ohms=TAP_OHMS):
+    """atest over the tapped node: the isolation resistor and switches into the pad load."""
     pad = 1 / (1 / PAD_OHMS + 2j * math.pi * frequency * PAD_FARADS)
-    return pad / (pad + TAP_OHMS)
+    return pad / (pad + path_ohms)
 
 
-def check_tap(sel, figures):
+def path_resistance(figures):
+    """Resistance of a tap path, from the median DC divider over every tap.
+
+    Every tap crosses the same resistor and the same number of gates, so one miswired tap
+    cannot move the median. None where the mux passes nothing.
+    """
+    ratios = []
+    for sel in TAPS:
+        node = need(figures, f"tap{sel}_t{sel}_dc")
+        if abs(node) < 0.1:
+            continue
+        ratios.append(need(figures, f"tap{sel}_atest_dc") / node)
+    if not ratios:
+        raise BenchError("no tap sits at a usable DC level")
+    divider = float(np.median(ratios))
+    if not 0 < divider < 1:
+        return None
+    return PAD_OHMS * (1 / divider - 1)
+
+
+def check_tap(sel, figures, path_ohms=TAP_OHMS):
     """Relative error of atest against its own tap, and the tap it matches best.
 
     The AC error is the worst over the sweep points, because two nodes of the filter can share
@@ -202,7 +224,7 @@ def check_tap(sel, figures):
     def phasor(name, point):
         return complex(need(figures, f"{name}_f{point}_re"), need(figures, f"{name}_f{point}_im"))
 
-    gain_dc = pad_divider(0).real
+    gain_dc = pad_divider(0, path_ohms).real
     atest_dc = need(figures, f"tap{sel}_atest_dc")
     dc_errors = {tap: abs(atest_dc - gain_dc * need(figures, f"tap{sel}_t{tap}_dc")) for tap in TAPS}
 
@@ -214,7 +236,7 @@ def check_tap(sel, figures):
 
     errors = {tap: 0.0 for tap in TAPS if tap < 13}
     for point in range(TAP_POINTS):
-        gain = pad_divider(need(figures, f"tap{sel}_freq_f{point}"))
+        gain = pad_divider(need(figures, f"tap{sel}_freq_f{point}"), path_ohms)
         atest = phasor(f"tap{sel}_atest", point)
         for tap in errors:
             expected = gain * phasor(f"tap{sel}_t{tap}", point)
@@ -241,10 +263,21 @@ def judge_core(figures):
         failures.append(f"input short attenuates {short_db:.3g} dB on path {path.upper()}, "
                         f"at least {SHORT_MIN_DB:g} dB needed")
 
+    path = path_resistance(figures)
+    if path is None or path > 10 * PATH_MAX_OHMS:
+        report.append("tap_path_kohm = 0")
+        failures.append("the mux passes nothing to atest")
+        path = TAP_OHMS
+    else:
+        report.append(f"tap_path_kohm = {path / 1e3:.4g}")
+        if not TAP_OHMS * 0.7 <= path <= PATH_MAX_OHMS:
+            failures.append(f"the mux gives a {path / 1e3:.3g} kohm path, "
+                            f"{TAP_OHMS * 0.7 / 1e3:g} to {PATH_MAX_OHMS / 1e3:g} kohm needed")
+
     wrong = []
     worst_error = 0.0
     for sel in TAPS:
-        dc_error, ac_error, best = check_tap(sel, figures)
+        dc_error, ac_error, best = check_tap(sel, figures, path)
         worst_error = max(worst_error, ac_error if sel < 13 else dc_error)
         if sel in (13, 14) and abs(need(figures, f"tap{sel}_t{sel}_dc")) < 0.1:
             wrong.append(sel)

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed by reading and hand calculation before any circuit was drawn, and the first transistor netlists were reviewed again in simulation. Each finding below names the case that fails, how serious it is, what was changed, and the bench or run that covers it now. Findings that are not closed yet are listed in ``signoff/pending``.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An opamp with unity-gain frequency ω_t adds a negative conductance of -ω²C/ω_t at each integrator's virtual ground. At 100 MHz and 2.5 MHz this is 4% of 1/R, enough to move the lower edge by 12% and the gain to near 7 dB.
+     - high
+     - A phase-lead resistor in series with every capacitor group, with R_c·C equal to 1/ω_t. The Miller banks follow the same code, so ω_t follows the tuned RC and the cancellation holds at every corner.
+     - response bench, rows gain, edge_low and edge_high at every corner
+   * - R2
+     - The opamps' extra capacitance G_tot/ω_t and the MIM edge term push the slow-RC corner past the end of the tuning range.
+     - medium
+     - The extra capacitance is predistorted in the element values, the unit is sized with the edge term, and the range keeps half a step beyond the kit's spread at both ends.
+     - response bench prints the tuned code at every corner
+   * - R3
+     - Every amplifier has a second DC state with its outputs near 0 V, its input pair off and its loads at the rail. A slow supply ramp or source stepping can settle there.
+     - high
+     - A start-up clamp in each opamp pulls the second-stage gates down while the sensed output common mode is low.
+     - startup bench (supply ramps of 1 µs and 100 µs, outputs released from 0 V), cm_err_mv printed by every bench
+   * - R4
+     - A reset that cleared the shift register but set the latch to the reset word let a later load with no new data apply code 0.
+     - medium
+     - rst_n sets the shift register and the latch to the same reset word.
+     - system bench loads a word after reset through the serial port; the controller's own bench and reset test are not built yet
+   * - R5
+     - Selecting a tap on a node of the bias loop into a discharged pad draws more current than a branch of the reference carries, and the reference can fall to its zero-current state.
+     - medium
+     - The bias tap reads a mirror leg of its own.
+     - startup bench selects the bias tap with the pad discharged
+   * - R6
+     - A tap on one side of a pair reads half the offset plus the common-mode error, so a mismatch failure cannot be told from a common-mode shift.
+     - medium
+     - Both sides of every tapped pair are tapped and vcm has a tap through an identical path. The select is 4 bits wide.
+     - offset bench prints the offset read through the taps beside the direct one; system bench checks every tap
+   * - R7
+     - I/Q leakage from unit mismatch lands on the image and adds in amplitude. A 1 µm unit resistor has σ near 2.9% from its contact head, enough to take image rejection under 28 dB.
+     - medium
+     - The unit resistor is 2.85 µm wide, one of the kit's drawn widths, with σ near 0.75%.
+     - row irr with ten mismatch samples at every corner
+   * - R8
+     - A constant-gm current falls to about 0.57 of typical at ss_cold, and the class-A second stage then runs out of current at the two-tone peaks.
+     - medium
+     - The second stage takes its current from a reference that holds in the cold, at least 0.18 mA per side at every corner.
+     - im3 bench at ss_hot and ss_cold
+   * - R9
+     - The plan's run-time ceilings gave about 125 CPU minutes for the locked samples.
+     - medium
+     - Offset from an operating point, a fast response bench, the system bench under 3 minutes.
+     - the CPU time of every bench, recorded in ``doc/cpu_time.rst``
+
+Review of the first transistor netlists
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The slow-RC corner tuned to code 0, the end of the range.
+     - high
+     - Not fixed yet. The bank is to be re-centred.
+     - response bench prints the tuned code; listed as pending
+   * - L2
+     - Kit MOS written with m=N alone get the mismatch of one finger, about √N too large.
+     - high
+     - Every kit MOS with m=N also carries mult=N.
+     - offset and irr rows with their samples
+   * - L3
+     - No operating point of the core converged directly. Each fell back to a transient operating point, about 8 s each.
+     - medium
+     - Off capacitor groups and off Miller groups are held low by weak pull-downs, and the benches start Newton from the working point with a nodeset. Every operating point now converges directly at tt.
+     - every bench log (no gmin or source stepping)
+   * - L4
+     - A response run cost about 190 s of CPU at tt, so a sign-off run did not fit in CI.
+     - high
+     - The bank switches are one device per group, the code complements are made once for the whole core, and the operating point converges directly. A response run now takes about 10 s.
+     - ``doc/cpu_time.rst``
+   * - L5
+     - Noise at ss_hot was 126.5 µV against 120 µV.
+     - high
+     - Not fixed yet.
+     - noise bench at ss_hot; listed as pending
+   * - L6
+     - A bank switch measures about 5 kΩ at ss, -40 C, 1.62 V, so the switched units carry several times their share of the phase lead at a crossing with fast passives.
+     - medium
+     - Not fixed yet.
+     - listed as pending
