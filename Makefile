@@ -1,7 +1,7 @@
 PYTHON ?= python3
 YOSYS ?= yosys
 
-all: ctrl
+all: ctrl loops
 
 ctrl: build/ossiq_ctrl.spice
 
@@ -12,14 +12,20 @@ build/ossiq_ctrl.json: rtl/ossiq_ctrl.sv tools/ctrl_synth.tcl
 build/ossiq_ctrl.spice: build/ossiq_ctrl.json tools/ctrl_spice.py
 	$(PYTHON) tools/ctrl_spice.py build/ossiq_ctrl.json $@
 
-test: ctrl
+test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/ossiq.toml
 
-unit: ctrl
+unit: all
 	$(PYTHON) -m pytest -q tests
+
+loops: build/ossiq_core_loops.spice
+
+build/ossiq_core_loops.spice: tools/loops_core.py spice/ossiq_core.spice spice/ossiq_amp.spice
+	mkdir -p build
+	$(PYTHON) tools/loops_core.py --core spice/ossiq_core.spice --amp spice/ossiq_amp.spice --out $@
 
 clean:
 	rm -rf build
 
-.PHONY: all ctrl test unit clean
+.PHONY: all ctrl loops test unit clean

@@ -34,6 +34,10 @@ vc0 code0 0 dc 0
 vc1 code1 0 dc {vdd}
 vc2 code2 0 dc {vdd}
 vc3 code3 0 dc 0
+vcb0 codeb0 0 dc {vdd}
+vcb1 codeb1 0 dc 0
+vcb2 codeb2 0 dc 0
+vcb3 codeb3 0 dc {vdd}
 vshort short 0 dc 0
 vsel0 sel0 0 dc 0
 vsel1 sel1 0 dc 0
@@ -49,7 +53,7 @@ vsel3 sel3 0 dc 0
 .nodeset v(xdut.s1vgip)=1.0 v(xdut.s1vgin)=1.0 v(xdut.s1vgqp)=1.0 v(xdut.s1vgqn)=1.0
 .nodeset v(xdut.b1vgip)=1.0 v(xdut.b1vgin)=1.0 v(xdut.b1vgqp)=1.0 v(xdut.b1vgqn)=1.0
 .nodeset v(xdut.b2vgip)=1.0 v(xdut.b2vgin)=1.0 v(xdut.b2vgqp)=1.0 v(xdut.b2vgqn)=1.0
-.nodeset v(xdut.xbias.gate)=0.72 v(xdut.xbias.pgate)=0.69 v(xdut.xbias.cgate)=0.69 v(xdut.xbias.sense)=0.8 v(xdut.xbias.vgs)=0.94
+.include opguess.inc
 
 xdut vdd vss inip inin inqp inqn outip outin outqp outqn vcm atest
-+ code0 code1 code2 code3 short sel0 sel1 sel2 sel3 ossiq_core
++ code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 short sel0 sel1 sel2 sel3 ossiq_core

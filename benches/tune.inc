@@ -20,6 +20,14 @@ foreach bit0 0 1
   alter vc1 dc = $&level1
   alter vc2 dc = $&level2
   alter vc3 dc = $&level3
+  let levelb0 = $tune_vdd - level0
+  let levelb1 = $tune_vdd - level1
+  let levelb2 = $tune_vdd - level2
+  let levelb3 = $tune_vdd - level3
+  alter vcb0 dc = $&levelb0
+  alter vcb1 dc = $&levelb1
+  alter vcb2 dc = $&levelb2
+  alter vcb3 dc = $&levelb3
   ac dec 40 0.2meg 12meg
   let gain = mag(v(outip) - v(outin))
   let tune_low = -1
@@ -57,4 +65,12 @@ alter vc0 dc = $&level0
 alter vc1 dc = $&level1
 alter vc2 dc = $&level2
 alter vc3 dc = $&level3
+let levelb0 = $tune_vdd - level0
+let levelb1 = $tune_vdd - level1
+let levelb2 = $tune_vdd - level2
+let levelb3 = $tune_vdd - level3
+alter vcb0 dc = $&levelb0
+alter vcb1 dc = $&levelb1
+alter vcb2 dc = $&levelb2
+alter vcb3 dc = $&levelb3
 echo "code = $tune_code"

@@ -5,6 +5,7 @@ module ossiq_ctrl (
   input  logic       sload,
   output logic       sdo,
   output logic [3:0] code,
+  output logic [3:0] code_n,
   output logic       short,
   output logic [3:0] sel
 );
@@ -24,5 +25,6 @@ module ossiq_ctrl (
 
   assign sdo = shift[8];
   assign {code, short, sel} = held;
+  assign code_n = ~code;
 
 endmodule

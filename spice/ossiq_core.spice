@@ -4,10 +4,7 @@
 .include ossiq_amp.spice
 
 .subckt ossiq_core vdd vss inip inin inqp inqn outip outin outqp outqn vcm atest
-+ code0 code1 code2 code3 short sel0 sel1 sel2 sel3
-
-* code complements
-xcodebuf code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_codebuf
++ code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 short sel0 sel1 sel2 sel3
 
 * input short
 xshort inip inin inqp inqn short vdd vss ossiq_inshort

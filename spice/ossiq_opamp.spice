@@ -7,18 +7,18 @@ xmbiasg ibg ibg vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xmbiasc ibc ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair and tail
-* 48 units, 226 uA at tt, drain near 0.28 V at ss_cold
-xmtail tail ibg vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=48 mult=48 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 192/1 um near weak inversion, area set by flicker noise and offset
-xminp firstn inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=24 mult=24 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 64 units, 300 uA at tt, gm of the pair set by the noise budget at ss_hot
+xmtail tail ibg vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=64 mult=64 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 384/1 um in weak inversion, width and area set by thermal and flicker noise at 85 C
+xminp firstn inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=48 mult=48 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * matched to minp
-xminn firstp inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=24 mult=24 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xminn firstp inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=48 mult=48 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * first stage loads steered by cmfb
-* 6x the cmfb diode, short so the cmfb node pole stays above 200 MHz
-xmloadn firstn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 8x the cmfb diode, short so the cmfb node pole stays well above the common-mode crossing
+xmloadn firstn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * matched to mloadn
-xmloadp firstp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmloadp firstp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * second stage
 * 60/0.25 um keeps the gate near vdd-1.0 V and the output pole high
@@ -43,84 +43,84 @@ xmgatep3 gate3 codeb3 zg vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xmgaten3 gate3 codeb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * miller bank at outp
-* each group's series switch is its zero resistor, one 1/0.5 um triode unit per capacitor unit, so rz*c is the same in every group and the zero does not move with the code
-xmzeropf firstn zg toppf vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmzerop1 firstn gate0 topp1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmzerop2 firstn gate1 topp2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmzerop4 firstn gate2 topp4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmzerop8 firstn gate3 topp8 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 6.45 um unit, 86.8 fF, sets gm/c near 175 MHz at code 6
-xcmillpf_0 toppf outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillpf_1 toppf outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillpf_2 toppf outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillpf_3 toppf outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillpf_4 toppf outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillpf_5 toppf outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillpf_6 toppf outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillpf_7 toppf outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillpf_8 toppf outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillpf_9 toppf outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillpf_10 toppf outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillpf_11 toppf outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillpf_12 toppf outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillpf_13 toppf outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillpf_14 toppf outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillpf_15 toppf outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillp1_0 topp1 outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillp2_0 topp2 outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillp2_1 topp2 outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillp4_0 topp4 outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillp4_1 topp4 outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillp4_2 topp4 outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillp4_3 topp4 outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillp8_0 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillp8_1 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillp8_2 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillp8_3 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillp8_4 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillp8_5 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillp8_6 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillp8_7 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
+* each group's series switch is its zero resistor, one 1.1/0.5 um triode unit per capacitor unit, sized for the phase margin at codes 0 and 15, so rz*c is the same in every group and the zero does not move with the code
+xmzeropf firstn zg toppf vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 m=16 mult=16 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xmzerop1 firstn gate0 topp1 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xmzerop2 firstn gate1 topp2 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 m=2 mult=2 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xmzerop4 firstn gate2 topp4 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 m=4 mult=4 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xmzerop8 firstn gate3 topp8 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 m=8 mult=8 ad=0.319 as=0.319 pd=2.78 ps=2.78
+* 7.7 um unit, 124 fF, sets gm/c near 175 MHz at code 6
+xcmillpf_0 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_1 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_2 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_3 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_4 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_5 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_6 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_7 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_8 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_9 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_10 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_11 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_12 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_13 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_14 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_15 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp1_0 topp1 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp2_0 topp2 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp2_1 topp2 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp4_0 topp4 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp4_1 topp4 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp4_2 topp4 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp4_3 topp4 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp8_0 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp8_1 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp8_2 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp8_3 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp8_4 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp8_5 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp8_6 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp8_7 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 
 * miller bank at outn
-* each group's series switch is its zero resistor, one 1/0.5 um triode unit per capacitor unit, so rz*c is the same in every group and the zero does not move with the code
-xmzeronf firstp zg topnf vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmzeron1 firstp gate0 topn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmzeron2 firstp gate1 topn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmzeron4 firstp gate2 topn4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmzeron8 firstp gate3 topn8 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 6.45 um unit, 86.8 fF, sets gm/c near 175 MHz at code 6
-xcmillnf_0 topnf outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillnf_1 topnf outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillnf_2 topnf outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillnf_3 topnf outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillnf_4 topnf outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillnf_5 topnf outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillnf_6 topnf outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillnf_7 topnf outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillnf_8 topnf outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillnf_9 topnf outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillnf_10 topnf outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillnf_11 topnf outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillnf_12 topnf outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillnf_13 topnf outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillnf_14 topnf outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmillnf_15 topnf outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmilln1_0 topn1 outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmilln2_0 topn2 outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmilln2_1 topn2 outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmilln4_0 topn4 outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmilln4_1 topn4 outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmilln4_2 topn4 outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmilln4_3 topn4 outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmilln8_0 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmilln8_1 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmilln8_2 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmilln8_3 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmilln8_4 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmilln8_5 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmilln8_6 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
-xcmilln8_7 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
+* each group's series switch is its zero resistor, one 1.1/0.5 um triode unit per capacitor unit, sized for the phase margin at codes 0 and 15, so rz*c is the same in every group and the zero does not move with the code
+xmzeronf firstp zg topnf vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 m=16 mult=16 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xmzeron1 firstp gate0 topn1 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xmzeron2 firstp gate1 topn2 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 m=2 mult=2 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xmzeron4 firstp gate2 topn4 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 m=4 mult=4 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xmzeron8 firstp gate3 topn8 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 m=8 mult=8 ad=0.319 as=0.319 pd=2.78 ps=2.78
+* 7.7 um unit, 124 fF, sets gm/c near 175 MHz at code 6
+xcmillnf_0 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_1 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_2 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_3 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_4 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_5 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_6 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_7 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_8 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_9 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_10 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_11 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_12 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_13 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_14 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_15 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln1_0 topn1 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln2_0 topn2 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln2_1 topn2 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln4_0 topn4 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln4_1 topn4 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln4_2 topn4 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln4_3 topn4 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln8_0 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln8_1 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln8_2 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln8_3 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln8_4 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln8_5 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln8_6 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln8_7 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 
 * off miller group holds
 * weak pull-downs give an off group a defined level without loading the output

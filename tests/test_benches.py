@@ -32,6 +32,10 @@ def run_bench(tmp_path, bench, params=None, edit=None, harness_edit=None):
         changed = harness_edit(harness)
         assert changed != harness
         (work / "harness.inc").write_text(changed)
+    # the stand-in has no bias or logic nodes to guess
+    harness = (work / "harness.inc").read_text()
+    assert ".include opguess.inc" in harness
+    (work / "harness.inc").write_text(harness.replace(".include opguess.inc", ""))
     (work / f"{bench}.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=work,
                           capture_output=True, text=True, timeout=300)

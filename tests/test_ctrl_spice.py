@@ -116,7 +116,7 @@ def test_controller_netlist_shifts_and_loads_at_tt(tmp_path):
     vdd = 1.8
     words = [system_bench.word_bits(9, 1, 10), system_bench.word_bits(5, 0, 3)]
     sources, reads = system_bench.serial_sources(words, vdd)
-    pins = system_bench.PINS + ["sdo"]
+    pins = system_bench.PINS + system_bench.COMPLEMENTS + ["sdo"]
     combined = PDK_ROOT / "sky130A/libs.tech/combined"
     lines = ["ossiq_ctrl gate level at tt", ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1",
              ".param process_mc_factor=1 mismatch_factor=1"]
@@ -124,7 +124,8 @@ def test_controller_netlist_shifts_and_loads_at_tt(tmp_path):
     lines += [f".include {ROOT / 'build/ossiq_ctrl.spice'}", "vsup vdd 0 1.8", "vgnd vss 0 0"]
     lines += [f"v{name} {name} 0 {pwl}" for name, pwl in sources.items()]
     lines += [f"c{pin} {pin} 0 50f" for pin in pins]
-    lines += ["xctrl rst_n sclk sdi sload sdo code0 code1 code2 code3 short sel0 sel1 sel2 sel3 vdd vss ossiq_ctrl",
+    lines += ["xctrl rst_n sclk sdi sload sdo code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 short sel0 sel1 sel2 sel3 "
+              "vdd vss ossiq_ctrl",
               ".control", "set num_threads=1", "save " + " ".join(pins),
               f"tran 0.1n {reads[-1] + 10:g}n",
               "set wr_singlescale", "set wr_vecnames", "set numdgt=6",

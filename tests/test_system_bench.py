@@ -86,6 +86,7 @@ def test_word_bits_and_pins():
     assert [levels[f"code{index}"] for index in range(4)] == [1, 0, 1, 0]
     assert levels["short"] == 1
     assert [levels[f"sel{index}"] for index in range(4)] == [1, 0, 0, 1]
+    assert [levels[f"codeb{index}"] for index in range(4)] == [0, 1, 0, 1]
     with pytest.raises(bench.BenchError):
         bench.word_bits(16, 0, 0)
 
@@ -96,7 +97,8 @@ def test_compare_bits_finds_wrong_and_undecided_pins():
     assert bench.compare_bits(volts, expected, VDD) == []
     volts["code1"] = 0.0
     volts["sel3"] = 0.9
-    assert bench.compare_bits(volts, expected, VDD) == ["code1", "sel3"]
+    volts["codeb2"] = VDD
+    assert bench.compare_bits(volts, expected, VDD) == ["code1", "sel3", "codeb2"]
     del volts["short"]
     with pytest.raises(bench.BenchError):
         bench.compare_bits(volts, expected, VDD)
@@ -143,7 +145,7 @@ def top_waveforms(image_i, image_q, words, levels_at_reads=None):
         columns[f"v(out{path}p)"] = 1.0 + differential / 2
         columns[f"v(out{path}n)"] = 1.0 - differential / 2
     _, reads = bench.serial_sources(words, VDD)
-    for pin in bench.PINS:
+    for pin in bench.PINS + bench.COMPLEMENTS:
         trace = np.zeros_like(times)
         for bits, read in zip(words, reads):
             level = (levels_at_reads or bench.pin_levels(bits))[pin]

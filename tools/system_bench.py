@@ -29,6 +29,7 @@ TAP_POINTS = 3
 GAIN_RANGE_DB = (3.0, 9.0)
 
 PINS = ["code0", "code1", "code2", "code3", "short", "sel0", "sel1", "sel2", "sel3"]
+COMPLEMENTS = ["codeb0", "codeb1", "codeb2", "codeb3"]
 OUTPUTS = ["outip", "outin", "outqp", "outqn"]
 
 # atest tap map, node names as seen from the core bench
@@ -57,13 +58,15 @@ def pin_levels(bits):
     """Expected logic level of each controller output pin for bits 8:0."""
     code = bits[0:4][::-1]
     sel = bits[5:9][::-1]
-    return dict(zip(PINS, code + [bits[4]] + sel))
+    levels = dict(zip(PINS, code + [bits[4]] + sel))
+    levels.update({name: 1 - level for name, level in zip(COMPLEMENTS, code)})
+    return levels
 
 
 def compare_bits(volts, expected, vdd):
     """Pins whose voltage is not the expected logic level within 20% of vdd."""
     wrong = []
-    for pin in PINS:
+    for pin in PINS + COMPLEMENTS:
         if pin not in volts or pin not in expected:
             raise BenchError(f"no level for pin {pin}")
         level = volts[pin]
@@ -436,7 +439,7 @@ def top_deck(header, netlist, levels, vdd, words, data_file):
         lines.append(".nodeset " + " ".join(f"v({node})=1.0" for node in nodes[start:start + 4]))
     lines += ["", "xtop vdd vss inip inin inqp inqn outip outin outqp outqn vcm atest rst_n sclk sdi sload sdo ossiq_top", ""]
 
-    saved = OUTPUTS + [f"xtop.{pin}" for pin in PINS]
+    saved = OUTPUTS + [f"xtop.{pin}" for pin in PINS + COMPLEMENTS]
     lines += [".control", "save " + " ".join(saved),
               f"tran 2n {plan['stop']:g} 0 4n",
               "set wr_singlescale", "set wr_vecnames", "set numdgt=9",
@@ -464,7 +467,7 @@ def judge_top(times, columns, vdd, words, reads):
     for label, bits, read in zip(("complement", "tuned"), words, reads):
         if read * 1e-9 > times[-1]:
             raise BenchError(f"simulation ended before the {label} word was read")
-        volts = {pin: float(np.interp(read * 1e-9, times, columns[f"v(xtop.{pin})"])) for pin in PINS}
+        volts = {pin: float(np.interp(read * 1e-9, times, columns[f"v(xtop.{pin})"])) for pin in PINS + COMPLEMENTS}
         wrong = compare_bits(volts, pin_levels(bits), vdd)
         seen = "".join("1" if volts[pin] > vdd / 2 else "0" for pin in PINS[3::-1] + ["short"] + PINS[:4:-1])
         report.append(f"bits: {label} word {''.join(map(str, bits))} read {seen} at the core's pins")
@@ -519,7 +522,7 @@ def main():
         levels = levels_file("spice/ossiq_top.spice", netlist, folder)
         deck, reads = top_deck(header, netlist, levels, vdd, words, "top.dat")
         run_ngspice(deck, folder, "top")
-        names = [f"v({node})" for node in OUTPUTS + [f"xtop.{pin}" for pin in PINS]]
+        names = [f"v({node})" for node in OUTPUTS + [f"xtop.{pin}" for pin in PINS + COMPLEMENTS]]
         times, columns = read_table(folder / "top.dat", names)
         top_failures, report, (path, irr) = judge_top(times, columns, vdd, words, reads)
         failures += top_failures

@@ -32,7 +32,7 @@ xamp vgn vgp outp outn vcm ideal_amp
 .param out_i=1 out_q=1 cubic_i=0 cubic_q=0 offset_i=0 offset_q=0 supply_load=1e12
 
 .subckt ossiq_core vdd vss inip inin inqp inqn outip outin outqp outqn vcm atest
-+ code0 code1 code2 code3 short sel0 sel1 sel2 sel3
++ code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 short sel0 sel1 sel2 sel3
 
 * stage 1
 rini inip s1vgip {r/2}

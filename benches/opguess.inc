@@ -1,0 +1,8 @@
+* bias and logic levels
+* pfet gates a fixed drop below vdd, so the guess holds from 1.62 to 1.98 V
+.nodeset v(xdut.xbias.gate)=0.73 v(xdut.xbias.pgate)={vdd-1.16} v(xdut.xbias.cgate)={vdd-1.16} v(xdut.xbias.sense)={vdd-1.16}
+.nodeset v(xdut.xbias.vgs)=0.94 v(xdut.xbias.degen)=0.07 v(xdut.xbias.start)=0.02 v(xdut.vtap)=0.73
+.nodeset v(xdut.ig1a)=0.73 v(xdut.ig1b)=0.73 v(xdut.ig2a)=0.73 v(xdut.ig2b)=0.73 v(xdut.ig3a)=0.73 v(xdut.ig3b)=0.73 v(xdut.ig4a)=0.73 v(xdut.ig4b)=0.73 v(xdut.ig5a)=0.73 v(xdut.ig5b)=0.73 v(xdut.ig6a)=0.73 v(xdut.ig6b)=0.73
+.nodeset v(xdut.ic1a)=0.78 v(xdut.ic1b)=0.78 v(xdut.ic2a)=0.78 v(xdut.ic2b)=0.78 v(xdut.ic3a)=0.78 v(xdut.ic3b)=0.78 v(xdut.ic4a)=0.78 v(xdut.ic4b)=0.78 v(xdut.ic5a)=0.78 v(xdut.ic5b)=0.78 v(xdut.ic6a)=0.78 v(xdut.ic6b)=0.78
+.nodeset v(xdut.xshort.shortb0)={vdd} v(xdut.xshort.shortb)={vdd} v(xdut.xshort.shorton)=0
+.nodeset v(xdut.xmux.selb0)={vdd} v(xdut.xmux.selb1)={vdd} v(xdut.xmux.selb2)={vdd} v(xdut.xmux.selb3)={vdd}
