@@ -86,12 +86,12 @@ Review of the first transistor netlists
    * - L3
      - No operating point of the core converged directly. Each fell back to a transient operating point, about 8 s each.
      - medium
-     - Off capacitor groups and off Miller groups are held low by weak pull-downs, and the benches start Newton from the working point with a nodeset. Every operating point now converges directly at tt.
-     - every bench log (no gmin or source stepping)
+     - Off capacitor groups and off Miller groups are held low by weak pull-downs. The code complements come from the controller as inputs of the core, so no inverter inside the core has to be found by Newton, and the benches start Newton from the working point with a nodeset (signal nodes at 1.0 V, bias nodes, logic levels). The operating points of the tuning search converge directly at all four corners.
+     - every bench log (no gmin or source stepping); ``doc/failures.rst``
    * - L4
      - A response run cost about 190 s of CPU at tt, so a sign-off run did not fit in CI.
      - high
-     - The bank switches are one device per group, the code complements are made once for the whole core, and the operating point converges directly. A response run now takes about 10 s.
+     - The bank switches are one device per group, the code complements come from the controller, and the operating point converges directly. A response run now takes 10 to 15 s at every corner.
      - ``doc/cpu_time.rst``
    * - L5
      - Noise at ss_hot was 126.5 µV against 120 µV.
@@ -102,4 +102,42 @@ Review of the first transistor netlists
      - A bank switch measures about 5 kΩ at ss, -40 C, 1.62 V, so the switched units carry several times their share of the phase lead at a crossing with fast passives.
      - medium
      - Not fixed yet.
+     - listed as pending
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At 1.62 V and -40 C with slow transistors, a transmission gate at the 1.0 V common mode barely conducts. The input short measures 126 Ω at ss_cold and gives 5 dB against its 20 dB, and a test mux path rises from 27.5 kΩ to 236 kΩ. The bank switches are exposed in the same way at a crossing with fast passives.
+     - high
+     - Not fixed yet. Switches driven from a boosted, filtered gate rail are the planned fix.
+     - system bench at ss_cold (short and tap checks); listed as pending
+   * - C2
+     - A stuck or miswired control bit between the controller and the core still passes the function rows, because a code that is wrong can still reject the image, and the reset code equals the typical tuned code.
+     - high
+     - The system bench loads the complement of the tuned word and then the word, and compares all nine control bits and the four code complements at the core's pins with each. Any difference voids the run.
+     - system bench, rows function_tt and function
+   * - C3
+     - A dead or miswired input short or test mux passes every row.
+     - medium
+     - The system bench drives a signal with the short set and needs 20 dB of attenuation with 50 Ω sources. It then selects every tap, compares atest with every tapped node at DC and at three frequencies, and needs the path under 100 kΩ.
+     - system bench, rows function_tt and function
+   * - C4
+     - Stability is judged only at the tuned code, while a tester steps through all sixteen codes and the Miller banks follow the code.
+     - medium
+     - The loops bench takes the worst differential and common-mode margin over codes 0, 15 and the tuned code.
+     - loops bench, rows pm_diff and pm_cm
+   * - C5
+     - Image rejection and noise can be closed on the schematic array, while the specification takes them with the extracted array.
+     - medium
+     - Not built yet. The array is still schematic, and every figure says so.
      - listed as pending

@@ -11,4 +11,19 @@ Every .op of the first-cut core, and so every .ac and .noise, failed gmin and so
 Core took 15 s to load
 ----------------------
 
-ngspice spent about 15 s expanding the kit's MOS subcircuits of the first-cut core (about 780 instances, 360 of them unit switches of the banks), and the time grows faster than the count. Each bank group now has one switch written m=N mult=N, so r_on·C stays equal per group, and the code complements are made once in ossiq_codebuf instead of in every bank and amplifier. A response run at tt dropped from about 270 s to about 10 s of CPU, most of the gain coming from the operating point above.
+ngspice spent about 15 s expanding the kit's MOS subcircuits of the first-cut core (about 780 instances, 360 of them unit switches of the banks), and the time grows faster than the count. Each bank group now has one switch written m=N mult=N, so r_on·C stays equal per group, and the code complements no longer come from inverters in every bank and amplifier. A response run at tt dropped from about 270 s to about 10 s of CPU, most of the gain coming from the operating point above.
+
+Operating point still fell back away from tt
+--------------------------------------------
+
+With the real bias, short and mux in place, the operating point converged directly at tt only. At ss_hot, ss_cold and ff_cold each .op of the tuning search needed gmin or source stepping, 2.5 to 8 s each, and a response run took 80 to 160 s. Seeding every node of a converged solution made it converge directly, and splitting the seed showed two causes. The bias nodes were seeded at levels for 1.8 V only, so the pfet gates are now seeded a fixed drop below vdd. The code complements were made by an inverter inside the core, and their seed could only match one code of the sixteen that the search visits. The controller now drives code_n[3:0] beside code[3:0], the inverter is gone, and the benches drive both. A response run then takes 10 to 15 s at every corner.
+
+Input short too slow for the serial load
+----------------------------------------
+
+The first run of the system bench read the short bit wrong after loading the complement word. The short line drove the gates of the pair switches directly, about 4 pF, from the controller's latch, which had not reached 80% of vdd two clock periods after sload. The short now has its own gate drivers, and the controller output sees a minimum inverter.
+
+Tap check assumed ideal switches
+--------------------------------
+
+The system bench first compared atest with the tapped node through 20 kΩ alone. A real path has the switch tree in series (27.5 kΩ in all at tt, 36 kΩ at ss_hot), so the check would have failed working taps. The path resistance is now taken from the median DC divider over all taps, where one miswired tap cannot move it, and must stay under 100 kΩ so that the pad settles within about 10 µs.

@@ -140,7 +140,7 @@ def test_controller_netlist_shifts_and_loads_at_tt(tmp_path):
 
     reset = system_bench.pin_levels(system_bench.word_bits(6, 0, 0))
     assert system_bench.compare_bits(levels(5), reset, vdd) == []
-    before_load = levels(reads[0] - 3 * system_bench.SCLK_NS)
+    before_load = levels(reads[0] - system_bench.SETTLE_NS - system_bench.SCLK_NS / 2)
     assert system_bench.compare_bits(before_load, reset, vdd) == []
     for bits, read in zip(words, reads):
         now = levels(read)

@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 TONE_HZ = 2.5e6
 TONE_VOLTS = 0.025
 SCLK_NS = 20.0
+# the code lines fan out to every bank and amplifier, a few pF on a controller output
+SETTLE_NS = 300.0
 EDGE_NS = 1.0
 
 # the input short must take at least this much off the output with 50 ohm sources
@@ -98,8 +100,8 @@ def serial_sources(words, vdd, reset_ns=10.0):
             sclk += [(rise, 0), (rise + EDGE_NS, vdd), (fall, vdd), (fall + EDGE_NS, 0)]
         load = start + 9 * SCLK_NS
         sload += [(load, 0), (load + EDGE_NS, vdd), (load + SCLK_NS, vdd), (load + SCLK_NS + EDGE_NS, 0)]
-        reads.append(load + 2 * SCLK_NS)
-        start = load + 4 * SCLK_NS
+        reads.append(load + SETTLE_NS)
+        start = load + SETTLE_NS + 2 * SCLK_NS
 
     def pwl(points):
         return "pwl(" + " ".join(f"{time:g}n {value:g}" for time, value in points) + ")"
