@@ -2,14 +2,13 @@
 
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from benchrun import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE_LINE = ".include ../spice/ossiq_core.spice"
-FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
 
 
 def run_bench(tmp_path, bench, params=None, edit=None, harness_edit=None):
@@ -32,22 +31,8 @@ def run_bench(tmp_path, bench, params=None, edit=None, harness_edit=None):
         changed = harness_edit(harness)
         assert changed != harness
         (work / "harness.inc").write_text(changed)
-    # the stand-in has no bias or logic nodes to guess
-    harness = (work / "harness.inc").read_text()
-    assert ".include opguess.inc" in harness
-    (work / "harness.inc").write_text(harness.replace(".include opguess.inc", ""))
     (work / f"{bench}.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=work,
-                          capture_output=True, text=True, timeout=300)
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return done.returncode, figures, done.stdout + done.stderr
+    return run_deck(work, f"{bench}.sp", 300)
 
 
 def test_response_plan_values(tmp_path):

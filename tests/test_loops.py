@@ -4,11 +4,11 @@ import cmath
 import math
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+from benchrun import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
@@ -21,7 +21,6 @@ R = 7073.6
 RX = 4244.1
 # own feedback and total conductance at the virtual grounds of the stand-in
 NETWORK = {"xa2": (1 / R, 1 / (R / 2 + 50) + 1 / R + 1 / RX), "xa5": (0, 1 / R + 1 / RX)}
-FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
 INSTANCES = {"xi1": "xa1", "xq1": "xa2", "xi2": "xa3", "xq2": "xa4", "xi3": "xa5", "xq3": "xa6"}
 
 # two-pole differential path and two-pole common-mode path, outputs from ideal sources
@@ -116,21 +115,7 @@ def run_loops(tmp_path, settings, edit=None):
     if edit:
         deck = edit(deck)
     (work / "loops.sp").write_text(deck)
-    # the stand-in has no bias or logic nodes to guess
-    harness = (work / "harness.inc").read_text()
-    assert ".include opguess.inc" in harness
-    (work / "harness.inc").write_text(harness.replace(".include opguess.inc", ""))
-    done = subprocess.run(["ngspice", "-b", "loops.sp"], cwd=work,
-                          capture_output=True, text=True, timeout=600)
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return done.returncode, figures, done.stdout + done.stderr
+    return run_deck(work, "loops.sp", 600)
 
 
 def test_two_pole_margin_reference():
