@@ -20,7 +20,41 @@ Ossiq is a low-IF complex bandpass filter macro for the receiver of a 2.4 GHz IE
   (x: I/Q cross-coupling resistors)
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic (kit transistors, resistors and MIM capacitors with estimated wire loads, the capacitor array not yet drawn) in the sign-off run of `.ci/run` on 2026-12-22. Image rejection and offset are the worst of ten fixed-seed mismatch samples at each corner. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, resistors and capacitors high), ss_cold (ss, 1.62 V, -40 C, high) and ff_cold (ff, 1.98 V, -40 C, low).
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| tuned code | | 5 | 0 | 1 | 13 |
+| image rejection, worst sample | at least 28 dB | 30.84 | 31.06 | 31.02 | 30.87 |
+| gain at +2.5 MHz | 5 to 7 dB | 5.81 | 5.90 | 5.86 | 5.75 |
+| lower edge error | at most 5% | 1.84 | 3.35 | 2.76 | 0.39 |
+| upper edge error | at most 5% | 0.61 | 0.02 | 0.91 | 0.84 |
+| output offset, inputs shorted, worst sample | at most 20 mV | 3.81 | 3.94 | 4.07 | 3.75 |
+| noise, I input, 1 to 4 MHz | at most 120 µV | | 116.7 | | |
+| IM3, 700 mVpp output | at most -35 dBc | | -59.9 | -56.2 | |
+| supply power | at most 10 mW | 8.95 | | | |
+| differential phase margin, worst opamp, codes 0, 15 and tuned | at least 45° | 62.4 | 51.7 | 55.8 | 48.4 |
+| common-mode phase margin, same | at least 45° | 56.8 | 64.8 | 55.8 | 47.3 |
+| start-up settling | at most 20 µs | 0.05 | 0.06 | 0.09 | 0.05 |
+| whole macro in transient, code loaded serially, image rejection | at least 28 dB | 31.39 | 31.58 | void | 31.51 |
+
+At ss_cold the system run is void, so the row function is open. The filter works there, but the input short gives only 5 dB against its 20 dB and the test mux path is 238 kΩ against 100 kΩ, because the transmission gates at the 1.0 V common mode barely conduct at 1.62 V and -40 C. The model, the controller's bench, reset test and flow, and the drawn array are not built yet. Everything open is listed in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`.
+
+## Ports of ossiq_top
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, shared by the filter and the controller |
+| inip, inin, inqp, inqn | input | I and Q inputs, differential, common mode 1.0 V |
+| outip, outin, outqp, outqn | output | I and Q outputs, common mode 1.0 V |
+| vcm | input | 1.0 V common-mode reference, draws no DC current |
+| atest | output | analog test pad |
+| rst_n, sclk, sdi, sload | input | serial test port, rst_n asynchronous and active low |
+| sdo | output | serial data out, the last stage of the shift register |
+
+The serial word is 9 bits, shifted in MSB first on rising sclk and copied to the outputs while sload is high (sload is raised only while sclk is low). Bits 8:5 are the bank code (reset 6), bit 4 the input short (reset 0) and bits 3:0 the test mux select (reset 0, off). Select values 1 to 4 tap the stage 1 outputs (I+, I-, Q+, Q-), 5 to 8 the biquad's first integrator, 9 to 12 the filter outputs, 13 vcm and 14 a mirror leg of the bias. 0 and 15 are off. The controller drives the bank code and its complement into ossiq_core, so the core itself has no logic of its own on the code lines.
 
 ## Set-up
 
