@@ -27,3 +27,18 @@ Tap check assumed ideal switches
 --------------------------------
 
 The system bench first compared atest with the tapped node through 20 kΩ alone. A real path has the switch tree in series (27.5 kΩ in all at tt, 36 kΩ at ss_hot), so the check would have failed working taps. The path resistance is now taken from the median DC divider over all taps, where one miswired tap cannot move it, and must stay under 100 kΩ so that the pad settles within about 10 µs.
+
+V_GS/R loop of the bias oscillated
+----------------------------------
+
+The first version of the reference that holds the second-stage current in the cold oscillated after a supply ramp, because its loop had two high-impedance nodes of similar time constant. It was rebuilt with a single high-impedance node and a 1 pF MIM capacitor across the feeding pfet, and it settles within 1 µs of the end of a 1 µs ramp at every locked corner (benches/bias_ref.sp, run by hand through benches/blocks.toml).
+
+Noise over the limit at ss_hot
+------------------------------
+
+The first-cut amplifiers gave 126.5 µV at ss_hot against 120 µV. A per-device breakdown (benches/amp_noise.sp) put 85% of the opamp noise in the input pair, mostly thermal. The tail went from 48 to 64 units, the pair from 24 to 48 fingers of 8/1 µm, the loads from 12 to 16 units, and the Miller unit from 6.45 to 7.7 µm so that gm/C_c and the unity-gain frequency stay where they were. The noise is now 116.7 µV at ss_hot, with little margin against the 105 µV aimed at.
+
+Common-mode margin at ff_cold
+-----------------------------
+
+With ideal bias sources the common-mode margin at ff_cold, code 0, was 42°. Degenerating the CMFB pair with 1 kΩ of poly, or narrowing it, raised the margin to 49 to 51° but broke direct convergence of the operating point, so both were reverted. With the real bias in place the margin is 47.3°, which meets the 45° of the specification with little room.
