@@ -55,6 +55,14 @@ foreach pass $passes
   alter vc1 dc = $&level1
   alter vc2 dc = $&level2
   alter vc3 dc = $&level3
+  let levelb0 = $tune_vdd - level0
+  let levelb1 = $tune_vdd - level1
+  let levelb2 = $tune_vdd - level2
+  let levelb3 = $tune_vdd - level3
+  alter vcb0 dc = $&levelb0
+  alter vcb1 dc = $&levelb1
+  alter vcb2 dc = $&levelb2
+  alter vcb3 dc = $&levelb3
   let code_now = 8 * $bits[1] + 4 * $bits[2] + 2 * $bits[3] + $bits[4]
   set code_now = "$&code_now"
 

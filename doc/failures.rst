@@ -41,4 +41,9 @@ The first-cut amplifiers gave 126.5 µV at ss_hot against 120 µV. A per-device 
 Common-mode margin at ff_cold
 -----------------------------
 
-With ideal bias sources the common-mode margin at ff_cold, code 0, was 42°. Degenerating the CMFB pair with 1 kΩ of poly, or narrowing it, raised the margin to 49 to 51° but broke direct convergence of the operating point, so both were reverted. With the real bias in place the margin is 47.3°, which meets the 45° of the specification with little room.
+With ideal bias sources the common-mode margin at ff_cold, code 0, was 42°. Degenerating the CMFB pair with 1 kΩ of poly, or narrowing it, raised the margin to 49 to 51° but broke direct convergence of the operating point, so both were reverted. With the real bias it is 41.1° on the last two amplifiers at code 0 (48.1° at code 15), against 45°, and the row stays open.
+
+Loops bench held the Miller banks at the tuned code
+---------------------------------------------------
+
+After the code complements became inputs of the core, the loops bench still stepped only code[3:0] to codes 0 and 15. The Miller banks switch on the complements alone, so they stayed at the tuned code, and the bench reported 47.3° at ff_cold where the real margin at code 0 is 41.1°. The bench now sets the complements with the code, as the tuning search does.
