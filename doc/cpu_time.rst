@@ -1,7 +1,7 @@
 Run time
 ========
 
-The figures below come from the sign-off run of ``.ci/run`` on a clean clone on 2026-12-22, on an 8-core machine, with every ngspice run on one thread. A run's time is taken from its folder, from the deck's creation to its last output, so it is the wall time of one single-threaded ngspice run while up to eight others ran beside it. It is an upper bound on that run's CPU time. The whole ``.ci/run`` took 719 s of wall time, of which the sign-off took about 680 s and the tests 30 s. A second run on a clean clone of the final commit took 829 s and gave the same figures.
+The figures below come from the sign-off run of ``.ci/run`` on a clean clone on 2026-12-22, on an 8-core machine, with every ngspice run on one thread. A run's time is taken from its folder, from the deck's creation to its last output, so it is the wall time of one single-threaded ngspice run while up to eight others ran beside it. It is an upper bound on that run's CPU time. The whole ``.ci/run`` took 719 s of wall time, of which the sign-off took about 680 s and the tests 30 s. Later runs on clean clones took 829 s and 834 s. The last, after the loops bench was corrected, changed only the phase margins.
 
 .. list-table::
    :header-rows: 1

@@ -22,7 +22,7 @@ Ossiq is a low-IF complex bandpass filter macro for the receiver of a 2.4 GHz IE
 
 ## Results
 
-Every figure below comes from the schematic (kit transistors, resistors and MIM capacitors with estimated wire loads, the capacitor array not yet drawn) in the sign-off run of `.ci/run` on 2026-12-22. Image rejection and offset are the worst of ten fixed-seed mismatch samples at each corner. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, resistors and capacitors high), ss_cold (ss, 1.62 V, -40 C, high) and ff_cold (ff, 1.98 V, -40 C, low).
+Every figure below comes from the schematic (kit transistors, resistors and MIM capacitors with estimated wire loads, the capacitor array not yet drawn) in the last sign-off run of `.ci/run` on 2026-12-22. Image rejection and offset are the worst of ten fixed-seed mismatch samples at each corner. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, resistors and capacitors high), ss_cold (ss, 1.62 V, -40 C, high) and ff_cold (ff, 1.98 V, -40 C, low).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -35,12 +35,12 @@ Every figure below comes from the schematic (kit transistors, resistors and MIM 
 | noise, I input, 1 to 4 MHz | at most 120 µV | | 116.7 | | |
 | IM3, 700 mVpp output | at most -35 dBc | | -59.9 | -56.2 | |
 | supply power | at most 10 mW | 8.95 | | | |
-| differential phase margin, worst opamp, codes 0, 15 and tuned | at least 45° | 62.4 | 51.7 | 55.8 | 48.4 |
-| common-mode phase margin, same | at least 45° | 56.8 | 64.8 | 55.8 | 47.3 |
+| differential phase margin, worst opamp, codes 0, 15 and tuned | at least 45° | 60.3 | 51.7 | 56.8 | 48.3 |
+| common-mode phase margin, same | at least 45° | 53.9 | 64.8 | 55.4 | 41.1 (missed) |
 | start-up settling | at most 20 µs | 0.05 | 0.06 | 0.09 | 0.05 |
 | whole macro in transient, code loaded serially, image rejection | at least 28 dB | 31.39 | 31.58 | void | 31.51 |
 
-At ss_cold the system run is void, so the row function is open. The filter works there, but the input short gives only 5 dB against its 20 dB and the test mux path is 238 kΩ against 100 kΩ, because the transmission gates at the 1.0 V common mode barely conduct at 1.62 V and -40 C. The model, the controller's bench, reset test and flow, and the drawn array are not built yet. Everything open is listed in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`.
+The common-mode margin at ff_cold is 41.1° at code 0 on the last two amplifiers, so the row pm_cm is open. At ss_cold the system run is void, so the row function is open too. The filter works there, but the input short gives only 5 dB against its 20 dB and the test mux path is 238 kΩ against 100 kΩ, because the transmission gates at the 1.0 V common mode barely conduct at 1.62 V and -40 C. The model, the controller's bench, reset test and flow, and the drawn array are not built yet. Everything open is listed in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`.
 
 ## Ports of ossiq_top
 
