@@ -1,5 +1,5 @@
 .subckt ossiq_capbank a b code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss
-* unit 18.315 um square: 0.682 pF with the kit's edge term, 22 units give 15.0 pF at tt
+* unit 18.315 um square: 0.682 pF with the kit's edge term, 15 fixed units; 21 units (code 6) give 14.3 pF at tt
 
 * fixed
 xcf1 f a sky130_fd_pr__cap_mim_m3_1 w=18.315 l=18.315
@@ -17,7 +17,6 @@ xcf12 f a sky130_fd_pr__cap_mim_m3_1 w=18.315 l=18.315
 xcf13 f a sky130_fd_pr__cap_mim_m3_1 w=18.315 l=18.315
 xcf14 f a sky130_fd_pr__cap_mim_m3_1 w=18.315 l=18.315
 xcf15 f a sky130_fd_pr__cap_mim_m3_1 w=18.315 l=18.315
-xcf16 f a sky130_fd_pr__cap_mim_m3_1 w=18.315 l=18.315
 
 * group 1
 xc1_1 g1 a sky130_fd_pr__cap_mim_m3_1 w=18.315 l=18.315

@@ -32,14 +32,14 @@ def test_every_bank_has_its_groups():
             groups[bank][bottom.split("_")[0]] += 1
     assert len(groups) == 8
     for bank, counts in groups.items():
-        assert counts == Counter({"f": 16, "g1": 1, "g2": 2, "g4": 4, "g8": 8}), bank
+        assert counts == Counter({"f": 15, "g1": 1, "g2": 2, "g4": 4, "g8": 8}), bank
 
 
 def test_banks_share_one_centroid():
-    # every bank but its lone lsb unit sits point-symmetric about the array centre
+    # every bank sits point-symmetric about the array centre, its lone fixed unit facing its lsb
     rows = defaultdict(list)
     for row, col, bottom, top in sites():
-        if top != "vss" and not bottom.startswith("g1"):
+        if top != "vss":
             rows[top].append((row, col))
     for bank, places in rows.items():
         mean_row = sum(r for r, _ in places) / len(places)
@@ -51,3 +51,14 @@ def test_ring_is_dummy():
     for row, col, bottom, top in sites():
         if row in (0, 17) or col in (0, 17):
             assert (bottom, top) == ("vss", "vss")
+
+
+def test_binary_groups_share_the_centroid():
+    places = defaultdict(list)
+    for row, col, bottom, top in sites():
+        if bottom.split("_")[0] in ("g2", "g4", "g8"):
+            places[bottom].append((row, col))
+    assert len(places) == 24
+    for group, where in places.items():
+        assert sum(r for r, _ in where) / len(where) == 8.5, group
+        assert sum(c for _, c in where) / len(where) == 8.5, group
