@@ -5,7 +5,6 @@
 .nodeset v(xdut.ig1a)=0.73 v(xdut.ig1b)=0.73 v(xdut.ig2a)=0.73 v(xdut.ig2b)=0.73 v(xdut.ig3a)=0.73 v(xdut.ig3b)=0.73 v(xdut.ig4a)=0.73 v(xdut.ig4b)=0.73 v(xdut.ig5a)=0.73 v(xdut.ig5b)=0.73 v(xdut.ig6a)=0.73 v(xdut.ig6b)=0.73
 .nodeset v(xdut.ic1a)=0.78 v(xdut.ic1b)=0.78 v(xdut.ic2a)=0.78 v(xdut.ic2b)=0.78 v(xdut.ic3a)=0.78 v(xdut.ic3b)=0.78 v(xdut.ic4a)=0.78 v(xdut.ic4b)=0.78 v(xdut.ic5a)=0.78 v(xdut.ic5b)=0.78 v(xdut.ic6a)=0.78 v(xdut.ic6b)=0.78
 .nodeset v(xdut.xshort.shortb0)={vdd} v(xdut.xshort.shortb)={vdd} v(xdut.xshort.shorton)=0
-.nodeset v(xdut.xmux.selb0)={vdd} v(xdut.xmux.selb1)={vdd} v(xdut.xmux.selb2)={vdd} v(xdut.xmux.selb3)={vdd}
 * first stages and cmfb outputs of every amplifier, which mismatch moves enough to lose newton
 .nodeset v(xdut.xa1.xopamp.firstn)={vdd-1.1} v(xdut.xa1.xopamp.firstp)={vdd-1.1} v(xdut.xa1.cmfb)={vdd-1.23}
 .nodeset v(xdut.xa2.xopamp.firstn)={vdd-1.1} v(xdut.xa2.xopamp.firstp)={vdd-1.1} v(xdut.xa2.cmfb)={vdd-1.23}

@@ -75,6 +75,32 @@ def test_response_image_sign(tmp_path):
     assert "irr_db" not in figures
 
 
+def test_response_tune_visits_few_codes(tmp_path):
+    code, figures, log = run_bench(tmp_path, "response")
+    assert code == 0, log
+    visits = [line for line in log.splitlines() if line.startswith("tune: code")]
+    assert 3 <= len(visits) <= 6
+
+
+@pytest.mark.parametrize("params,tuned", [({"rc": 0.7}, 15), ({"rc": 1.6}, 0)])
+def test_response_tune_reaches_both_ends(tmp_path, params, tuned):
+    code, figures, log = run_bench(tmp_path, "response", params)
+    assert code == 0, log
+    assert figures["code"] == tuned
+
+
+def test_response_tune_voids_an_unordered_bank(tmp_path):
+    # bits 1 and 2 crossed: code 5 then adds less than code 3, on the search's own path
+    def cross(harness):
+        harness = harness.replace("vc1 code1 ", "vc1 code_swap ")
+        harness = harness.replace("vc2 code2 ", "vc2 code1 ")
+        return harness.replace("vc1 code_swap ", "vc1 code2 ")
+    code, figures, log = run_bench(tmp_path, "response", harness_edit=cross)
+    assert code != 0
+    assert "centre does not fall with the code" in log
+    assert "irr_db" not in figures
+
+
 def test_offset_known(tmp_path):
     for first, second in ((0.005, 0.008), (0.008, 0.005)):
         code, figures, log = run_bench(tmp_path / f"{first}", "offset",

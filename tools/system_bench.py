@@ -401,9 +401,11 @@ def core_deck(header, netlist, levels):
 
 def top_plan():
     """Times of the transient: tone switch, the two windows and the end, in seconds."""
+    # the slowest pole pair decays with about 0.21 us, so four periods after the last load or
+    # the tone flip put the transient more than 50 dB under the image
     period = 1 / TONE_HZ
-    return {"plus_start": 8 * period, "switch": 16 * period, "minus_start": 22 * period,
-            "cycles": 8, "stop": 30 * period}
+    return {"plus_start": 6 * period, "switch": 12 * period, "minus_start": 16 * period,
+            "cycles": 6, "stop": 22 * period}
 
 
 def top_deck(header, netlist, levels, vdd, words, data_file):
@@ -443,7 +445,7 @@ def top_deck(header, netlist, levels, vdd, words, data_file):
 
     saved = OUTPUTS + [f"xtop.{pin}" for pin in PINS + COMPLEMENTS]
     lines += [".control", "save " + " ".join(saved),
-              f"tran 2n {plan['stop']:g} 0 4n",
+              f"tran 4n {plan['stop']:g} 0 4n",
               "set wr_singlescale", "set wr_vecnames", "set numdgt=9",
               f"wrdata {data_file} " + " ".join(f"v({node})" for node in saved),
               ".endc", ".end", ""]
