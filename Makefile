@@ -15,6 +15,7 @@ build/ossiq_ctrl.spice: build/ossiq_ctrl.json tools/ctrl_spice.py
 test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/ossiq.toml
+	signoff run signoff/ossiq_crossings.toml
 
 unit: all
 	$(PYTHON) -m pytest -q tests
