@@ -26,7 +26,21 @@ build/ossiq_core_loops.spice: tools/loops_core.py spice/ossiq_core.spice spice/o
 	mkdir -p build
 	$(PYTHON) tools/loops_core.py --core spice/ossiq_core.spice --amp spice/ossiq_amp.spice --out $@
 
+CROSSINGS = ss_cold_nominal_rc ss_cold_low_rc ff_hot_low_vdd ff_hot_high_rc
+BLOCK_BENCHES = bias_ref atest_inshort atest_select amp_open amp_start
+
+crossings: all
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  for bench in $(BLOCK_BENCHES); do \
+	    signoff sim benches/blocks.toml $$bench --corner $$corner --samples 0 \
+	      > build/crossings/$$bench.$$corner.log 2>&1 || exit 1; \
+	    grep "^$$bench $$corner:" build/crossings/$$bench.$$corner.log; \
+	  done; \
+	done
+	signoff run signoff/ossiq_crossings.toml
+
 clean:
 	rm -rf build
 
-.PHONY: all ctrl loops test unit clean
+.PHONY: all ctrl loops test unit crossings clean

@@ -24,8 +24,9 @@ alter @vin2[sin] = [ 0 $pin_high 2.6meg 0 0 -90 ]
 alter @vqp2[sin] = [ 0 $pin_high 2.6meg 0 0 0 ]
 alter @vqn2[sin] = [ 0 $pin_high 2.6meg 0 0 180 ]
 
-* settle 10 us, then one whole 5 us period of 200 kHz
-tran 2n 15u 10u 2n
+* settle 4 us, then one whole 5 us period of 200 kHz
+* the slowest pole pair decays in about 0.21 us, and a 10 us settle gave the same im3 within 0.01 dB at ss_cold
+tran 2n 9u 4u 2n
 linearize v(outip) v(outin) v(outqp) v(outqn)
 .include spectrum.inc
 echo "im3_dbc = $&im3_dbc"
