@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import sys
 
 BANKS = ["i1p", "i1n", "q1p", "q1n", "i2p", "i2n", "q2p", "q2n"]
@@ -65,10 +66,40 @@ def netlist():
     return "\n".join(lines) + "\n"
 
 
-if __name__ == "__main__":
+def site_table():
+    # the kit's first MIM terminal is the top plate, so the group net (f or g) is drawn
+    # on the top plate and a_BANK on the bottom plate
+    cells = placement()
+    lines = ["# row col bottom top"]
+    for row in range(GRID):
+        for col in range(GRID):
+            site = cells.get((row, col))
+            if site is None:
+                bottom = top = "vss"
+            else:
+                bank, group = site
+                bottom, top = f"a_{BANKS[bank]}", f"{group}_{BANKS[bank]}"
+            lines.append(f"{row} {col} {bottom} {top}")
+    return "\n".join(lines) + "\n"
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("output", nargs="?", help="netlist file (default: stdout)")
+    parser.add_argument("--sites", help="also write the site table for the layout script")
+    options = parser.parse_args(arguments)
+
     text = netlist()
-    if len(sys.argv) > 1:
-        with open(sys.argv[1], "w") as handle:
+    if options.output:
+        with open(options.output, "w") as handle:
             handle.write(text)
-    else:
+    elif not options.sites:
         sys.stdout.write(text)
+
+    if options.sites:
+        with open(options.sites, "w") as handle:
+            handle.write(site_table())
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
