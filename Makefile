@@ -1,7 +1,10 @@
 PYTHON ?= python3
 YOSYS ?= yosys
+MAGIC ?= magic
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: ctrl loops
+all: ctrl loops layout
 
 ctrl: build/ossiq_ctrl.spice
 
@@ -25,7 +28,26 @@ build/ossiq_core_loops.spice: tools/loops_core.py spice/ossiq_core.spice spice/o
 	mkdir -p build
 	$(PYTHON) tools/loops_core.py --core spice/ossiq_core.spice --amp spice/ossiq_amp.spice --out $@
 
+layout: build/gds/ossiq_caparray.gds
+
+build/layout/ossiq_caparray.sites: tools/caparray_gen.py
+	mkdir -p build/layout
+	$(PYTHON) tools/caparray_gen.py --sites $@
+
+# magic falls back to its prompt on a script error, so stdin is closed and the gds checked
+build/gds/ossiq_caparray.gds: layout/ossiq_caparray.tcl build/layout/ossiq_caparray.sites
+	mkdir -p build/gds
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ossiq_caparray.tcl \
+		< /dev/null > build/layout/ossiq_caparray.log 2>&1
+	test -s $@
+
+plots: doc/ossiq_caparray.png
+
+doc/ossiq_caparray.png: build/gds/ossiq_caparray.gds tools/gds_png.py
+	$(KLAYOUT_PYTHON) tools/gds_png.py build/gds/ossiq_caparray.gds $@
+
 clean:
 	rm -rf build
 
-.PHONY: all ctrl loops test unit clean
+.PHONY: all ctrl loops layout plots test unit clean

@@ -1,0 +1,46 @@
+import argparse
+import sys
+
+import klayout.lay as lay
+
+# sky130 layer, datatype and colour, drawn bottom to top
+LAYERS = [
+    ("met3", 70, 20, 0x4060c0),
+    ("capm", 89, 44, 0xd0a030),
+    ("met4", 71, 20, 0x40a060),
+    ("via3", 70, 44, 0xe04040),
+]
+
+
+def render(gds, png, size):
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(gds, True)
+    view.clear_layers()
+    for name, layer, datatype, colour in LAYERS:
+        properties = lay.LayerPropertiesNode()
+        properties.source = f"{layer}/{datatype}@1"
+        properties.name = name
+        properties.fill_color = colour
+        properties.frame_color = colour
+        properties.dither_pattern = 0
+        properties.transparent = True
+        view.insert_layer(view.end_layers(), properties)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, size, size)
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    parser.add_argument("png")
+    parser.add_argument("--size", type=int, default=900)
+    options = parser.parse_args(arguments)
+    render(options.gds, options.png, options.size)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
