@@ -123,44 +123,4 @@ cwb21 ig6a vss 40f
 cwb22 ig6b vss 40f
 cwb23 ic6a vss 40f
 cwb24 ic6b vss 40f
-cwf1 fi1p vss 10f
-cwf2 fi1n vss 10f
-cwf3 fq1p vss 10f
-cwf4 fq1n vss 10f
-cwf5 fi2p vss 10f
-cwf6 fi2n vss 10f
-cwf7 fq2p vss 10f
-cwf8 fq2n vss 10f
-cwg1 g1i1p vss 10f
-cwg2 g2i1p vss 10f
-cwg3 g4i1p vss 10f
-cwg4 g8i1p vss 10f
-cwg5 g1i1n vss 10f
-cwg6 g2i1n vss 10f
-cwg7 g4i1n vss 10f
-cwg8 g8i1n vss 10f
-cwg9 g1q1p vss 10f
-cwg10 g2q1p vss 10f
-cwg11 g4q1p vss 10f
-cwg12 g8q1p vss 10f
-cwg13 g1q1n vss 10f
-cwg14 g2q1n vss 10f
-cwg15 g4q1n vss 10f
-cwg16 g8q1n vss 10f
-cwg17 g1i2p vss 10f
-cwg18 g2i2p vss 10f
-cwg19 g4i2p vss 10f
-cwg20 g8i2p vss 10f
-cwg21 g1i2n vss 10f
-cwg22 g2i2n vss 10f
-cwg23 g4i2n vss 10f
-cwg24 g8i2n vss 10f
-cwg25 g1q2p vss 10f
-cwg26 g2q2p vss 10f
-cwg27 g4q2p vss 10f
-cwg28 g8q2p vss 10f
-cwg29 g1q2n vss 10f
-cwg30 g2q2n vss 10f
-cwg31 g4q2n vss 10f
-cwg32 g8q2n vss 10f
 .ends
