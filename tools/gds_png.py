@@ -3,12 +3,12 @@ import sys
 
 import klayout.lay as lay
 
-# sky130 layer, datatype and colour, drawn bottom to top
+# sky130 layer, datatype, colour and stipple, drawn bottom to top; via3 is left out
+# because the cuts under every top plate hide the plate
 LAYERS = [
-    ("met3", 70, 20, 0x4060c0),
-    ("capm", 89, 44, 0xd0a030),
-    ("met4", 71, 20, 0x40a060),
-    ("via3", 70, 44, 0xe04040),
+    ("met3", 70, 20, 0x3050c0, 0),
+    ("capm", 89, 44, 0xe0b040, 0),
+    ("met4", 71, 20, 0x208040, 5),
 ]
 
 
@@ -19,14 +19,13 @@ def render(gds, png, size):
     view.set_config("text-visible", "false")
     view.load_layout(gds, True)
     view.clear_layers()
-    for name, layer, datatype, colour in LAYERS:
+    for name, layer, datatype, colour, stipple in LAYERS:
         properties = lay.LayerPropertiesNode()
         properties.source = f"{layer}/{datatype}@1"
         properties.name = name
         properties.fill_color = colour
         properties.frame_color = colour
-        properties.dither_pattern = 0
-        properties.transparent = True
+        properties.dither_pattern = stipple
         view.insert_layer(view.end_layers(), properties)
     view.max_hier()
     view.zoom_fit()
