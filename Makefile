@@ -1,7 +1,10 @@
 PYTHON ?= python3
 YOSYS ?= yosys
+MAGIC ?= magic
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: ctrl loops
+all: ctrl loops layout
 
 ctrl: build/ossiq_ctrl.spice
 
@@ -15,6 +18,7 @@ build/ossiq_ctrl.spice: build/ossiq_ctrl.json tools/ctrl_spice.py
 test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/ossiq.toml
+	signoff run signoff/ossiq_caparray.toml
 	signoff run signoff/ossiq_crossings.toml
 
 unit: all
@@ -25,6 +29,25 @@ loops: build/ossiq_core_loops.spice
 build/ossiq_core_loops.spice: tools/loops_core.py spice/ossiq_core.spice spice/ossiq_amp.spice
 	mkdir -p build
 	$(PYTHON) tools/loops_core.py --core spice/ossiq_core.spice --amp spice/ossiq_amp.spice --out $@
+
+layout: build/gds/ossiq_caparray.gds
+
+build/layout/ossiq_caparray.sites: tools/caparray_gen.py
+	mkdir -p build/layout
+	$(PYTHON) tools/caparray_gen.py --sites $@
+
+# magic falls back to its prompt on a script error, so stdin is closed and the gds checked
+build/gds/ossiq_caparray.gds: layout/ossiq_caparray.tcl build/layout/ossiq_caparray.sites
+	mkdir -p build/gds
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ossiq_caparray.tcl \
+		< /dev/null > build/layout/ossiq_caparray.log 2>&1
+	test -s $@
+
+plots: doc/ossiq_caparray.png
+
+doc/ossiq_caparray.png: build/gds/ossiq_caparray.gds tools/gds_png.py
+	$(KLAYOUT_PYTHON) tools/gds_png.py build/gds/ossiq_caparray.gds $@
 
 CROSSINGS = ss_cold_nominal_rc ss_cold_low_rc ff_hot_low_vdd ff_hot_high_rc
 BLOCK_BENCHES = bias_ref atest_inshort atest_select amp_open amp_start
@@ -38,9 +61,10 @@ crossings: all
 	    grep "^$$bench $$corner:" build/crossings/$$bench.$$corner.log; \
 	  done; \
 	done
+	signoff run signoff/ossiq_caparray.toml
 	signoff run signoff/ossiq_crossings.toml
 
 clean:
 	rm -rf build
 
-.PHONY: all ctrl loops test unit crossings clean
+.PHONY: all ctrl loops layout plots test unit crossings clean
