@@ -76,8 +76,8 @@ Review of the first transistor netlists
    * - L1
      - The slow-RC corner tuned to code 0, the end of the range.
      - high
-     - Not fixed yet. The bank is to be re-centred.
-     - response bench prints the tuned code; listed as pending
+     - Every bank has 15 fixed units in place of 16, which moves every tuned code up by one. The locked corners tune to codes 1 to 14 and the crossings to codes 1 to 13, so each has at least one code left at both ends.
+     - response bench prints the tuned code at every corner; ``signoff/ossiq_crossings.toml`` runs it at four crossings
    * - L2
      - Kit MOS written with m=N alone get the mismatch of one finger, about √N too large.
      - high
@@ -86,12 +86,12 @@ Review of the first transistor netlists
    * - L3
      - No operating point of the core converged directly. Each fell back to a transient operating point, about 8 s each.
      - medium
-     - Off capacitor groups and off Miller groups are held low by weak pull-downs. The code complements come from the controller as inputs of the core, so no inverter inside the core has to be found by Newton, and the benches start Newton from the working point with a nodeset (signal nodes at 1.0 V, bias nodes, logic levels). The operating points of the tuning search converge directly at all four corners.
-     - every bench log (no gmin or source stepping); ``doc/failures.rst``
+     - Off capacitor groups and off Miller groups are held low by weak pull-downs. The code complements come from the controller as inputs of the core, so no inverter inside the core has to be found by Newton, and the benches start Newton from the working point with a nodeset (signal nodes at 1.0 V, bias nodes, first stages relative to vdd). The test mux's select complements are left to Newton, because a fixed guess for them is wrong for every selected tap.
+     - rows op_direct (response bench, the code search) and op_direct_taps (offset bench, input short and taps), which count every step of gmin stepping, source stepping or transient operating point in the run's log
    * - L4
      - A response run cost about 190 s of CPU at tt, so a sign-off run did not fit in CI.
      - high
-     - The bank switches are one device per group, the code complements come from the controller, and the operating point converges directly. A response run now takes 10 to 15 s at every corner.
+     - The bank switches are one device per group, the code complements come from the controller, and the operating point converges directly. The code search halves the code range and visits four or five codes in place of sixteen, and voids the run if a visited code breaks the order of the centres. The im3 and system transients settle for four periods of the slowest pole pair, not ten or more.
      - ``doc/cpu_time.rst``
    * - L5
      - Noise at ss_hot was 126.5 µV against 120 µV.
@@ -139,5 +139,6 @@ Second review of the plan
    * - C5
      - Image rejection and noise can be closed on the schematic array, while the specification takes them with the extracted array.
      - medium
-     - Not built yet. The array is still schematic, and every figure says so.
-     - listed as pending
+     - The array is drawn in Magic from the placement script's site table, with a dummy ring and routing that gives an I bank and its Q bank the same wires. ``signoff/ossiq.toml`` gives the array its layout, so every bench that simulates ossiq_core runs on the extracted array.
+     - ``signoff/ossiq_caparray.toml`` (DRC, LVS, row array_iq, fault caparray_track_end); every row of ``signoff/ossiq.toml``
+
