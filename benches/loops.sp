@@ -2,6 +2,9 @@ loops: differential and common-mode loop gain of each opamp in the filter
 .include ../build/ossiq_core_loops.spice
 .include harness.inc
 
+* every ac sweep repeats the .op, whose nodeset rows cost about half as much under klu
+.option klu
+
 .control
 .include tune.inc
 .include cmcheck.inc

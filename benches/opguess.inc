@@ -6,10 +6,11 @@
 .nodeset v(xdut.ic1a)=0.78 v(xdut.ic1b)=0.78 v(xdut.ic2a)=0.78 v(xdut.ic2b)=0.78 v(xdut.ic3a)=0.78 v(xdut.ic3b)=0.78 v(xdut.ic4a)=0.78 v(xdut.ic4b)=0.78 v(xdut.ic5a)=0.78 v(xdut.ic5b)=0.78 v(xdut.ic6a)=0.78 v(xdut.ic6b)=0.78
 .nodeset v(xdut.xshort.shortb0)={vdd} v(xdut.xshort.shortb)={vdd} v(xdut.xshort.shorton)=0
 .nodeset v(xdut.xmux.selb0)={vdd} v(xdut.xmux.selb1)={vdd} v(xdut.xmux.selb2)={vdd} v(xdut.xmux.selb3)={vdd}
-* first stages and cmfb outputs of every amplifier, which mismatch moves enough to lose newton
-.nodeset v(xdut.xa1.xopamp.firstn)={vdd-1.1} v(xdut.xa1.xopamp.firstp)={vdd-1.1} v(xdut.xa1.cmfb)={vdd-1.23}
-.nodeset v(xdut.xa2.xopamp.firstn)={vdd-1.1} v(xdut.xa2.xopamp.firstp)={vdd-1.1} v(xdut.xa2.cmfb)={vdd-1.23}
-.nodeset v(xdut.xa3.xopamp.firstn)={vdd-1.1} v(xdut.xa3.xopamp.firstp)={vdd-1.1} v(xdut.xa3.cmfb)={vdd-1.23}
-.nodeset v(xdut.xa4.xopamp.firstn)={vdd-1.1} v(xdut.xa4.xopamp.firstp)={vdd-1.1} v(xdut.xa4.cmfb)={vdd-1.23}
-.nodeset v(xdut.xa5.xopamp.firstn)={vdd-1.1} v(xdut.xa5.xopamp.firstp)={vdd-1.1} v(xdut.xa5.cmfb)={vdd-1.23}
-.nodeset v(xdut.xa6.xopamp.firstn)={vdd-1.1} v(xdut.xa6.xopamp.firstp)={vdd-1.1} v(xdut.xa6.cmfb)={vdd-1.23}
+* first stages, cmfb outputs and cmfb tails of every amplifier, which mismatch moves enough to lose newton
+* without the tail seed the cmfb pair starts off, and newton falls back to gmin stepping at tt
+.nodeset v(xdut.xa1.xopamp.firstn)={vdd-1.1} v(xdut.xa1.xopamp.firstp)={vdd-1.1} v(xdut.xa1.cmfb)={vdd-1.2} v(xdut.xa1.xcmfb.tail)=0.27
+.nodeset v(xdut.xa2.xopamp.firstn)={vdd-1.1} v(xdut.xa2.xopamp.firstp)={vdd-1.1} v(xdut.xa2.cmfb)={vdd-1.2} v(xdut.xa2.xcmfb.tail)=0.27
+.nodeset v(xdut.xa3.xopamp.firstn)={vdd-1.1} v(xdut.xa3.xopamp.firstp)={vdd-1.1} v(xdut.xa3.cmfb)={vdd-1.2} v(xdut.xa3.xcmfb.tail)=0.27
+.nodeset v(xdut.xa4.xopamp.firstn)={vdd-1.1} v(xdut.xa4.xopamp.firstp)={vdd-1.1} v(xdut.xa4.cmfb)={vdd-1.2} v(xdut.xa4.xcmfb.tail)=0.27
+.nodeset v(xdut.xa5.xopamp.firstn)={vdd-1.1} v(xdut.xa5.xopamp.firstp)={vdd-1.1} v(xdut.xa5.cmfb)={vdd-1.2} v(xdut.xa5.xcmfb.tail)=0.27
+.nodeset v(xdut.xa6.xopamp.firstn)={vdd-1.1} v(xdut.xa6.xopamp.firstp)={vdd-1.1} v(xdut.xa6.cmfb)={vdd-1.2} v(xdut.xa6.xcmfb.tail)=0.27
