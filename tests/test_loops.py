@@ -104,11 +104,26 @@ def standin_core(settings):
     return text
 
 
-def run_loops(tmp_path, settings, edit=None):
+def miller_core(settings):
+    """The ideal core with amplifiers whose miller banks switch on the code complements."""
+    text = (ROOT / "tests/cases/ideal_core.spice").read_text()
+    amplifier = (ROOT / "tests/cases/miller_amp.spice").read_text()
+    text = text.replace(".subckt ossiq_core", amplifier + "\n.subckt ossiq_core", 1)
+    for old, new in INSTANCES.items():
+        pattern = rf"^{old} (.*) code0 code1 code2 code3 vdd ideal_integrator cu=\{{unit\}}$"
+        extra = " ".join(f"{key}={value}" for key, value in settings.get(new, {}).items())
+        replacement = (rf"{new} \1 code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd "
+                       rf"miller_integrator cu={{unit}} {extra}")
+        text, count = re.subn(pattern, replacement, text, count=1, flags=re.M)
+        assert count == 1, old
+    return text
+
+
+def run_loops(tmp_path, settings, edit=None, core=standin_core):
     work = tmp_path / "benches"
     tmp_path.mkdir(parents=True, exist_ok=True)
     shutil.copytree(ROOT / "benches", work)
-    (tmp_path / "standin_core.spice").write_text(standin_core(settings))
+    (tmp_path / "standin_core.spice").write_text(core(settings))
     deck = (work / "loops.sp").read_text()
     assert CORE_LINE in deck
     deck = deck.replace(CORE_LINE, ".param vdd=1.8\n.include ../standin_core.spice")
@@ -146,6 +161,35 @@ def test_loops_covers_three_codes(tmp_path):
     codes = {int(value) for value in re.findall(r"margin: xa1 diff code (\d+)", log)}
     assert codes == {0, 15, tuned}
     assert len(re.findall(r"^margin: ", log, flags=re.M)) == 12 * len(codes)
+
+
+def miller_margin(amplifier, code):
+    """Margin of the miller stand-in with 100 MHz second pole, its first pole following the code."""
+    return integrator_margin(1e4, 1e4 * 31 / (16 + code), 1e8, (16 + code) * UNIT, *NETWORK[amplifier])
+
+
+def test_loops_steps_miller_banks(tmp_path):
+    code, figures, log = run_loops(tmp_path, {"xa2": {"p2": "100meg"}}, core=miller_core)
+    assert code == 0, log
+    margins = re.findall(r"^margin: xa2 diff code (\d+) (\S+) deg", log, flags=re.M)
+    assert {int(c) for c, _ in margins} == {0, 15, int(figures["code"])}
+    for c, margin in margins:
+        assert float(margin) == pytest.approx(miller_margin("xa2", int(c)), abs=0.5)
+    assert figures["pm_diff_deg"] == pytest.approx(miller_margin("xa2", 0), abs=0.5)
+    assert re.search(r"worst differential: xa2 diff code 0$", log, flags=re.M)
+
+
+def test_loops_complement_slip_is_seen(tmp_path):
+    # a bench that leaves codeb[3:0] at the tuned code holds the miller banks there
+    def slip(deck):
+        deck, count = re.subn(r"^\s*alter vcb\d dc = .*$", "", deck, flags=re.M)
+        assert count == 4
+        return deck
+    code, figures, log = run_loops(tmp_path, {"xa2": {"p2": "100meg"}}, edit=slip, core=miller_core)
+    assert code == 0, log
+    codes = (0, 15, int(figures["code"]))
+    expected = min(miller_margin("xa2", c) for c in codes)
+    assert abs(figures["pm_diff_deg"] - expected) > 2
 
 
 def test_loops_without_crossing_is_void(tmp_path):
