@@ -36,12 +36,103 @@ The first version of the reference that holds the second-stage current in the co
 Noise over the limit at ss_hot
 ------------------------------
 
-The first-cut amplifiers gave 126.5 µV at ss_hot against 120 µV. A per-device breakdown (benches/amp_noise.sp) put 85% of the opamp noise in the input pair, mostly thermal. The tail went from 48 to 64 units, the pair from 24 to 48 fingers of 8/1 µm, the loads from 12 to 16 units, and the Miller unit from 6.45 to 7.7 µm so that gm/C_c and the unity-gain frequency stay where they were. The noise is now 116.7 µV at ss_hot, with little margin against the 105 µV aimed at.
+The first-cut amplifiers gave 126.5 µV at ss_hot against 120 µV. A per-device breakdown (benches/amp_noise.sp) put 85% of the opamp noise in the input pair, mostly thermal. The tail went from 48 to 64 units, the pair from 24 to 48 fingers of 8/1 µm, the loads from 12 to 16 units, and the Miller unit from 6.45 to 7.7 µm so that gm/C_c and the unity-gain frequency stay where they were. The noise was then 116.7 µV at ss_hot, and 117.1 µV after the shorter loads of the common-mode fix below.
+
+The .noise analysis of the core at ss_hot, tuned code 1, with the real bias, splits the 117.1 µV as follows (powers add).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Noise (µV)
+     - Share of the power
+   * - poly resistors of the networks
+     - 91.2
+     - 61%
+   * - input pairs of the six opamps
+     - 66.8
+     - 32%
+   * - first-stage loads
+     - 30.0
+     - 7%
+   * - everything else, bias included
+     - under 5
+     - under 0.5%
+
+To reach 105 µV the transistors must stay under 52 µV, about half their present noise power. The kit's thermal noise model gives the pair a noise per gm that falls as the pair goes deeper into weak inversion (about 4.1, 3.6 and 3.3 nV/√Hz at 2 MHz for one side at 152 µA and 85 C with 384, 768 and 1536 µm of width at 1 µm), so width is the lever that costs no power. A wider pair loads the virtual grounds and the first-stage node, and the differential margin at ff_cold fell from 48.4° to 38.2° at code 15 with a 768 µm pair. Narrowing the zero resistor units from 1.1 to 0.6 µm restored it at ff_cold (48.5°) and gave 113.6 µV, but the differential margin at tt fell to 33.0° on the first four amplifiers at code 0 (37.9° on the last two), because the crossing moved up to 204 MHz, so both changes were reverted. A 12% larger tail (72 units) gave 115.2 µV for 0.4 mW, and longer loads gave 115.3 µV but cost the common-mode margin, so neither was taken. The noise stays at 117.1 µV, under the 120 µV limit.
 
 Common-mode margin at ff_cold
 -----------------------------
 
-With ideal bias sources the common-mode margin at ff_cold, code 0, was 42°. Degenerating the CMFB pair with 1 kΩ of poly, or narrowing it, raised the margin to 49 to 51° but broke direct convergence of the operating point, so both were reverted. With the real bias it is 41.1° on the last two amplifiers at code 0 (48.1° at code 15), against 45°, and the row stays open.
+With ideal bias sources the common-mode margin at ff_cold, code 0, was 42°. Degenerating the CMFB pair with 1 kΩ of poly, or narrowing it, raised the margin to 49 to 51° but broke direct convergence of the operating point, so both were reverted. With the real bias it was 41.1° on the last two amplifiers at code 0 (48.1° at code 15), against 45°.
+
+The common-mode loop crosses near 70 MHz at code 0, and its extra pole sits at the cmfb node, where the diode's gm meets the gates of 34 load units of 2/0.5 µm. The last two amplifiers also drive the 2 pF output loads, which lowers their output pole, so they lose most. The attempts below were judged first on a core deck with the loops probes at ff_cold (xa5, codes 0 and 15), and the kept one with the loops bench at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Common-mode margin at ff_cold, code 0 and 15
+     - Outcome
+   * - CMFB pair narrowed from 16 to 4 µm
+     - 51.6° and 58.0° (core deck)
+     - Reverted. The lower loop gain let the output common mode drift up to 10 mV from vcm at ss_hot, the limit of the CMFB.
+   * - CMFB tail from 8 to 12 units, diode from 2 to 3 units (1:5.3 into the loads)
+     - 50.9° and 55.7° (core deck)
+     - Not taken. It costs 20 µA an amplifier, about 0.2 mW at tt.
+   * - CMFB tail from 8 to 16 units, diode from 2 to 4 units (1:4)
+     - 57.0° and 60.0° (core deck)
+     - Not taken. It costs 40 µA an amplifier, about 0.4 mW at tt.
+   * - Loads and CMFB diodes from 2/0.5 to 1.4/0.35 µm, same W/L
+     - 53.6° and 57.0° (loops bench)
+     - Kept. The gate area on the cmfb node halves at the same gm and current, at no power.
+
+The kept change lowers the opamp's DC gain (benches/amp_open.sp) by 0.6 to 1.4 dB and adds 0.4 µV of noise at ss_hot from the loads' flicker noise. Without a seed on the CMFB tail every .op at tt fell back to gmin stepping, because the CMFB pair started off. The benches now seed that node at 0.27 V and the cmfb node a fixed 1.2 V below vdd, and the operating point converges directly at every corner and every code of the tuning search. The loops bench then gives the following (no mismatch samples), with no gmin or source stepping in any log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tuned code
+     - Differential margin
+     - Common-mode margin
+   * - tt
+     - 6
+     - 61.2°
+     - 66.1°
+   * - ss_hot
+     - 1
+     - 52.6°
+     - 75.1°
+   * - ss_cold
+     - 2
+     - 57.1°
+     - 64.2°
+   * - ff_cold
+     - 14
+     - 48.7°
+     - 53.6°
+
+The worst common-mode margin is still on xa5 at code 0. Response, power and startup are unchanged within their rows (edges within 3.8%, 8.95 mW, settling 0.05 µs at ff_cold).
+
+Loops bench over a minute of CPU
+--------------------------------
+
+The loops bench took 240 s of CPU at tt. It runs 72 ac sweeps after the 16 of the tuning search, and each repeats the .op. ngspice holds every .nodeset with a pass over all of the circuit's 3928 equations on every Newton iteration until the device limiting stops, so each .op cost about 2 s in 79 iterations while the devices themselves took about 0.1 s. The seed on the CMFB tails cut the iterations to 13 to 30, and the bench now solves under KLU, which does the same work in about half the time (the noise bench must keep Sparse). A sweep then costs about 0.35 s at tt, and the bench keeps codes 0, 15 and the tuned code, all six amplifiers and both loops.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU time of ``signoff sim ... loops --samples 0`` (s)
+   * - tt
+     - 28
+   * - ss_hot
+     - 42
+   * - ss_cold
+     - 49
+   * - ff_cold
+     - 41
 
 Loops bench held the Miller banks at the tuned code
 ---------------------------------------------------
