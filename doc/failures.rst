@@ -113,7 +113,7 @@ The kept change lowers the opamp's DC gain (benches/amp_open.sp) by 0.6 to 1.4 d
      - 48.7°
      - 53.6°
 
-The worst common-mode margin is still on xa5 at code 0. Response, power and startup are unchanged within their rows (edges within 3.8%, 8.95 mW, settling 0.05 µs at ff_cold).
+The worst common-mode margin is still on xa5 at code 0. Response, power and startup stay within their rows (edges within 3.8%, 8.95 mW at tt, settling under 0.08 µs at every corner), and the worst output offset of ten mismatch samples at ff_cold is 4.9 mV. With mismatch the output common mode of those samples lies 9 to 20 mV from vcm, about as far as with the former loads (11 to 22 mV over ten seeds of a core deck at ff_cold).
 
 Loops bench over a minute of CPU
 --------------------------------
