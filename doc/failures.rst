@@ -138,3 +138,56 @@ Loops bench held the Miller banks at the tuned code
 ---------------------------------------------------
 
 After the code complements became inputs of the core, the loops bench still stepped only code[3:0] to codes 0 and 15. The Miller banks switch on the complements alone, so they stayed at the tuned code, and the bench reported 47.3° at ff_cold where the real margin at code 0 is 41.1°. The bench now sets the complements with the code, as the tuning search does.
+
+Margins and noise lost on the extracted array
+---------------------------------------------
+
+With the drawn array in place of the schematic one, the sign-off run of the merged design (``signoff run signoff/ossiq.toml``, 2026-12-22) gave 40.9° differential and 44.3° common-mode margin at ff_cold, on xa5 and xa6 at codes 15 and 0, where the schematic array gives 48.8° and 53.9° (the same design, ``signoff sim ... loops --corner ff_cold --schematic``). Noise at ss_hot rose from 117.1 µV to 122.0 µV, and the lower edge error at ss_hot from 3.6% to 4.9%. Extraction gives each bank three kinds of parasitics that the schematic lacks:
+
+- about 30 fF a unit between the plates, because Magic's sky130A rules count the metal 4 over metal 3 overlap inside the MIM (4.5% more integrating capacitance in the biquad than in stage 1),
+- 0.4 to 0.7 pF from each bank's bottom plate and tracks to the substrate and vss,
+- 440 to 670 fF between the tracks of neighbouring banks, which run side by side at a 1 µm pitch through all 17 channels (for example ``a_i1n`` to ``a_i1p`` and ``f_i1n`` to ``f_i1p``).
+
+Each was tried alone on ``loops`` at ff_cold and ``noise`` at ss_hot (no mismatch samples):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Differential, common-mode margin at ff_cold
+     - Noise at ss_hot
+     - Result
+   * - schematic array with every unit 4.5% larger
+     - 48.5°, 53.9°
+     - 119.1 µV
+     - the plate overlap explains about 2 µV of noise and 0.7% of lower edge error at ss_hot, and none of the margin
+   * - schematic array, 450 fF on every output node, or on every f node
+     - 47.2°, 51.5°, or 47.9°, 51.8°
+     -
+     - ground capacitance explains about 1.5° of it
+   * - drawn array with a 2 µm track pitch (coupling 386 fF and 277 fF)
+     - 41.5°, 44.3°
+     - 120.6 µV
+     - not taken, 47% taller for 0.6°
+   * - drawn array with a vss shield between every two tracks (coupling 124 fF and 215 fF, 1.3 pF to vss on each output)
+     - 40.9°, 39.0°
+     - 121.0 µV
+     - not taken
+   * - zero resistor units 1.1 to 0.9 µm
+     - 45.8°, 48.5°
+     -
+     - 38.7° at ss_hot, code 0, on stage 1 (52.7° before), so reverted
+   * - zero resistor units 1.1 to 0.8 µm
+     - 48.3°, 50.4°
+     -
+     - 32.3° at ss_hot, reverted
+   * - zero resistor units 0.9 µm and Miller unit 8.0 µm
+     - 47.9°, 51.2°
+     -
+     - 39.0° at ss_hot, reverted
+   * - Miller unit 7.7 to 8.2 µm
+     - 44.0°, 48.5°
+     -
+     - short of 45°, and the unity-gain frequency moves off the lead resistors' value
+
+A larger zero resistor recovers the biquad amplifiers at ff_cold but moves the crossing of the stage-1 amplifiers at ss_hot, code 0, up to about 236 MHz, where their phase is gone. The two stages need their own compensation, which the shared amplifier cell does not allow yet. The rows pm_diff and pm_cm at ff_cold and noise at ss_hot stay open with their figures on the extracted array.
