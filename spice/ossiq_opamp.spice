@@ -1,4 +1,4 @@
-.subckt ossiq_opamp inp inn outp outn cmfb cm zg ibg ibc code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss
+.subckt ossiq_opamp inp inn outp outn cmfb cm zg ibg ibc code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss zwidth=1.1
 
 * bias receivers
 * 2/1 um unit at 5 uA, long so the tail ratio holds at low drain voltage
@@ -43,12 +43,14 @@ xmgatep3 gate3 codeb3 zg vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xmgaten3 gate3 codeb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * miller bank at outp
-* each group's series switch is its zero resistor, one 1.1/0.5 um triode unit per capacitor unit, sized for the phase margin at codes 0 and 15, so rz*c is the same in every group and the zero does not move with the code
-xmzeropf firstn zg toppf vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 m=16 mult=16 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xmzerop1 firstn gate0 topp1 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xmzerop2 firstn gate1 topp2 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 m=2 mult=2 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xmzerop4 firstn gate2 topp4 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 m=4 mult=4 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xmzerop8 firstn gate3 topp8 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 m=8 mult=8 ad=0.319 as=0.319 pd=2.78 ps=2.78
+* each group's series switch is its zero resistor, one zwidth/0.5 um triode unit per capacitor unit, so rz*c is the same in every group and the zero does not move with the code
+* 1.1 um suits the stage 1 load at codes 0 and 15. The biquad amplifiers drive the drawn array, whose
+* track coupling lowers their output pole, and take 0.8 um so that the zero moves down to meet it.
+xmzeropf firstn zg toppf vss sky130_fd_pr__nfet_01v8 w={zwidth} l=0.5 m=16 mult=16 ad={0.29*zwidth} as={0.29*zwidth} pd={2*zwidth+0.58} ps={2*zwidth+0.58}
+xmzerop1 firstn gate0 topp1 vss sky130_fd_pr__nfet_01v8 w={zwidth} l=0.5 ad={0.29*zwidth} as={0.29*zwidth} pd={2*zwidth+0.58} ps={2*zwidth+0.58}
+xmzerop2 firstn gate1 topp2 vss sky130_fd_pr__nfet_01v8 w={zwidth} l=0.5 m=2 mult=2 ad={0.29*zwidth} as={0.29*zwidth} pd={2*zwidth+0.58} ps={2*zwidth+0.58}
+xmzerop4 firstn gate2 topp4 vss sky130_fd_pr__nfet_01v8 w={zwidth} l=0.5 m=4 mult=4 ad={0.29*zwidth} as={0.29*zwidth} pd={2*zwidth+0.58} ps={2*zwidth+0.58}
+xmzerop8 firstn gate3 topp8 vss sky130_fd_pr__nfet_01v8 w={zwidth} l=0.5 m=8 mult=8 ad={0.29*zwidth} as={0.29*zwidth} pd={2*zwidth+0.58} ps={2*zwidth+0.58}
 * 7.7 um unit, 124 fF, sets gm/c near 175 MHz at code 6
 xcmillpf_0 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 xcmillpf_1 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
@@ -83,12 +85,14 @@ xcmillp8_6 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 xcmillp8_7 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 
 * miller bank at outn
-* each group's series switch is its zero resistor, one 1.1/0.5 um triode unit per capacitor unit, sized for the phase margin at codes 0 and 15, so rz*c is the same in every group and the zero does not move with the code
-xmzeronf firstp zg topnf vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 m=16 mult=16 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xmzeron1 firstp gate0 topn1 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xmzeron2 firstp gate1 topn2 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 m=2 mult=2 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xmzeron4 firstp gate2 topn4 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 m=4 mult=4 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xmzeron8 firstp gate3 topn8 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 m=8 mult=8 ad=0.319 as=0.319 pd=2.78 ps=2.78
+* each group's series switch is its zero resistor, one zwidth/0.5 um triode unit per capacitor unit, so rz*c is the same in every group and the zero does not move with the code
+* 1.1 um suits the stage 1 load at codes 0 and 15. The biquad amplifiers drive the drawn array, whose
+* track coupling lowers their output pole, and take 0.8 um so that the zero moves down to meet it.
+xmzeronf firstp zg topnf vss sky130_fd_pr__nfet_01v8 w={zwidth} l=0.5 m=16 mult=16 ad={0.29*zwidth} as={0.29*zwidth} pd={2*zwidth+0.58} ps={2*zwidth+0.58}
+xmzeron1 firstp gate0 topn1 vss sky130_fd_pr__nfet_01v8 w={zwidth} l=0.5 ad={0.29*zwidth} as={0.29*zwidth} pd={2*zwidth+0.58} ps={2*zwidth+0.58}
+xmzeron2 firstp gate1 topn2 vss sky130_fd_pr__nfet_01v8 w={zwidth} l=0.5 m=2 mult=2 ad={0.29*zwidth} as={0.29*zwidth} pd={2*zwidth+0.58} ps={2*zwidth+0.58}
+xmzeron4 firstp gate2 topn4 vss sky130_fd_pr__nfet_01v8 w={zwidth} l=0.5 m=4 mult=4 ad={0.29*zwidth} as={0.29*zwidth} pd={2*zwidth+0.58} ps={2*zwidth+0.58}
+xmzeron8 firstp gate3 topn8 vss sky130_fd_pr__nfet_01v8 w={zwidth} l=0.5 m=8 mult=8 ad={0.29*zwidth} as={0.29*zwidth} pd={2*zwidth+0.58} ps={2*zwidth+0.58}
 * 7.7 um unit, 124 fF, sets gm/c near 175 MHz at code 6
 xcmillnf_0 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 xcmillnf_1 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7

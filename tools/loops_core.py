@@ -39,6 +39,12 @@ def logical_lines(text):
     return lines
 
 
+def cell_of(tokens):
+    """Subcircuit name of an instance line, before any parameter assignments."""
+    names = [token for token in tokens[1:] if "=" not in token]
+    return names[-1] if names else None
+
+
 def probed_amp(amp_text):
     """Return the ossiq_amp subcircuit renamed, with its opamp outputs behind probes."""
     lines = logical_lines(amp_text)
@@ -57,7 +63,7 @@ def probed_amp(amp_text):
     body[0] = body[0].replace(AMP, PROBED, 1)
 
     opamps = [i for i, line in enumerate(body)
-              if line.lower().startswith("x") and line.split()[-1] == OPAMP]
+              if line.lower().startswith("x") and cell_of(line.split()) == OPAMP]
     if len(opamps) != 1:
         raise LoopsError(f"expected one {OPAMP} in {AMP}, found {len(opamps)}")
     tokens = body[opamps[0]].split()
@@ -87,8 +93,8 @@ def loops_core(core_text, amp_text, spice_dir):
                 out.append(f".include {spice_dir}/{Path(name).name}")
             continue
         tokens = line.split()
-        if line.lower().startswith("x") and tokens and tokens[-1] == AMP:
-            tokens[-1] = PROBED
+        if line.lower().startswith("x") and cell_of(tokens) == AMP:
+            tokens[tokens.index(AMP, 1)] = PROBED
             line = " ".join(tokens)
             instances += 1
         out.append(line)
