@@ -13,16 +13,15 @@ rsin sin inin 50
 rinp inip cm 3.54k
 rinn inin cm 3.54k
 
-* Q pair for on-resistance, 1 uA across it at 1.0 V
+* Q pair for on-resistance, 1 mV across it at 1.0 V, then 0.4 V across it released
+vqp inqp 0 1.001
 vqn inqn 0 1.0
-iq inqn inqp dc 1u
-rqp inqp 0 1g
 
 xshort inip inin inqp inqn short vdd 0 ossiq_inshort
 
 .control
 op
-let ron_ohm = (v(inqp) - v(inqn)) / 1u
+let ron_ohm = 1m / abs(i(vqp))
 echo "ron_ohm = $&ron_ohm"
 ac lin 1 2.5meg 2.5meg
 let on = mag(v(inip) - v(inin))
@@ -31,5 +30,12 @@ ac lin 1 2.5meg 2.5meg
 let off = mag(v(inip) - v(inin))
 let atten_db = db(off / ac1.on)
 echo "atten_db = $&atten_db"
+
+* released leakage at 200 mV a pin, which a forward well junction would raise by decades
+alter vqp dc = 1.2
+alter vqn dc = 0.8
+op
+let leak_na = 1e9 * max(abs(i(vqp)), abs(i(vqn)))
+echo "leak_na = $&leak_na"
 .endc
 .end
