@@ -47,3 +47,178 @@ Loops bench held the Miller banks at the tuned code
 ---------------------------------------------------
 
 After the code complements became inputs of the core, the loops bench still stepped only code[3:0] to codes 0 and 15. The Miller banks switch on the complements alone, so they stayed at the tuned code, and the bench reported 47.3° at ff_cold where the real margin at code 0 is 41.1°. The bench now sets the complements with the code, as the tuning search does.
+
+Switches near threshold at ss, -40 C, 1.62 V
+--------------------------------------------
+
+Every switch in the signal path sits at the 1.0 V common mode. At ss, -40 C and 1.62 V an nfet there has 0.62 V of gate drive and 1.0 V of body bias and is off, and a pfet with its well on vdd has 0.62 V of body bias and is near threshold. The system bench was void at ss_cold because the input short gave 5.0 dB against its 20 dB and the test mux path was 238 kΩ against 100 kΩ. The kit's pfet, measured alone at 1.0 V with its gate at 0 V, gives the scale.
+
+.. list-table:: One 10/0.15 µm pfet at 1.0 V, gate at 0 V
+   :header-rows: 1
+
+   * - Corner
+     - Well on vdd (Ω)
+     - Well on the signal (Ω)
+   * - tt
+     - 3020
+     - 1410
+   * - ss_hot
+     - 2070
+     - 1240
+   * - ss_cold
+     - 30800
+     - 5830
+   * - ff_cold
+     - 8520
+     - 2350
+
+Moving the well onto the signal gains a factor of 5 at ss_cold but still leaves it four times worse than tt. A longer channel is worse (9.7 kΩ at 0.18 µm, 29 kΩ at 0.25 µm), and 5 µm fingers are slightly better per width than 10 µm ones.
+
+Input short
+~~~~~~~~~~~
+
+The nfets were removed and each pair became one pfet in its own n-well. While the short is asserted the well is tied to both inputs, so the pfet has no body bias. While it is released the well is pulled to vdd, so no junction on an input is forward-biased over the swing. The ties were first 0.42/1 µm, which left the well at 1.12 V a microsecond after the gate edge at ss_cold because the well carries the junctions of the whole pair. 4/0.15 µm ties bring it within 12 mV in 200 ns and were kept.
+
+.. list-table:: Input short, benches/atest_inshort.sp
+   :header-rows: 1
+
+   * - Pair width
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Result
+   * - 240 × 10 µm nfet and pfet, well on vdd
+     - 6.5 Ω, 24 dB
+     - 8.5 Ω, 22 dB
+     - 126 Ω, 5.0 dB
+     -
+     - replaced
+   * - 1600 × 5 µm pfet, switched well
+     - 1.7 Ω, 35.2 dB
+     - 1.6 Ω, 36.2 dB
+     - 6.7 Ω, 23.9 dB
+     - 2.7 Ω, 31.4 dB
+     - widened
+   * - 1800 × 5 µm
+     - 1.6 Ω, 36.3 dB
+     - 1.4 Ω, 37.2 dB
+     - 6.0 Ω, 24.8 dB
+     - 2.4 Ω, 32.4 dB
+     - widened
+   * - 2000 × 5 µm
+     - 1.4 Ω, 37.2 dB
+     - 1.2 Ω, 38.1 dB
+     - 5.4 Ω, 25.7 dB
+     - 2.2 Ω, 33.3 dB
+     - kept
+
+The kept short reads 25.7 dB at both crossings of ss, -40 C, 1.62 V, and 20.9 dB at sf, -40 C, 1.62 V, which is not a locked corner. Released, it leaks at most 4.9 nA (ss_hot) into an input held 200 mV from the other. It loads each input with 4.3 pF at tt against 2.8 pF before, and the response at tt did not move (gain 5.83 dB, edges 2.10% and 0.62%, image rejection 31.41 dB before and after).
+
+Test mux
+~~~~~~~~
+
+The system bench compares the AC reading at atest from 0.5 to 5 MHz with a single RC pole built from the DC path resistance, and allows 10%. Two effects limit the width. Junction capacitance inside the tree adds error in proportion to width, and a path near threshold has a small-signal resistance well below its DC resistance, which adds error at 0.5 MHz in proportion to the drop across the switches. The bias tap at about 0.73 V is carried by the nfets, and its DC reading must stay within 10 mV of what the median path predicts. The figures below come from a scratch deck that drives the taps at the system bench's levels (1.0 V and 0.73 V for the bias tap) with the 10 pF and 1 MΩ pad.
+
+.. list-table:: Tap path at ss_cold and worst AC error of the pad reading
+   :header-rows: 1
+
+   * - pfet width each gate
+     - Path at ss_cold
+     - AC error ss_cold
+     - AC error tt
+     - Result
+   * - 8 µm, well on vdd
+     - 236 kΩ
+     - 45%
+     - 3.4%
+     - replaced
+   * - 40 µm, well on vdd
+     - 137 kΩ
+     - 91%
+     - 4.4%
+     - rejected
+   * - 100 µm, well on vdd
+     - 47 kΩ
+     - 29%
+     - 9.0%
+     - rejected
+   * - 200 µm, well on vdd
+     - 33 kΩ
+     - 21%
+     - 16%
+     - rejected
+   * - 10 µm, switched well
+     - 64 kΩ
+     - 31%
+     - 1.7%
+     - rejected
+   * - 20 µm, switched well
+     - 40 kΩ
+     - 16%
+     - 2.2%
+     - rejected
+   * - 40 µm, switched well
+     - 31 kΩ
+     - 8.8%
+     - 3.4%
+     - rejected
+   * - 60 µm, switched well
+     - 28 kΩ
+     - 6.3%
+     - 4.5%
+     - kept
+   * - 80 µm, switched well
+     - 27 kΩ
+     - 5.5%
+     - 5.6%
+     - rejected
+
+Each pfet of the kept tree has its own well, tied to its tap side by a minimum pfet while it conducts and pulled to vdd by another while it is off. The first version left the 28 wells unseeded. The operating point of the core then took 6 to 13 s at ff_cold instead of under 1 s, and a loops run at ff_cold took 941 s of CPU against 79 s. A .nodeset at 1.0 V on every well inside ossiq_atest restores direct convergence, with 0.5 s an operating point in the same deck and 81 s for the loops run at ff_cold.
+
+benches/atest_select.sp now also reads each tap at 0.6 V with every other tap at 1.0 V, the order in which a leaking switch or a forward well junction would pull the reading up. The path is 17.5 kΩ (ff_cold) to 28.0 kΩ (ss_cold) over both orders with no wrong code.
+
+The system bench at ss_cold then passes with the short at 25.72 dB, the tap path at 27.88 kΩ, no tap error, a worst AC error of 6.3% and image rejection of 31.7 dB. It took 314 s of CPU against 188 s with the old short and mux. The operating points that follow a change of select at ss_cold need gmin stepping with either mux (seven of eight in a deck that steps through eight codes), and the new one takes 45 s for them against 33 s, so this time is not recovered yet.
+
+Bank switches
+~~~~~~~~~~~~~
+
+The unit switch is an nfet of 4/0.15 µm and a pfet of 20/0.15 µm with its well on f, so the pfet already has no body bias. At 1.0 V it measures 605 Ω at tt, 389 Ω at ff_cold and 2.9 kΩ at ss_cold. At the crossing of ss transistors with low resistors and capacitors at -40 C and 1.62 V, the bank tunes to code 14 (29 units), where each unit's share of the 94.8 Ω lead is about 2.7 kΩ. The switched units then carry about twice the lead of the fixed ones, and the gain falls to 5.37 dB. The pfet was widened in three attempts, with the nfet unchanged.
+
+.. list-table:: Bank switch width, gain at the crossing and phase margins at ff_cold
+   :header-rows: 1
+
+   * - pfet a unit
+     - Unit at ss_cold
+     - Gain at ss_cold_low_rc
+     - Differential margin ff_cold
+     - Common-mode margin ff_cold
+     - Result
+   * - 20 µm
+     - 2.9 kΩ
+     - 5.37 dB
+     - 48.6°
+     - 41.2°
+     - kept
+   * - 40 µm
+     - 1.4 kΩ
+     - 5.55 dB
+     - 48.0°
+     - 39.9°
+     - reverted
+   * - 60 µm
+     - 0.9 kΩ
+     - 5.61 dB
+     - 47.4°
+     - 38.7°
+     - reverted
+   * - 100 µm
+     - not measured
+     - 5.67 dB
+     - 46.4°
+     - 36.6°
+     - reverted
+
+With 60 µm the response at tt (gain 5.90 dB, edges 2.11% and 0.07%, image rejection 31.58 dB), at ff_cold (5.79 dB, 0.19% and 0.71%, 31.56 dB) and at ss_cold_nominal_rc (5.79 dB, 0.45% and 2.55%) stayed within their limits. The gain at the crossing rises by about 0.12 dB for every kΩ taken off the unit, which puts an ideal switch near 5.72 dB. The rest of the gap to the 5.8 dB of the locked corners is not in the switches.
+
+Every step of width costs common-mode phase margin at ff_cold, code 0. An off group hangs its MIM units on f through the junction of its pfet, so the feedback capacitance seen above the amplifier's bandwidth grows with the width. The common-mode margin at ff_cold is already below its 45°, so no widening was kept. A switch small against its share at every corner needs a gate driven beyond the supply, which the macro does not have, or a lower-threshold device, which is not among the four devices that Ossiq uses. The crossing stays within the specification's 5 to 7 dB with 0.37 dB to spare.
