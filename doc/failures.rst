@@ -174,11 +174,11 @@ The system bench compares the AC reading at atest from 0.5 to 5 MHz with a singl
      - 5.6%
      - rejected
 
-Each pfet of the kept tree has its own well, tied to its tap side by a minimum pfet while it conducts and pulled to vdd by another while it is off. The first version left the 28 wells unseeded. The operating point of the core then took 6 to 13 s at ff_cold instead of under 1 s, and a loops run at ff_cold took 941 s of CPU against 79 s. A .nodeset at 1.0 V on every well inside ossiq_atest restores direct convergence, with 0.5 s an operating point in the same deck and 81 s for the loops run at ff_cold.
+Each pfet of the kept tree has its own well, tied to its tap side by a minimum pfet while it conducts and pulled to vdd by another while it is off. The first version left the 28 wells unseeded. The operating point of the core then took 6 to 13 s at ff_cold instead of under 1 s, and a loops run at ff_cold took 941 s of CPU against 79 s. A .nodeset at 1.0 V on every well inside ossiq_atest restored direct convergence at ff_cold (81 s for the loops run) but broke it at tt, where a response run took 196 s of CPU against 47 s. The seeds now follow select 0, which every bench but the system bench leaves on the mux. Wells of conducting pfets are seeded at the tap level, those below the missing leaf 0 at 0 V and the rest at vdd. The response run at tt then takes 44 s and the loops run at ff_cold 86 s, with no gmin stepping.
 
 benches/atest_select.sp now also reads each tap at 0.6 V with every other tap at 1.0 V, the order in which a leaking switch or a forward well junction would pull the reading up. The path is 17.5 kΩ (ff_cold) to 28.0 kΩ (ss_cold) over both orders with no wrong code.
 
-The system bench at ss_cold then passes with the short at 25.72 dB, the tap path at 27.88 kΩ, no tap error, a worst AC error of 6.3% and image rejection of 31.7 dB. It took 314 s of CPU against 188 s with the old short and mux. The operating points that follow a change of select at ss_cold need gmin stepping with either mux (seven of eight in a deck that steps through eight codes), and the new one takes 45 s for them against 33 s, so this time is not recovered yet.
+The system bench at ss_cold then passes with the short at 25.72 dB, the tap path at 27.88 kΩ, no tap error, a worst AC error of 6.3% and image rejection of 31.7 dB. With the seeds below it took 243 s of CPU, against 188 s and 236 s in two runs with the old short and mux. The operating points that follow a change of select at ss_cold need gmin stepping with either mux (five to seven of eight in a deck that steps through eight codes), and take 37 s with the new mux against 33 s with the old one.
 
 Bank switches
 ~~~~~~~~~~~~~
