@@ -178,7 +178,7 @@ Each pfet of the kept tree has its own well, tied to its tap side by a minimum p
 
 benches/atest_select.sp now also reads each tap at 0.6 V with every other tap at 1.0 V, the order in which a leaking switch or a forward well junction would pull the reading up. The path is 17.5 kΩ (ff_cold) to 28.0 kΩ (ss_cold) over both orders with no wrong code.
 
-The system bench at ss_cold then passes with the short at 25.72 dB, the tap path at 27.88 kΩ, no tap error, a worst AC error of 6.3% and image rejection of 31.7 dB. With the seeds below it took 243 s of CPU, against 188 s and 236 s in two runs with the old short and mux. The operating points that follow a change of select at ss_cold need gmin stepping with either mux (five to seven of eight in a deck that steps through eight codes), and take 37 s with the new mux against 33 s with the old one.
+The system bench at ss_cold then passes with the short at 25.72 dB, the tap path at 27.88 kΩ, no tap error, a worst AC error of 6.3% and image rejection of 31.7 dB. With the seeds it took 243 s of CPU, against 188 s and 236 s in two runs with the old short and mux. The operating points that follow a change of select at ss_cold need gmin stepping with either mux (five to seven of eight in a deck that steps through eight codes), and take 37 s with the new mux against 33 s with the old one.
 
 Bank switches
 ~~~~~~~~~~~~~
