@@ -157,12 +157,4 @@ xs3_1n c1 sel3 atest vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=1
 xs3_1p c1 selb3 atest ws3_1 sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xs3_1t ws3_1 selb3 c1 ws3_1 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs3_1u ws3_1 sel3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* well seeds
-* from 0 V the well junctions turn newton away, and an operating point of the core took up to 13 s.
-* the seeds follow select 0, where every bench but the system bench leaves the mux: wells of
-* conducting pfets at the tap level, those below the missing leaf 0 at 0 V and the rest at vdd.
-.nodeset v(ws0_1)={vdd} v(ws0_2)=1.0 v(ws0_3)={vdd} v(ws0_4)=1.0 v(ws0_5)={vdd} v(ws0_6)=1.0 v(ws0_7)={vdd}
-.nodeset v(ws0_8)=1.0 v(ws0_9)={vdd} v(ws0_10)=1.0 v(ws0_11)={vdd} v(ws0_12)=1.0 v(ws0_13)={vdd} v(ws0_14)=1.0
-.nodeset v(ws1_0)=0 v(ws1_1)={vdd} v(ws1_2)=1.0 v(ws1_3)={vdd} v(ws1_4)=1.0 v(ws1_5)={vdd} v(ws1_6)=1.0
-.nodeset v(ws1_7)={vdd} v(ws2_0)=0 v(ws2_1)={vdd} v(ws2_2)=1.0 v(ws2_3)={vdd} v(ws3_0)=0 v(ws3_1)={vdd}
 .ends ossiq_atest
