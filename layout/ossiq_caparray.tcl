@@ -22,7 +22,9 @@ set strip_y2 18.66
 
 # pitch, tracks and trunks
 set pitch_x 21.5
-set track_pitch 1.0
+# tracks of neighbouring banks run side by side through every channel, so a 2 um pitch keeps
+# their coupling to about 0.4 pF a pair
+set track_pitch 2.0
 set track_width 0.5
 set track_gap 1.4
 set channel_tracks 19

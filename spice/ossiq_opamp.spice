@@ -7,8 +7,8 @@ xmbiasg ibg ibg vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xmbiasc ibc ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair and tail
-* 64 units, 300 uA at tt, gm of the pair set by the noise budget at ss_hot
-xmtail tail ibg vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=64 mult=64 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 72 units, 340 uA at tt, gm of the pair set by the noise budget at ss_hot on the drawn array
+xmtail tail ibg vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=72 mult=72 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 384/1 um in weak inversion, width and area set by thermal and flicker noise at 85 C
 xminp firstn inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=48 mult=48 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * matched to minp
