@@ -14,7 +14,7 @@ Building
 Floorplan
 ---------
 
-The array is 478.7 by 750.5 um (0.359 mm²). Units are placed at a pitch of 21.5 um across and 40.52 um down. The horizontal spacing is set by two MIM rules: 1.2 um from a bottom plate to other metal 3 (capm.2b) and 1.34 um from a MIM to unrelated metal 3 (capm.11). The vertical pitch leaves a routing channel of 19 tracks under every row. The trunks lie at both sides of the grid, and the bars that join them lie below it.
+The array is 566.7 by 1112.5 um (0.63 mm²). Units are placed at a pitch of 21.5 um across and 59.52 um down. The horizontal spacing is set by two MIM rules: 1.2 um from a bottom plate to other metal 3 (capm.2b) and 1.34 um from a MIM to unrelated metal 3 (capm.11). The vertical pitch leaves a routing channel of 19 tracks under every row. The trunks lie at both sides of the grid, and the bars that join them lie below it.
 
 Unit and plates
 ---------------
@@ -37,7 +37,7 @@ The channel under row ``r`` holds, from the top:
 4. eight bottom-plate tracks of row ``r + 1``, one per bank,
 5. a ``vss`` shield.
 
-Tracks are metal 3, 0.5 um wide at a 1 um pitch. Each unit drops a metal 4 stub from its top plate through the whole group block, and another from its strap up through the whole bottom-plate block of the channel above. Each stub has one via 3, on its own bank's track. The group tracks are split at the middle of the array, so the left half of a row runs to the left trunks and the right half to the right trunks. Bottom-plate tracks run the full width to the left trunks.
+Tracks are metal 3, 0.5 um wide at a 2 um pitch, and the trunks and bars use the same pitch. Each unit drops a metal 4 stub from its top plate through the whole group block, and another from its strap up through the whole bottom-plate block of the channel above. Each stub has one via 3, on its own bank's track. The group tracks are split at the middle of the array, so the left half of a row runs to the left trunks and the right half to the right trunks. Bottom-plate tracks run the full width to the left trunks.
 
 Each group net has one metal 4 trunk at each side, and a metal 3 bar below the array joins the two. The eight bottom-plate trunks lie outside the left group trunks, behind the ``vss`` trunk. Ports are labelled on metal 4 at the lower ends of the left trunks.
 
@@ -93,3 +93,5 @@ Planted fault
 -------------
 
 ``tests/faults/caparray_track_end.patch`` ends the bottom-plate tracks at the left edge of the last inner column, which leaves the bottom plates of that column open. The open units belong to different codes in an I bank and its Q bank (``q1p`` loses a ``g4`` unit that ``i1p`` keeps), so ``array_iq`` fails. The fault is listed in ``signoff/ossiq_caparray.toml`` and is caught in the ``faults`` check of the same run.
+
+Neighbouring tracks belong to different banks and run side by side through all 17 channels. At a 1 um pitch the extraction gave 670 fF between ``a_i1n`` and ``a_i1p`` and 440 fF between ``f_i1n`` and ``f_i1p``, which cost the biquad amplifiers 8° of differential margin at ff_cold and added about 3 µV of noise at ss_hot. The 2 um pitch brings these to 386 fF and 277 fF, and a vss shield between every two tracks, also tried, moved the coupling onto the outputs as capacitance to vss and cost more common-mode margin than it saved (``doc/failures.rst``).
