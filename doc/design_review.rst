@@ -86,8 +86,8 @@ Review of the first transistor netlists
    * - L3
      - No operating point of the core converged directly. Each fell back to a transient operating point, about 8 s each.
      - medium
-     - Off capacitor groups and off Miller groups are held low by weak pull-downs. The code complements come from the controller as inputs of the core, so no inverter inside the core has to be found by Newton, and the benches start Newton from the working point with a nodeset (signal nodes at 1.0 V, bias nodes, first stages relative to vdd). The test mux's select complements are left to Newton, because a fixed guess for them is wrong for every selected tap.
-     - rows op_direct (response bench, the code search) and op_direct_taps (offset bench, input short and taps), which count every step of gmin stepping, source stepping or transient operating point in the run's log
+     - Off capacitor groups and off Miller groups are held low by weak pull-downs. The code complements come from the controller as inputs of the core, so no inverter inside the core has to be found by Newton. The benches start Newton from the working point with a nodeset (signal nodes at 1.0 V, bias nodes and first stages relative to vdd, the CMFB tails, the input short's drivers and wells, and the test mux wells for select 0). The code search converges directly at every corner and in 39 of 40 mismatch samples. The states that the offset and system benches reach by changing the short or the select within a run still need gmin or source stepping, because their driver and well nodes can be seeded for one state only.
+     - rows op_direct (response bench, the code search) and op_direct_taps (offset bench, input short and taps), which count every step of gmin stepping, source stepping or transient operating point in the run's log; the misses are listed in ``signoff/pending``
    * - L4
      - A response run cost about 190 s of CPU at tt, so a sign-off run did not fit in CI.
      - high
@@ -96,13 +96,13 @@ Review of the first transistor netlists
    * - L5
      - Noise at ss_hot was 126.5 µV against 120 µV.
      - high
-     - Not fixed yet.
-     - noise bench at ss_hot; listed as pending
+     - The input pair went to 48 fingers of 8/1 µm and the tail to 72 units. With the drawn array, whose track coupling added about 3 µV, the array's tracks moved to a 2 µm pitch. The noise is 119.3 µV at ss_hot (signoff sim, no mismatch), under the limit but short of the 105 µV aimed at. The poly resistors make their noise in .noise (91 µV of the total).
+     - noise bench at ss_hot; ``doc/failures.rst``
    * - L6
      - A bank switch measures about 5 kΩ at ss, -40 C, 1.62 V, so the switched units carry several times their share of the phase lead at a crossing with fast passives.
      - medium
-     - Not fixed yet.
-     - listed as pending
+     - Not fixed. The unit switch measures 2.9 kΩ at ss_cold with its pfet well on the lead node. Wider pfets of 40, 60 and 100 µm a unit raise the gain at ss, low RC, -40 C, 1.62 V from 5.37 to 5.67 dB but cost 1 to 5° of common-mode margin at ff_cold through their junction capacitance. With the re-centred bank that crossing tunes to code 13 at 5.37 dB, inside the 5 to 7 dB range.
+     - ``signoff/ossiq_crossings.toml`` (gain at four crossings); listed as pending
 
 Second review of the plan
 -------------------------
@@ -117,10 +117,10 @@ Second review of the plan
      - Fix
      - Covered by
    * - C1
-     - At 1.62 V and -40 C with slow transistors, a transmission gate at the 1.0 V common mode barely conducts. The input short measures 126 Ω at ss_cold and gives 5 dB against its 20 dB, and a test mux path rises from 27.5 kΩ to 236 kΩ. The bank switches are exposed in the same way at a crossing with fast passives.
+     - At 1.62 V and -40 C with slow transistors, a transmission gate at the 1.0 V common mode barely conducts. The input short measured 126 Ω at ss_cold and gave 5 dB against its 20 dB, and a test mux path rose from 27.5 kΩ to 236 kΩ. The bank switches are exposed in the same way at a crossing with fast passives.
      - high
-     - Not fixed yet. Switches driven from a boosted, filtered gate rail are the planned fix.
-     - system bench at ss_cold (short and tap checks); listed as pending
+     - The input short is two pfets of 2000 fingers of 5 µm, each in its own n-well that is tied to the inputs while the short is on and pulled to vdd while it is off, so the pfet has no body bias (25.7 dB at ss_cold). Every pfet of the test mux has a switched well of its own in the same way (28 kΩ path at ss_cold). The bank switches are not changed (see L6).
+     - system bench at every corner (short and tap checks), row function
    * - C2
      - A stuck or miswired control bit between the controller and the core still passes the function rows, because a code that is wrong can still reject the image, and the reset code equals the typical tuned code.
      - high
