@@ -1,0 +1,115 @@
+Crossings
+=========
+
+The locked corners pair slow transistors with high passives and fast transistors with low passives. The crossings below take the other pairings and the supply ends that the specification's ranges allow (1.62 to 1.98 V, -40 to 85 C). They are run outside CI by ``make crossings``, which runs each block's shortest deck through ``benches/blocks.toml`` and then ``signoff run signoff/ossiq_crossings.toml``, the whole filter on the drawn array. CI runs the latter too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Resistors and capacitors
+     - Supply
+     - Temperature
+   * - ss_cold_nominal_rc
+     - ss
+     - nominal
+     - 1.62 V
+     - -40 C
+   * - ss_cold_low_rc
+     - ss
+     - low
+     - 1.62 V
+     - -40 C
+   * - ff_hot_low_vdd
+     - ff
+     - nominal
+     - 1.62 V
+     - 85 C
+   * - ff_hot_high_rc
+     - ff
+     - high
+     - 1.98 V
+     - 85 C
+
+Whole filter
+------------
+
+Figures from ``signoff run signoff/ossiq_crossings.toml`` (response) and ``signoff sim signoff/ossiq_crossings.toml loops --corner C`` on 2026-12-22, on the drawn array, no mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Tuned code
+     - Gain (dB)
+     - Lower, upper edge error (%)
+     - Image rejection (dB)
+     - Differential, common-mode margin
+   * - ss_cold_nominal_rc
+     - 6
+     - 5.49
+     - 2.30, 1.47
+     - 31.26
+     - 53.7°, 58.8°
+   * - ss_cold_low_rc
+     - 12
+     - 5.25
+     - 4.76, 0.72
+     - 30.71
+     - 51.6°, 55.1°
+   * - ff_hot_low_vdd
+     - 5
+     - 5.72
+     - 4.16, 1.52
+     - 31.55
+     - 54.4°, 66.2°
+   * - ff_hot_high_rc
+     - 1
+     - 5.82
+     - 1.21, 4.05
+     - 31.88
+     - 27.5° (missed), 40.9° (missed)
+
+Every crossing tunes at least one code inside both ends of the range. At ff_hot_high_rc the high resistors and capacitors take the code down to 1, so the Miller banks are near their smallest, while fast transistors at 1.98 V give the amplifiers their highest gm. The loops then cross where the output pole has taken the phase, and both margins fall under 45°. This case is kept as rows pm_diff and pm_cm of ``signoff/ossiq_crossings.toml`` and stands in ``signoff/pending``. At ss_cold_low_rc the gain is 0.25 dB inside its range and the lower edge 0.24% inside, because the bank switches conduct poorly there (``doc/failures.rst``, switches near threshold).
+
+Blocks
+------
+
+Figures from ``make crossings`` on 2026-12-22 (``build/crossings/BENCH.CORNER.log``), blocks alone with ideal bias where the deck has it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - ss_cold_nominal_rc
+     - ss_cold_low_rc
+     - ff_hot_low_vdd
+     - ff_hot_high_rc
+   * - bias_ref: ig, ic (µA), settling after a 1 µs ramp (µs)
+     - 4.08, 5.34, 0.15
+     - 5.03, 6.51, 0.10
+     - 5.36, 4.81, 0.13
+     - 4.77, 4.10, 1.01
+   * - atest_inshort: short resistance (Ω), attenuation (dB)
+     - 5.35, 25.7
+     - 5.35, 25.7
+     - 0.84, 41.5
+     - 0.84, 41.5
+   * - atest_select: wrong codes, longest path (kΩ)
+     - 0, 25.1
+     - 0, 21.9
+     - 4 (missed), 22.1
+     - 4 (missed), 24.6
+   * - amp_open: DC gain (dB), unity-gain frequency (MHz)
+     - 43.3, 151
+     - 43.3, 162
+     - 45.8, 215
+     - 47.9, 345
+   * - amp_start: start-up time (ns)
+     - 5.6
+     - 5.3
+     - 3.2
+     - 1.1
+
+The four wrong codes of atest_select at 85 C with fast transistors are codes 0 and 15 (mux off) in both orders. The pad reads 10.1 mV through 1 MΩ against the deck's 1 mV, about 10 nA of leakage through the 60 µm pfets of the off leaf. Every tapped code still reads its node. This is listed in ``signoff/pending``.
