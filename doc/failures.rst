@@ -366,3 +366,8 @@ The unit switch is an nfet of 4/0.15 µm and a pfet of 20/0.15 µm with its well
 With 60 µm the response at tt (gain 5.90 dB, edges 2.11% and 0.07%, image rejection 31.58 dB), at ff_cold (5.79 dB, 0.19% and 0.71%, 31.56 dB) and at ss_cold_nominal_rc (5.79 dB, 0.45% and 2.55%) stayed within their limits. The gain at the crossing rises by about 0.12 dB for every kΩ taken off the unit, which puts an ideal switch near 5.72 dB. The rest of the gap to the 5.8 dB of the locked corners is not in the switches.
 
 Every step of width costs common-mode phase margin at ff_cold, code 0. An off group hangs its MIM units on f through the junction of its pfet, so the feedback capacitance seen above the amplifier's bandwidth grows with the width. The common-mode margin at ff_cold is already below its 45°, so no widening was kept. A switch small against its share at every corner needs a gate driven beyond the supply, which the macro does not have, or a lower-threshold device, which is not among the four devices that Ossiq uses. The crossing stays within the specification's 5 to 7 dB with 0.37 dB to spare.
+
+Common-mode error after the larger tail
+---------------------------------------
+
+Taking the tail from 64 to 72 units for noise moved every output common mode 17 mV off vcm at tt, and the startup bench, which waits for the common modes to come within its window, reported no settling at any corner (sign-off run of 2026-12-22). The CMFB diode feeds the first-stage loads 1:8, which balanced the 64-unit tail exactly, so the extra 20 µA a side had to come from an offset of the CMFB pair. The loads are now 18 units, 1:9, and the error is back to 1.5 to 3 mV (loops bench, all four corners, no mismatch). The larger load gate area costs common-mode margin: 46.2° at ff_cold, code 0, against 50.4° before.

@@ -17,7 +17,7 @@ xmtail tail ibg vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 mult=8 ad=0.58 as=0.
 xmsense cmfb cm tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * matched to msense
 xmref refd vcm tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* two load units, 1:8 into the first stage loads
+* two load units, 1:9 into the first stage loads
 xmdiode cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.35 m=2 mult=2 ad=0.406 as=0.406 pd=3.38 ps=3.38
 * matched to mdiode
 xmrefload refd refd vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.35 m=2 mult=2 ad=0.406 as=0.406 pd=3.38 ps=3.38

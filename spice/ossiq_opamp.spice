@@ -15,10 +15,10 @@ xminp firstn inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=48 mult=48 ad=2.32 a
 xminn firstp inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=48 mult=48 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * first stage loads steered by cmfb
-* 8x the cmfb diode, 1.4/0.35 um to halve the gate area that sets the cmfb node pole, which limits the common-mode margin at ff_cold
-xmloadn firstn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.35 m=16 mult=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* 9x the cmfb diode, the tail over the cmfb tail, 1.4/0.35 um to halve the gate area that sets the cmfb node pole, which limits the common-mode margin at ff_cold
+xmloadn firstn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.35 m=18 mult=18 ad=0.406 as=0.406 pd=3.38 ps=3.38
 * matched to mloadn
-xmloadp firstp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.35 m=16 mult=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmloadp firstp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.35 m=18 mult=18 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * second stage
 * 60/0.25 um keeps the gate near vdd-1.0 V and the output pole high
