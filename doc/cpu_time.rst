@@ -1,9 +1,9 @@
 Run time
 ========
 
-The figures below come from the sign-off run of ``.ci/run`` on a clean clone on 2026-12-22, on an 8-core machine, with every ngspice run on one thread. A run's time is taken from its folder, from the deck's creation to its last output, so it is the wall time of one single-threaded ngspice run while up to eight others ran beside it. It is an upper bound on that run's CPU time. The whole ``.ci/run`` took 719 s of wall time, of which the sign-off took about 680 s and the tests 30 s. Later runs on clean clones took 829 s and 834 s. The last, after the loops bench was corrected, changed only the phase margins.
+The figures below come from the run of ``.ci/run`` on a clean clone of commit 5663b10 on 2026-12-22, on an 8-core machine, with every ngspice run on one thread. A run's time is taken from its folder, from the deck's creation to its last output, so it is the wall time of one single-threaded run while up to seven others ran beside it, and an upper bound on its CPU time. The whole ``.ci/run`` took 731 s of wall time: the build (controller synthesis, array drawing) and the tests about 60 s, ``signoff/ossiq.toml`` about 560 s, ``signoff/ossiq_caparray.toml`` about 75 s and ``signoff/ossiq_crossings.toml`` about 50 s.
 
-.. list-table::
+.. list-table:: signoff/ossiq.toml
    :header-rows: 1
 
    * - Bench
@@ -14,44 +14,46 @@ The figures below come from the sign-off run of ``.ci/run`` on a clean clone on 
    * - response
      - tt, ss_hot, ss_cold, ff_cold
      - 11 each
-     - 38.6, 18.6, 21.9, 37.7
-     - 52.1, 19.7, 29.6, 220.4
+     - 12.0, 8.8, 13.1, 20.5
+     - 14.0, 10.4, 17.4, 97.6
    * - offset
      - tt, ss_hot, ss_cold, ff_cold
      - 10 each
-     - 37.8, 24.4, 38.2, 73.9
-     - 61.4, 28.8, 44.7, 219.5
+     - 13.8, 13.6, 48.8, 71.9
+     - 20.5, 18.0, 58.7, 120.3
    * - noise
      - ss_hot
      - 1
-     - 14.8
-     - 14.8
+     - 7.6
+     - 7.6
    * - im3
      - ss_hot, ss_cold
      - 1 each
-     - 52.9, 61.9
-     - 52.9, 61.9
+     - 49.0, 50.9
+     - 49.0, 50.9
    * - power
      - tt
      - 1
-     - 45.0
-     - 45.0
+     - 12.7
+     - 12.7
    * - loops
      - tt, ss_hot, ss_cold, ff_cold
      - 1 each
-     - 196.9, 48.5, 77.9, 67.4
-     - 196.9, 48.5, 77.9, 67.4
+     - 46.7, 35.6, 43.5, 41.2
+     - 46.7, 35.6, 43.5, 41.2
    * - startup
      - tt, ss_hot, ss_cold, ff_cold
      - 1 each
-     - 48.1, 21.8, 26.6, 28.2
-     - 48.1, 21.8, 26.6, 28.2
+     - 23.3, 26.0, 27.0, 25.1
+     - 23.3, 26.0, 27.0, 25.1
    * - system
      - tt, ss_hot, ss_cold, ff_cold
      - 1 each
-     - 139.5, 119.7, 185.3, 189.1
-     - 139.5, 119.7, 185.3, 189.1
+     - 94.7, 112.6, 194.8, 244.5
+     - 94.7, 112.6, 194.8, 244.5
 
-The runs add up to about 73 minutes, and the planted start-up fault, which reruns the startup bench at the four corners, adds about 2 minutes, so a whole sign-off run takes about 75 CPU minutes. On a 2-core machine that is about 40 minutes of wall time.
+These runs add up to 51.9 minutes. The planted start-up fault reruns the startup bench at the four corners (27 s of wall time on 4 cores, about 2 minutes). ``signoff/ossiq_crossings.toml`` runs response (8 to 11 s) and loops (31 to 42 s) at four crossings, 3.1 minutes in all, and ``signoff/ossiq_caparray.toml`` takes about 1.5 minutes, most of it DRC on one thread. A whole sign-off of the three configurations is therefore about 59 CPU minutes, about 30 minutes of wall time on a 2-core machine.
 
-Measured alone with ``signoff sim`` and no mismatch sample, on an otherwise quiet machine, a response run takes 10 s at tt and 15 s at ff_cold, an offset run 17 s at ss_hot, noise 13 s at ss_hot, loops 31 to 93 s, startup 32 to 41 s, im3 86 to 90 s and system 113 to 137 s (ss_hot, tt). The loops bench at tt is over its aim of 60 s. A few mismatch samples at ff_cold still need ngspice's source stepping or transient operating point on some codes, which gives the longest response and offset runs.
+Every bench but two stays under 60 s a run at tt. The system bench takes 95 s at tt: its core deck spends most of its 35 s in the 28 operating points of the tap checks, and its top-level transient of 8.8 µs takes about 55 s. The offset and system benches run longer at ss_cold and ff_cold, because their operating points after the short or the select changes need gmin or source stepping (``signoff/pending``, rows op_direct_taps and bench_cpu). Sample 5 of the response bench at ff_cold falls back in every operating point of its code search and takes 98 s.
+
+The code search halves the code range and visits four or five codes in place of sixteen, which took a response run at tt from about 38 s to 12 s. The im3 transient settles for 4 µs in place of 10 µs, which gave the same -56.21 dBc at ss_cold and cut a run from 64 s to 44 s of CPU (``signoff sim``, no mismatch sample). The system transient runs 22 periods of the tone in place of 30 with a 4 ns step, and seeds the top level with the core's guesses, which took it from 213 s to 90 s at tt.

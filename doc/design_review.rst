@@ -101,7 +101,7 @@ Review of the first transistor netlists
    * - L6
      - A bank switch measures about 5 kΩ at ss, -40 C, 1.62 V, so the switched units carry several times their share of the phase lead at a crossing with fast passives.
      - medium
-     - Not fixed. The unit switch measures 2.9 kΩ at ss_cold with its pfet well on the lead node. Wider pfets of 40, 60 and 100 µm a unit raise the gain at ss, low RC, -40 C, 1.62 V from 5.37 to 5.67 dB but cost 1 to 5° of common-mode margin at ff_cold through their junction capacitance. With the re-centred bank that crossing tunes to code 13 at 5.37 dB, inside the 5 to 7 dB range.
+     - Not fixed. The unit switch measures 2.9 kΩ at ss_cold with its pfet well on the phase-lead node. Wider pfets of 40, 60 and 100 µm a unit raise the gain at ss, low RC, -40 C, 1.62 V from 5.37 to 5.67 dB but cost 1 to 5° of common-mode margin at ff_cold through their junction capacitance. With the re-centred bank that crossing tunes to code 13 at 5.37 dB, inside the 5 to 7 dB range.
      - ``signoff/ossiq_crossings.toml`` (gain at four crossings); listed as pending
 
 Second review of the plan

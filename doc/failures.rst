@@ -327,7 +327,7 @@ The system bench at ss_cold then passes with the short at 25.72 dB, the tap path
 Bank switches
 ~~~~~~~~~~~~~
 
-The unit switch is an nfet of 4/0.15 µm and a pfet of 20/0.15 µm with its well on f, so the pfet already has no body bias. At 1.0 V it measures 605 Ω at tt, 389 Ω at ff_cold and 2.9 kΩ at ss_cold. At the crossing of ss transistors with low resistors and capacitors at -40 C and 1.62 V, the bank tunes to code 14 (29 units), where each unit's share of the 94.8 Ω lead is about 2.7 kΩ. The switched units then carry about twice the lead of the fixed ones, and the gain falls to 5.37 dB. The pfet was widened in three attempts, with the nfet unchanged.
+The unit switch is an nfet of 4/0.15 µm and a pfet of 20/0.15 µm with its well on f, so the pfet already has no body bias. At 1.0 V it measures 605 Ω at tt, 389 Ω at ff_cold and 2.9 kΩ at ss_cold. At the crossing of ss transistors with low resistors and capacitors at -40 C and 1.62 V, the bank tunes to code 14 (29 units), where each unit's share of the 94.8 Ω phase-lead resistance is about 2.7 kΩ. The switched units then carry about twice the lead of the fixed ones, and the gain falls to 5.37 dB. The pfet was widened in three attempts, with the nfet unchanged.
 
 .. list-table:: Bank switch width, gain at the crossing and phase margins at ff_cold
    :header-rows: 1

@@ -22,25 +22,29 @@ Ossiq is a low-IF complex bandpass filter macro for the receiver of a 2.4 GHz IE
 
 ## Results
 
-Every figure below comes from the schematic (kit transistors, resistors and MIM capacitors with estimated wire loads, the capacitor array not yet drawn) in the last sign-off run of `.ci/run` on 2026-12-22. Image rejection and offset are the worst of ten fixed-seed mismatch samples at each corner. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, resistors and capacitors high), ss_cold (ss, 1.62 V, -40 C, high) and ff_cold (ff, 1.98 V, -40 C, low).
+The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 5663b10 (2026-12-22), with the biquad's capacitor array drawn and extracted (capacitance only) and every other block from its schematic. Image rejection and offset are the worst of ten fixed-seed mismatch samples at each corner, and the operating-point rows count steps of gmin stepping, source stepping or transient operating point in the worst of ten samples. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, resistors and capacitors high), ss_cold (ss, 1.62 V, -40 C, high) and ff_cold (ff, 1.98 V, -40 C, low).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| tuned code | | 5 | 0 | 1 | 13 |
-| image rejection, worst sample | at least 28 dB | 30.84 | 31.06 | 31.02 | 30.87 |
-| gain at +2.5 MHz | 5 to 7 dB | 5.81 | 5.90 | 5.86 | 5.75 |
-| lower edge error | at most 5% | 1.84 | 3.35 | 2.76 | 0.39 |
-| upper edge error | at most 5% | 0.61 | 0.02 | 0.91 | 0.84 |
-| output offset, inputs shorted, worst sample | at most 20 mV | 3.81 | 3.94 | 4.07 | 3.75 |
-| noise, I input, 1 to 4 MHz | at most 120 µV | | 116.7 | | |
-| IM3, 700 mVpp output | at most -35 dBc | | -59.9 | -56.2 | |
-| supply power | at most 10 mW | 8.95 | | | |
-| differential phase margin, worst opamp, codes 0, 15 and tuned | at least 45° | 60.3 | 51.7 | 56.8 | 48.3 |
-| common-mode phase margin, same | at least 45° | 53.9 | 64.8 | 55.4 | 41.1 (missed) |
-| start-up settling | at most 20 µs | 0.05 | 0.06 | 0.09 | 0.05 |
-| whole macro in transient, code loaded serially, image rejection | at least 28 dB | 31.39 | 31.58 | void | 31.51 |
+| tuned code | | 6 | 1 | 2 | 13 |
+| image rejection, worst sample | at least 28 dB | 31.16 | 31.28 | 31.36 | 30.86 |
+| gain at +2.5 MHz | 5 to 7 dB | 5.73 | 5.84 | 5.75 | 5.66 |
+| lower edge error | at most 5% | 0.71 | 3.02 | 0.66 | 1.78 |
+| upper edge error | at most 5% | 2.99 | 3.24 | 4.10 | 1.63 |
+| output offset, inputs shorted, worst sample | at most 20 mV | 6.26 | 6.46 | 6.62 | 6.16 |
+| noise, I input, 1 to 4 MHz | at most 120 µV |  | 119.3 |  |  |
+| IM3, 700 mVpp output | at most -35 dBc |  | -59.3 | -55.9 |  |
+| supply power | at most 10 mW | 9.36 |  |  |  |
+| differential phase margin, worst opamp, codes 0, 15 and tuned | at least 45° | 56.0 | 47.6 | 57.0 | 48.1 |
+| common-mode phase margin, same | at least 45° | 55.3 | 50.8 | 59.0 | 46.2 |
+| start-up settling | at most 20 µs | 0.05 | 0.06 | 0.08 | 0.05 |
+| whole macro in transient, code loaded serially, image rejection | at least 28 dB | 31.67 | 31.84 | 31.90 | 31.37 |
+| operating-point fallback steps, code search, worst sample | 0 | 0 | 0 | 0 | 18 |
+| the same, short on and taps selected | 0 | 3 | 2 | 11 | 22 |
 
-The common-mode margin at ff_cold is 41.1° at code 0 on the last two amplifiers, so the row pm_cm is open. At ss_cold the system run is void, so the row function is open too. The filter works there, but the input short gives only 5 dB against its 20 dB and the test mux path is 238 kΩ against 100 kΩ, because the transmission gates at the 1.0 V common mode barely conduct at 1.62 V and -40 C. The model, the controller's bench, reset test and flow, and the drawn array are not built yet. Everything open is listed in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`.
+At the crossings of the specification's ranges (`doc/crossings.rst`) every case tunes inside the code range, and gain, edges and image rejection hold. With fast transistors, high resistors and capacitors, 85 C and 1.98 V the code falls to 1 and the phase margins to 26.8° and 24.3° at code 0, which is open. One mismatch sample at ff_cold, and the short and tap states of the offset bench, still need gmin or source stepping. The model, the controller's bench, reset test and flow, and the datasheet are not built yet. Everything open is listed in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`.
+
+The drawn array (`doc/layout.rst`) has its own configuration, `signoff/ossiq_caparray.toml`, which passes DRC, LVS and the I/Q capacitance match (array_iq, at most 0.5%) and catches its planted layout fault.
 
 ## Ports of ossiq_top
 
@@ -58,7 +62,7 @@ The serial word is 9 bits, shifted in MSB first on rising sclk and copied to the
 
 ## Set-up
 
-The project needs the machine's ngspice, Yosys, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on the machine. signoff judges every row of the specification over corners and mismatch. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
+The project needs the machine's ngspice, Yosys, Magic, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on the machine. signoff judges every row of the specification over corners and mismatch. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
 
 Build the controller netlist and run the main bench at the typical corner:
 
@@ -68,16 +72,17 @@ Run the tests and the whole sign-off:
 
     make test
 
-`make unit` runs the measurement tests alone. The block-level decks `bias_ref`, `atest_select` and `atest_inshort` run through `benches/blocks.toml` in the same way, for example `signoff sim benches/blocks.toml atest_inshort --corner ss_cold`.
+`make test` runs three configurations: `signoff/ossiq.toml` (the locked rows), `signoff/ossiq_caparray.toml` (the drawn array alone) and `signoff/ossiq_crossings.toml` (the whole filter at four crossings of the specification's ranges). `make layout` draws the array in Magic, `make plots` writes its picture, and `make crossings` adds the block decks at the crossings. `make unit` runs the measurement tests alone. The block-level decks `bias_ref`, `atest_select` and `atest_inshort` run through `benches/blocks.toml` in the same way, for example `signoff sim benches/blocks.toml atest_inshort --corner ss_cold`.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block |
+| layout/ | the Magic script that draws the biquad's capacitor array |
 | rtl/ | the test controller in SystemVerilog |
 | benches/ | ngspice decks, one a bench of the specification, and their shared includes |
-| tools/ | the controller's synthesis and netlist conversion, the system bench, the capacitor array generator |
+| tools/ | the controller's synthesis and netlist conversion, the system bench, the capacitor array generator, the operating-point log count, the array plot |
 | tests/ | tests of the measurements and tools, their cases and the planted faults |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| doc/ | design review, design failures and run times |
+| signoff/ | the sign-off configurations, the copies of the locked limits and the pending list |
+| doc/ | design review, design failures, run times, the array layout and the crossings |
