@@ -1,7 +1,7 @@
 Run time
 ========
 
-The figures below come from the run of ``.ci/run`` on a clean clone of commit 5663b10 on 2026-12-22, on an 8-core machine, with every ngspice run on one thread. A run's time is taken from its folder, from the deck's creation to its last output, so it is the wall time of one single-threaded run while up to seven others ran beside it, and an upper bound on its CPU time. The whole ``.ci/run`` took 731 s of wall time: the build (controller synthesis, array drawing) and the tests about 60 s, ``signoff/ossiq.toml`` about 560 s, ``signoff/ossiq_caparray.toml`` about 75 s and ``signoff/ossiq_crossings.toml`` about 50 s.
+The figures below come from the run of ``.ci/run`` on a clean clone of commit 5663b10 on 2026-12-22, on an 8-core machine, with every ngspice run on one thread. A run's time is taken from its folder, from the deck's creation to its last output, so it is the wall time of one single-threaded run while up to seven others ran beside it, and an upper bound on its CPU time. The whole ``.ci/run`` took 731 s of wall time. Of that, the tests took 32 s, the row checks of ``signoff/ossiq.toml`` 560 s and its fault 27 s, the checks of ``signoff/ossiq_caparray.toml`` 78 s (DRC 50 s) and the row checks of ``signoff/ossiq_crossings.toml`` 47 s.
 
 .. list-table:: signoff/ossiq.toml
    :header-rows: 1
@@ -52,7 +52,7 @@ The figures below come from the run of ``.ci/run`` on a clean clone of commit 56
      - 94.7, 112.6, 194.8, 244.5
      - 94.7, 112.6, 194.8, 244.5
 
-These runs add up to 51.9 minutes. The planted start-up fault reruns the startup bench at the four corners (27 s of wall time on 4 cores, about 2 minutes). ``signoff/ossiq_crossings.toml`` runs response (8 to 11 s) and loops (31 to 42 s) at four crossings, 3.1 minutes in all, and ``signoff/ossiq_caparray.toml`` takes about 1.5 minutes, most of it DRC on one thread. A whole sign-off of the three configurations is therefore about 59 CPU minutes, about 30 minutes of wall time on a 2-core machine.
+These runs add up to 51.9 minutes. The planted start-up fault reruns the startup bench at the four corners (27 s of wall time with the four runs side by side). ``signoff/ossiq_crossings.toml`` runs response (8 to 11 s) and loops (31 to 42 s) at four crossings, 3.1 minutes in all, and ``signoff/ossiq_caparray.toml`` about 1.5 minutes, most of it DRC on one thread. A whole sign-off of the three configurations is therefore about 59 CPU minutes, about 30 minutes of wall time on a 2-core machine.
 
 Every bench but two stays under 60 s a run at tt. The system bench takes 95 s at tt: its core deck spends most of its 35 s in the 28 operating points of the tap checks, and its top-level transient of 8.8 µs takes about 55 s. The offset and system benches run longer at ss_cold and ff_cold, because their operating points after the short or the select changes need gmin or source stepping (``signoff/pending``, rows op_direct_taps and bench_cpu). Sample 5 of the response bench at ff_cold falls back in every operating point of its code search and takes 98 s.
 
