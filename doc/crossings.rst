@@ -35,7 +35,7 @@ The locked corners pair slow transistors with high passives and fast transistors
 Whole filter
 ------------
 
-Figures from ``signoff run signoff/ossiq_crossings.toml`` (response) and ``signoff sim signoff/ossiq_crossings.toml loops --corner C`` on 2026-12-22, on the drawn array, no mismatch samples.
+Figures from ``signoff run signoff/ossiq_crossings.toml`` in the run of ``.ci/run`` on a clean clone of commit 5663b10 (2026-12-22), on the drawn array, no mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -48,35 +48,35 @@ Figures from ``signoff run signoff/ossiq_crossings.toml`` (response) and ``signo
      - Differential, common-mode margin
    * - ss_cold_nominal_rc
      - 6
-     - 5.49
-     - 2.30, 1.47
-     - 31.26
-     - 53.7°, 58.8°
+     - 5.46
+     - 1.03, 1.51
+     - 31.21
+     - 53.7°, 53.2°
    * - ss_cold_low_rc
      - 12
-     - 5.25
-     - 4.76, 0.72
-     - 30.71
-     - 51.6°, 55.1°
+     - 5.23
+     - 2.73, 0.69
+     - 30.63
+     - 51.0°, 48.0°
    * - ff_hot_low_vdd
      - 5
-     - 5.72
-     - 4.16, 1.52
+     - 5.73
+     - 4.10, 1.52
      - 31.55
-     - 54.4°, 66.2°
+     - 54.2°, 57.1°
    * - ff_hot_high_rc
      - 1
      - 5.82
-     - 1.21, 4.05
+     - 1.21, 4.07
      - 31.88
-     - 27.5° (missed), 40.9° (missed)
+     - 26.8° (missed), 24.3° (missed)
 
-Every crossing tunes at least one code inside both ends of the range. At ff_hot_high_rc the high resistors and capacitors take the code down to 1, so the Miller banks are near their smallest, while fast transistors at 1.98 V give the amplifiers their highest gm. The loops then cross where the output pole has taken the phase, and both margins fall under 45°. This case is kept as rows pm_diff and pm_cm of ``signoff/ossiq_crossings.toml`` and stands in ``signoff/pending``. At ss_cold_low_rc the gain is 0.25 dB inside its range and the lower edge 0.24% inside, because the bank switches conduct poorly there (``doc/failures.rst``, switches near threshold).
+Every crossing tunes at least one code inside both ends of the range. At ff_hot_high_rc the high resistors and capacitors take the code down to 1, so the Miller banks, which follow the code, are near their smallest, while fast transistors at 1.98 V give the amplifiers their highest gm. The loops then cross where the output pole has taken the phase: the stage 1 amplifiers' differential loop at code 0 crosses at 280 MHz with 26.8°, and xa4's common-mode loop at 140 MHz with 24.3°. The Miller banks follow the RC code so that the unity-gain frequency follows the tuned RC and the phase-lead resistors cancel the amplifiers' excess phase at every locked corner, and that choice fails when the RC and the transistors move the opposite way. This case is kept as rows pm_diff and pm_cm of ``signoff/ossiq_crossings.toml`` and stands in ``signoff/pending``. At ss_cold_low_rc the gain is 0.23 dB inside its range, because the bank switches conduct poorly there (``doc/failures.rst``, switches near threshold).
 
 Blocks
 ------
 
-Figures from ``make crossings`` on 2026-12-22 (``build/crossings/BENCH.CORNER.log``), blocks alone with ideal bias where the deck has it.
+Figures from the block decks of ``make crossings`` (``signoff sim benches/blocks.toml DECK --corner C --samples 0``) on commit 528375e, blocks alone with ideal bias where the deck has it.
 
 .. list-table::
    :header-rows: 1
@@ -101,11 +101,11 @@ Figures from ``make crossings`` on 2026-12-22 (``build/crossings/BENCH.CORNER.lo
      - 0, 21.9
      - 4 (missed), 22.1
      - 4 (missed), 24.6
-   * - amp_open: DC gain (dB), unity-gain frequency (MHz)
-     - 43.3, 151
-     - 43.3, 162
-     - 45.8, 215
-     - 47.9, 345
+   * - amp_open: DC gain (dB), unity-gain frequency (MHz), common-mode error (mV)
+     - 44.7, 154, 2.3
+     - 44.6, 166, 2.3
+     - 45.7, 224, 3.2
+     - 47.6, 346, 3.2
    * - amp_start: start-up time (ns)
      - 5.6
      - 5.3
