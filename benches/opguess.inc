@@ -7,11 +7,11 @@
 .nodeset v(xdut.xshort.shortb0)={vdd} v(xdut.xshort.shortb)={vdd} v(xdut.xshort.shorton)=0 v(xdut.xshort.welli)={vdd} v(xdut.xshort.wellq)={vdd}
 * test mux wells for select 0, where every bench but the system bench leaves the mux
 * from 0 V the well junctions turn newton away: conducting wells at the tap level (the bias tap
-* at 0.73 V), those below the missing leaf 0 near 0.15 V and the rest at vdd
+* at 0.73 V), those below the missing leaf 0 at vss and the rest at vdd
 .nodeset v(xdut.xmux.ws0_1)={vdd} v(xdut.xmux.ws0_2)=1.0 v(xdut.xmux.ws0_3)={vdd} v(xdut.xmux.ws0_4)=1.0 v(xdut.xmux.ws0_5)={vdd} v(xdut.xmux.ws0_6)=1.0 v(xdut.xmux.ws0_7)={vdd}
 .nodeset v(xdut.xmux.ws0_8)=1.0 v(xdut.xmux.ws0_9)={vdd} v(xdut.xmux.ws0_10)=1.0 v(xdut.xmux.ws0_11)={vdd} v(xdut.xmux.ws0_12)=1.0 v(xdut.xmux.ws0_13)={vdd} v(xdut.xmux.ws0_14)=0.73
-.nodeset v(xdut.xmux.ws1_0)=0.15 v(xdut.xmux.ws1_1)={vdd} v(xdut.xmux.ws1_2)=1.0 v(xdut.xmux.ws1_3)={vdd} v(xdut.xmux.ws1_4)=1.0 v(xdut.xmux.ws1_5)={vdd} v(xdut.xmux.ws1_6)=1.0
-.nodeset v(xdut.xmux.ws1_7)={vdd} v(xdut.xmux.ws2_0)=0.15 v(xdut.xmux.ws2_1)={vdd} v(xdut.xmux.ws2_2)=1.0 v(xdut.xmux.ws2_3)={vdd} v(xdut.xmux.ws3_0)=0.15 v(xdut.xmux.ws3_1)={vdd}
+.nodeset v(xdut.xmux.ws1_0)=0 v(xdut.xmux.ws1_1)={vdd} v(xdut.xmux.ws1_2)=1.0 v(xdut.xmux.ws1_3)={vdd} v(xdut.xmux.ws1_4)=1.0 v(xdut.xmux.ws1_5)={vdd} v(xdut.xmux.ws1_6)=1.0
+.nodeset v(xdut.xmux.ws1_7)={vdd} v(xdut.xmux.ws2_0)=0 v(xdut.xmux.ws2_1)={vdd} v(xdut.xmux.ws2_2)=1.0 v(xdut.xmux.ws2_3)={vdd} v(xdut.xmux.ws3_0)=0 v(xdut.xmux.ws3_1)={vdd}
 * first stages, cmfb outputs and cmfb tails of every amplifier, which mismatch moves enough to lose newton
 * without the tail seed the cmfb pair starts off, and newton falls back to gmin stepping at tt
 .nodeset v(xdut.xa1.xopamp.firstn)={vdd-1.1} v(xdut.xa1.xopamp.firstp)={vdd-1.1} v(xdut.xa1.cmfb)={vdd-1.2} v(xdut.xa1.xcmfb.tail)=0.27

@@ -99,8 +99,8 @@ Figures from the block decks of ``make crossings`` (``signoff sim benches/blocks
    * - atest_select: wrong codes, longest path (kΩ)
      - 0, 25.1
      - 0, 21.9
-     - 4 (missed), 22.1
-     - 4 (missed), 24.6
+     - 0, 22.1
+     - 0, 24.6
    * - amp_open: DC gain (dB), unity-gain frequency (MHz), common-mode error (mV)
      - 44.7, 154, 2.3
      - 44.6, 166, 2.3
@@ -112,4 +112,4 @@ Figures from the block decks of ``make crossings`` (``signoff sim benches/blocks
      - 3.2
      - 1.1
 
-The four wrong codes of atest_select at 85 C with fast transistors are codes 0 and 15 (mux off) in both orders. The pad reads 10.1 mV through 1 MΩ against the deck's 1 mV, about 10 nA of leakage through the 60 µm pfets of the off leaf. Every tapped code still reads its node. This is listed in ``signoff/pending``.
+The atest_select figures are from the commit that ties the off leaves of the test mux tied to vss. Before that, atest_select had four wrong codes at both ff, 85 C crossings: codes 0 and 15 (mux off) in both orders read 10.1 mV on the 1 MΩ pad against the deck's 1 mV, about 10 nA of leakage from the neighbouring off switch through the conducting levels of the tree. Each missing leaf's node is now pulled to vss while its code is selected, and the off pad reads 0 wrong codes at all four crossings and at tt, ss_cold and ff_cold.

@@ -371,3 +371,8 @@ Common-mode error after the larger tail
 ---------------------------------------
 
 Taking the tail from 64 to 72 units for noise moved every output common mode 17 mV off vcm at tt, and the startup bench, which waits for the common modes to come within its window, reported no settling at any corner (sign-off run of 2026-12-22). The CMFB diode feeds the first-stage loads 1:8, which balanced the 64-unit tail exactly, so the extra 20 µA a side had to come from an offset of the CMFB pair. The loads are now 18 units, 1:9, and the error is back to 1.5 to 3 mV (loops bench, all four corners, no mismatch). The larger load gate area costs common-mode margin: 46.2° at ff_cold, code 0, against 50.4° before.
+
+Test mux leaked onto the pad when off
+-------------------------------------
+
+At ff, 85 C (both fast crossings) the pad read 10.1 mV through its 1 MΩ with the mux off, against 1 mV in benches/atest_select.sp. Codes 0 and 15 select the missing leaves under a0 and a7, so the three upper levels of the tree still conduct from the pad down to a0 or a7, where the 60 µm pfet of the neighbouring off switch leaks about 10 nA from its tap. A 1/0.15 µm nfet now pulls a0 to vss while sel0 is low and a7 while it is high, exactly when those nodes sit under a missing leaf, so the off pad is held at vss through the tree. atest_select gives no wrong code at tt, ss_cold, ff_cold and the four crossings, and the system bench at tt reads 0.1 µV off.

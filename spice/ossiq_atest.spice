@@ -38,6 +38,12 @@ xriso14 t14 r14 vss sky130_fd_pr__res_high_po w=1.41 l=88
 * 8 um nfets carry the bias tap at about 0.73 V, where the pfet is off.
 * well ties (t) and pull-ups (u) carry leakage only, so they are minimum size.
 
+* off leaves
+* codes 0 and 15 reach the missing leaves under a0 and a7, which are pulled to vss there, so the
+* leakage of the neighbouring off switch cannot reach the pad (10 nA at ff, 85 C)
+xoff0 a0 selb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff15 a7 sel0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * level 1, sel0
 xs0_1n r1 sel0 a0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs0_1p r1 selb0 a0 ws0_1 sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
