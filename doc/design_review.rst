@@ -91,7 +91,7 @@ Review of the first transistor netlists
    * - L4
      - A response run cost about 190 s of CPU at tt, so a sign-off run did not fit in CI.
      - high
-     - The bank switches are one device per group, the code complements come from the controller, and the operating point converges directly. The code search halves the code range and visits four or five codes in place of sixteen, and voids the run if a visited code breaks the order of the centres. The im3 and system transients settle for four periods of the slowest pole pair, not ten or more.
+     - The bank switches are one device per group, the code complements come from the controller, and the operating point converges directly. The code search halves the code range and visits four or five codes in place of sixteen, and voids the run if a visited code breaks the order of the centres. The im3 and system transients settle for four periods of the slowest pole pair, not ten or more. A response run now takes 9 to 21 s on average at the four corners and the whole sign-off about 59 CPU minutes, but the system bench still takes 95 s at tt and the offset bench up to 120 s at ff_cold, over the aim of 60 s (listed as pending).
      - ``doc/cpu_time.rst``
    * - L5
      - Noise at ss_hot was 126.5 µV against 120 µV.
@@ -119,7 +119,7 @@ Second review of the plan
    * - C1
      - At 1.62 V and -40 C with slow transistors, a transmission gate at the 1.0 V common mode barely conducts. The input short measured 126 Ω at ss_cold and gave 5 dB against its 20 dB, and a test mux path rose from 27.5 kΩ to 236 kΩ. The bank switches are exposed in the same way at a crossing with fast passives.
      - high
-     - The input short is two pfets of 2000 fingers of 5 µm, each in its own n-well that is tied to the inputs while the short is on and pulled to vdd while it is off, so the pfet has no body bias (25.7 dB at ss_cold). Every pfet of the test mux has a switched well of its own in the same way (28 kΩ path at ss_cold). The bank switches are not changed (see L6).
+     - The input short is two pfets of 2000 fingers of 5 µm, each in its own n-well that is tied to the inputs while the short is on and pulled to vdd while it is off, so the pfet has no body bias (25.7 dB at ss_cold). Every pfet of the test mux has a switched well of its own in the same way (28 kΩ path at ss_cold), and the nodes under the two missing leaves are pulled to vss while they are selected, so the off pad collects no leakage at ff, 85 C. The bank switches are not changed (see L6).
      - system bench at every corner (short and tap checks), row function
    * - C2
      - A stuck or miswired control bit between the controller and the core still passes the function rows, because a code that is wrong can still reject the image, and the reset code equals the typical tuned code.
