@@ -38,7 +38,10 @@ vcb0 codeb0 0 dc {vdd}
 vcb1 codeb1 0 dc 0
 vcb2 codeb2 0 dc 0
 vcb3 codeb3 0 dc {vdd}
-vshort short 0 dc 0
+* a bench that turns the short on does it with alterparam shorted=1 and reset, so that the
+* guesses of the short's drivers and wells follow (opguess.inc)
+.param shorted=0
+vshort short 0 dc {shorted*vdd}
 vsel0 sel0 0 dc 0
 vsel1 sel1 0 dc 0
 vsel2 sel2 0 dc 0

@@ -7,7 +7,11 @@ offset: differential output offset with the inputs shorted
 .include cmcheck.inc
 
 * inputs shorted
-alter vshort dc = $tune_vdd
+* reset rebuilds the circuit with the short's guesses for the new state, keeping the mismatch
+* sample, and sets the sources back to the deck, so the tuned code is applied again
+alterparam shorted=1
+reset
+.include apply_code.inc
 op
 let offset_i = abs(v(outip) - v(outin))
 let offset_q = abs(v(outqp) - v(outqn))

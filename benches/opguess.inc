@@ -4,7 +4,9 @@
 .nodeset v(xdut.xbias.vgs)=0.94 v(xdut.xbias.degen)=0.07 v(xdut.xbias.start)=0.02 v(xdut.vtap)=0.73
 .nodeset v(xdut.ig1a)=0.73 v(xdut.ig1b)=0.73 v(xdut.ig2a)=0.73 v(xdut.ig2b)=0.73 v(xdut.ig3a)=0.73 v(xdut.ig3b)=0.73 v(xdut.ig4a)=0.73 v(xdut.ig4b)=0.73 v(xdut.ig5a)=0.73 v(xdut.ig5b)=0.73 v(xdut.ig6a)=0.73 v(xdut.ig6b)=0.73
 .nodeset v(xdut.ic1a)=0.78 v(xdut.ic1b)=0.78 v(xdut.ic2a)=0.78 v(xdut.ic2b)=0.78 v(xdut.ic3a)=0.78 v(xdut.ic3b)=0.78 v(xdut.ic4a)=0.78 v(xdut.ic4b)=0.78 v(xdut.ic5a)=0.78 v(xdut.ic5b)=0.78 v(xdut.ic6a)=0.78 v(xdut.ic6b)=0.78
-.nodeset v(xdut.xshort.shortb0)={vdd} v(xdut.xshort.shortb)={vdd} v(xdut.xshort.shorton)=0 v(xdut.xshort.welli)={vdd} v(xdut.xshort.wellq)={vdd}
+* input short drivers and wells, off or on as the harness's shorted says; shorted, the wells sit at the inputs
+.nodeset v(xdut.xshort.shortb0)={vdd*(1-shorted)} v(xdut.xshort.shortb)={vdd*(1-shorted)} v(xdut.xshort.shorton)={vdd*shorted}
+.nodeset v(xdut.xshort.welli)={vdd-shorted*(vdd-1.0)} v(xdut.xshort.wellq)={vdd-shorted*(vdd-1.0)}
 * test mux wells for select 0, where every bench but the system bench leaves the mux
 * from 0 V the well junctions turn newton away: conducting wells at the tap level (the bias tap
 * at 0.73 V), those below the missing leaf 0 at vss and the rest at vdd

@@ -86,7 +86,7 @@ Review of the first transistor netlists
    * - L3
      - No operating point of the core converged directly. Each fell back to a transient operating point, about 8 s each.
      - medium
-     - Off capacitor groups and off Miller groups are held low by weak pull-downs. The code complements come from the controller as inputs of the core, so no inverter inside the core has to be found by Newton. The benches start Newton from the working point with a nodeset (signal nodes at 1.0 V, bias nodes and first stages relative to vdd, the CMFB tails, the input short's drivers and wells, and the test mux wells for select 0). The code search converges directly at every corner and in 39 of 40 mismatch samples. The states that the offset and system benches reach by changing the short or the select within a run still need gmin or source stepping, because their driver and well nodes can be seeded for one state only.
+     - Off capacitor groups and off Miller groups are held low by weak pull-downs. The code complements come from the controller as inputs of the core, so no inverter inside the core has to be found by Newton. The benches start Newton from the working point with a nodeset (signal nodes at 1.0 V, bias nodes and first stages relative to vdd, the CMFB tails, the input short's drivers and wells, and the test mux wells for select 0). The code search converges directly at every corner and in 39 of 40 mismatch samples. The offset bench turns the short on with alterparam and reset, so the guesses of the short's drivers and wells follow its state. The tap states that follow a change of select can be seeded for select 0 only, and the last of them still needs gmin stepping at ss_cold.
      - rows op_direct (response bench, the code search) and op_direct_taps (offset bench, input short and taps), which count every step of gmin stepping, source stepping or transient operating point in the run's log; the misses are listed in ``signoff/pending``
    * - L4
      - A response run cost about 190 s of CPU at tt, so a sign-off run did not fit in CI.

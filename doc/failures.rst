@@ -376,3 +376,8 @@ Test mux leaked onto the pad when off
 -------------------------------------
 
 At ff, 85 C (both fast crossings) the pad read 10.1 mV through its 1 MΩ with the mux off, against 1 mV in benches/atest_select.sp. Codes 0 and 15 select the missing leaves under a0 and a7, so the three upper levels of the tree still conduct from the pad down to a0 or a7, where the 60 µm pfet of the neighbouring off switch leaks about 10 nA from its tap. A 1/0.15 µm nfet now pulls a0 to vss while sel0 is low and a7 while it is high, exactly when those nodes sit under a missing leaf, so the off pad is held at vss through the tree. atest_select gives no wrong code at tt, ss_cold, ff_cold and the four crossings, and the system bench at tt reads 0.1 µV off.
+
+Operating points after the input short was turned on
+----------------------------------------------------
+
+The offset bench tunes with the short off and then turns it on with an alter of its source. The guesses for the short's drivers and wells were those of the short off, so every operating point that followed (the shorted offset and the four taps) needed gmin or source stepping at ss_cold and ff_cold and in most mismatch samples, and offset runs at ff_cold took up to 120 s. With the short on from the start and guesses for that state, every operating point at ss_cold converged directly. The harness now sets the short from a parameter that the guesses follow, and the offset bench turns the short on with alterparam and reset, then applies the tuned code again (benches/apply_code.inc). At ff_cold nine of ten mismatch samples then converge directly in every state, and at ss_cold only the last tap needs gmin stepping (signoff sim, offset).

@@ -441,6 +441,7 @@ def top_deck(header, netlist, levels, vdd, words, data_file):
     nodes += [f"xtop.xcore.{stage}vg{side}" for stage in ("s1", "b1", "b2") for side in ("ip", "in", "qp", "qn")]
     for start in range(0, len(nodes), 4):
         lines.append(".nodeset " + " ".join(f"v({node})=1.0" for node in nodes[start:start + 4]))
+    lines.append(".param shorted=0")
     guesses = (ROOT / "benches/opguess.inc").read_text()
     lines.append(guesses.replace("v(xdut.", "v(xtop.xcore."))
     lines += ["", "xtop vdd vss inip inin inqp inqn outip outin outqp outqn vcm atest rst_n sclk sdi sload sdo ossiq_top", ""]
