@@ -91,7 +91,7 @@ Review of the first transistor netlists
    * - L4
      - A response run cost about 190 s of CPU at tt, so a sign-off run did not fit in CI.
      - high
-     - The bank switches are one device per group, the code complements come from the controller, and the operating point converges directly. The code search halves the code range and visits four or five codes in place of sixteen, and voids the run if a visited code breaks the order of the centres. The im3 and system transients settle for four periods of the slowest pole pair, not ten or more. A response run now takes 9 to 20 s on average at the four corners and the whole sign-off about 54 CPU minutes, but the system bench still takes 101 s at tt and the offset bench up to 118 s at ff_cold, over the aim of 60 s (listed as pending).
+     - The bank switches are one device per group, the code complements come from the controller, and the operating point converges directly. The code search halves the code range and visits four or five codes in place of sixteen, and voids the run if a visited code breaks the order of the centres. The im3 and system transients settle for four periods of the slowest pole pair, not ten or more. A response run now takes 9 to 21 s on average at the four corners and the whole sign-off of the three configurations about 42 CPU minutes, but the system bench still takes 110 s at tt, over the aim of 60 s (listed as pending).
      - ``doc/cpu_time.rst``
    * - L5
      - Noise at ss_hot was 126.5 µV against 120 µV.

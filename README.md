@@ -22,7 +22,7 @@ Ossiq is a low-IF complex bandpass filter macro for the receiver of a 2.4 GHz IE
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 174718e (2026-12-22), with the biquad's capacitor array drawn and extracted (capacitance only) and every other block from its schematic. Image rejection and offset are the worst of ten fixed-seed mismatch samples at each corner, and the operating-point rows count steps of gmin stepping, source stepping or transient operating point in the worst of ten samples. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, resistors and capacitors high), ss_cold (ss, 1.62 V, -40 C, high) and ff_cold (ff, 1.98 V, -40 C, low).
+The figures below come from the sign-off run of `.ci/run` on a clean clone of commit c158c05 (2026-12-22), with the biquad's capacitor array drawn and extracted (capacitance only) and every other block from its schematic. Image rejection and offset are the worst of ten fixed-seed mismatch samples at each corner, and the operating-point rows count steps of gmin stepping, source stepping or transient operating point in the worst of ten samples. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, resistors and capacitors high), ss_cold (ss, 1.62 V, -40 C, high) and ff_cold (ff, 1.98 V, -40 C, low).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -40,9 +40,9 @@ The figures below come from the sign-off run of `.ci/run` on a clean clone of co
 | start-up settling | at most 20 µs | 0.05 | 0.06 | 0.06 | 0.05 |
 | whole macro in transient, code loaded serially, image rejection | at least 28 dB | 31.67 | 31.84 | 31.90 | 31.37 |
 | operating-point fallback steps, code search, worst sample | 0 | 0 | 0 | 0 | 18 |
-| the same, short on and taps selected | 0 | 0 | 0 | 11 | 23 |
+| the same, short on and taps selected | 0 | 0 | 0 | 2 | 14 |
 
-At the crossings of the specification's ranges (`doc/crossings.rst`) every case tunes inside the code range, and gain, edges and image rejection hold. With fast transistors, high resistors and capacitors, 85 C and 1.98 V the code falls to 1 and the phase margins to 26.8° and 24.3° at code 0, which is open. One mismatch sample at ff_cold, and the short and tap states of the offset bench, still need gmin or source stepping. The model, the controller's bench, reset test and flow, and the datasheet are not built yet. Everything open is listed in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`.
+At the crossings of the specification's ranges (`doc/crossings.rst`) every case tunes inside the code range, and gain, edges and image rejection hold. With fast transistors, high resistors and capacitors, 85 C and 1.98 V the code falls to 1 and the phase margins to 26.8° and 24.3° at code 0, which is open. One mismatch sample at ff_cold, and the last tap state of the offset bench at ss_cold, still need gmin or source stepping. The model, the controller's bench, reset test and flow, and the datasheet are not built yet. Everything open is listed in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`.
 
 The drawn array (`doc/layout.rst`) has its own configuration, `signoff/ossiq_caparray.toml`, which passes DRC, LVS and the I/Q capacitance match (array_iq, at most 0.5%) and catches its planted layout fault.
 
