@@ -54,6 +54,6 @@ The figures below come from the run of ``.ci/run`` on a clean clone of commit c1
 
 These runs add up to 34.7 minutes. The planted start-up fault reruns the startup bench at the four corners (34 s of wall time with the four runs side by side). ``signoff/ossiq_crossings.toml`` runs response (8 to 11 s) and loops (31 to 42 s) at four crossings, 3.1 minutes in all, and ``signoff/ossiq_caparray.toml`` about 1.5 minutes, most of it DRC on one thread. A whole sign-off of the three configurations is therefore about 42 CPU minutes, about 21 minutes of wall time on a 2-core machine.
 
-Every bench but two stays under 60 s a run at tt. The system bench takes 110 s at tt: its core deck spends most of its 35 s in the 28 operating points of the tap checks, and its top-level transient of 8.8 µs takes about 55 s. The system bench runs longer at ss_cold and ff_cold, because its operating points after a change of the short or the select need gmin or source stepping (``signoff/pending``, row bench_cpu). Sample 7 of the response bench at ff_cold falls back in every operating point of its code search and takes 100 s.
+Every bench but the system bench stays under 60 s a run at tt. The system bench takes 110 s at tt: its core deck spends most of its 35 s in the 28 operating points of the tap checks, and its top-level transient of 8.8 µs takes about 55 s. The system bench runs longer at ss_cold and ff_cold, because its operating points after a change of the short or the select need gmin or source stepping (``signoff/pending``, row bench_cpu). Sample 7 of the response bench at ff_cold falls back in every operating point of its code search and takes 100 s.
 
 The code search halves the code range and visits four or five codes in place of sixteen, which took a response run at tt from about 38 s to 12 s. The im3 transient settles for 4 µs in place of 10 µs, which gave the same -56.21 dBc at ss_cold and cut a run from 64 s to 44 s of CPU (``signoff sim``, no mismatch sample). The system transient runs 22 periods of the tone in place of 30 with a 4 ns step, and seeds the top level with the core's guesses, which took it from 213 s to 90 s at tt.
