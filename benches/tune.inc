@@ -1,9 +1,8 @@
 * tuned code search
 * the centre (mean of the edges 3 dB below the passband maximum, in .ac under quadrature drive)
 * falls as the code adds capacitance, so the search halves the code range down to the two codes
-* whose centres lie on either side of 2.5 MHz. Of those it takes the one whose worse edge error
-* against 1 and 4 MHz is smaller, the lower code on a tie, because a half step of the code moves
-* the lower edge by far more than its share of the centre where the passband is not a pure scaling. A visited code whose centre breaks that
+* whose centres lie on either side of 2.5 MHz and takes the closer, the lower code on a tie.
+* A visited code whose centre breaks that
 * order voids the run. The search state lives in the const plot, and each code's plots are
 * destroyed so that a failed measure leaves no old value behind.
 op
@@ -11,7 +10,6 @@ let vsupply = v(vdd)
 set tune_vdd = "$&vsupply"
 setplot const
 let tune_centres = vector(16) * 0
-let tune_edge_errors = vector(16) * 0
 let tune_lo = 0
 let tune_hi = 15
 let tune_now = 0
@@ -90,12 +88,6 @@ while tune_more
       let other = other + 1
     end
     let tune_centres[tune_now] = tune_centre
-    let tune_error_low = abs(tune_low - 1e6) / 1e6
-    let tune_error_high = abs(tune_high - 4e6) / 4e6
-    let tune_edge_errors[tune_now] = tune_error_low
-    if tune_error_high > tune_error_low
-      let tune_edge_errors[tune_now] = tune_error_high
-    end
 
     if tune_halving
       if tune_centre > 2.5e6
@@ -109,7 +101,7 @@ while tune_more
 end
 
 let tune_now = tune_lo
-if tune_edge_errors[tune_hi] < tune_edge_errors[tune_lo]
+if abs(tune_centres[tune_hi] - 2.5e6) < abs(tune_centres[tune_lo] - 2.5e6)
   let tune_now = tune_hi
 end
 set tune_code = "$&tune_now"

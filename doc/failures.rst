@@ -381,3 +381,41 @@ Operating points after the input short was turned on
 ----------------------------------------------------
 
 The offset bench tunes with the short off and then turns it on with an alter of its source. The guesses for the short's drivers and wells were those of the short off, so every operating point that followed (the shorted offset and the four taps) needed gmin or source stepping at ss_cold and ff_cold and in most mismatch samples, and offset runs at ff_cold took up to 120 s. With the short on from the start and guesses for that state, every operating point at ss_cold converged directly. The harness now sets the short from a parameter that the guesses follow, and the offset bench turns the short on with alterparam and reset, then applies the tuned code again (benches/apply_code.inc). At ff_cold nine of ten mismatch samples then converge directly in every state, and at ss_cold only the last tap needs gmin stepping (signoff sim, offset).
+
+Tuned code chosen by edge error
+-------------------------------
+
+The code search had been changed to take, of the two codes whose centres lie either side of 2.5 MHz, the one with the smaller worse edge error. That is not the specification's tuned code, which is the code whose centre lies closest to 2.5 MHz, and it hid a miss at ss_cold. With the closest centre, ss_cold tunes to code 1, where the centre lies 3.2% high, and the lower edge is 8.7% off against 5% (``signoff sim signoff/ossiq.toml response --corner ss_cold --samples 0``). The search now takes the closest centre, the lower code on a tie, and a test on the ideal stand-in core fails a search that chooses by edge error.
+
+The error was not the code step alone. In a pure scaling of RC every edge moves by the centre's share, 3.2% here. The measured passband was also 2 to 3.5% narrower than 0.6 of its centre at every corner (0.579 at ss_cold, 0.589 at tt and ff_cold), and a narrow band moves the lower edge by 1.5 times that on top of the centre. The amplifiers' residual excess phase and the bank switches' own lead, which changes with the code, take that much damping. Three changes were measured at the four locked corners with no mismatch.
+
+.. list-table:: Passband at the closest-centre code (lower and upper edge error, bandwidth over centre)
+   :header-rows: 1
+
+   * - Change
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - none
+     - code 6: 0.71%, 2.99%, 0.589
+     - code 1: 3.02%, 3.24%, 0.580
+     - code 1: 8.74%, 1.86%, 0.579
+     - code 13: 1.78%, 1.63%, 0.589
+   * - phase lead 15% longer
+     - code 5: 4.24%, 1.63%, 0.593
+     - not run
+     - code 1: 7.01%, 1.61%, 0.584
+     - not run
+   * - damping, input and feedback units 3.5% shorter
+     - code 6: 3.63%, 2.01%, 0.605
+     - code 1: 1.25%, 2.26%, 0.597
+     - code 1: 4.56%, 2.89%, 0.595
+     - code 13: 2.41%, 0.63%, 0.606
+   * - kept: lead 15% longer, cross-coupling units 0.5% and other units 2.6% shorter
+     - code 5: 2.01%, 2.65%, 0.603
+     - see the sign-off run
+     - code 1: 4.83%, 2.64%, 0.594
+     - see the sign-off run
+
+The kept version widens the band by the amount the amplifiers take, and shortens the cross-coupling strings by 0.5%, which moves every centre up by that much, so that ff_hot_high_rc tunes to code 1 and not to code 0, the end of the range. The lower edge at ss_cold stays the closest of the edge figures to its limit, because the code step at the slow end of the range is 6% of the capacitance and the centre there lies close to half a step from 2.5 MHz.

@@ -82,6 +82,17 @@ def test_response_tune_visits_few_codes(tmp_path):
     assert 3 <= len(visits) <= 6
 
 
+def test_response_tune_takes_closest_centre(tmp_path):
+    # RC 26.3% high needs 17.43 units, so code 1 puts the centre 2.5% high and code 2 3.2% low.
+    # Damping resistors 5% long narrow the band, which gives code 1 the larger lower-edge error,
+    # so a search that chose by edge error would take code 2.
+    params = {"rc": 1.2626, "r": "{7427.3*scale*rc}"}
+    code, figures, log = run_bench(tmp_path, "response", params)
+    assert code == 0, log
+    assert figures["code"] == 1
+    assert figures["edge_low_err_pct"] > 6
+
+
 @pytest.mark.parametrize("params,tuned", [({"rc": 0.7}, 15), ({"rc": 1.6}, 0)])
 def test_response_tune_reaches_both_ends(tmp_path, params, tuned):
     code, figures, log = run_bench(tmp_path, "response", params)
