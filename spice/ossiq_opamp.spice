@@ -51,6 +51,15 @@ xmzerop1 firstn gate0 topp1 vss sky130_fd_pr__nfet_01v8 w={zwidth} l=0.5 ad={0.2
 xmzerop2 firstn gate1 topp2 vss sky130_fd_pr__nfet_01v8 w={zwidth} l=0.5 m=2 mult=2 ad={0.29*zwidth} as={0.29*zwidth} pd={2*zwidth+0.58} ps={2*zwidth+0.58}
 xmzerop4 firstn gate2 topp4 vss sky130_fd_pr__nfet_01v8 w={zwidth} l=0.5 m=4 mult=4 ad={0.29*zwidth} as={0.29*zwidth} pd={2*zwidth+0.58} ps={2*zwidth+0.58}
 xmzerop8 firstn gate3 topp8 vss sky130_fd_pr__nfet_01v8 w={zwidth} l=0.5 m=8 mult=8 ad={0.29*zwidth} as={0.29*zwidth} pd={2*zwidth+0.58} ps={2*zwidth+0.58}
+* pfet assist, one 0.42/0.25 um unit per capacitor unit, well on vdd
+* at ff, 85 C, 1.98 V the nfet units would need zg within 10 mV of vdd, which zbias cannot give, so they starve
+* (3.1 kohm for the stage 1 fixed group). firstn sits at 1.1 V there, and the pfets take the group to 1.5 kohm.
+* at every other corner firstn is at 0.85 V or lower, and they move rz by 3% at most.
+xmassistpf firstn vss toppf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmassistp1 firstn codeb0 topp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmassistp2 firstn codeb1 topp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmassistp4 firstn codeb2 topp4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmassistp8 firstn codeb3 topp8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 7.7 um unit, 124 fF, sets gm/c near 175 MHz at code 6
 xcmillpf_0 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 xcmillpf_1 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
@@ -93,6 +102,12 @@ xmzeron1 firstp gate0 topn1 vss sky130_fd_pr__nfet_01v8 w={zwidth} l=0.5 ad={0.2
 xmzeron2 firstp gate1 topn2 vss sky130_fd_pr__nfet_01v8 w={zwidth} l=0.5 m=2 mult=2 ad={0.29*zwidth} as={0.29*zwidth} pd={2*zwidth+0.58} ps={2*zwidth+0.58}
 xmzeron4 firstp gate2 topn4 vss sky130_fd_pr__nfet_01v8 w={zwidth} l=0.5 m=4 mult=4 ad={0.29*zwidth} as={0.29*zwidth} pd={2*zwidth+0.58} ps={2*zwidth+0.58}
 xmzeron8 firstp gate3 topn8 vss sky130_fd_pr__nfet_01v8 w={zwidth} l=0.5 m=8 mult=8 ad={0.29*zwidth} as={0.29*zwidth} pd={2*zwidth+0.58} ps={2*zwidth+0.58}
+* pfet assist, as at outp
+xmassistnf firstp vss topnf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmassistn1 firstp codeb0 topn1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmassistn2 firstp codeb1 topn2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmassistn4 firstp codeb2 topn4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmassistn8 firstp codeb3 topn8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 7.7 um unit, 124 fF, sets gm/c near 175 MHz at code 6
 xcmillnf_0 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 xcmillnf_1 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
