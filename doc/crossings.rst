@@ -35,7 +35,7 @@ The locked corners pair slow transistors with high passives and fast transistors
 Whole filter
 ------------
 
-Figures from ``signoff run signoff/ossiq_crossings.toml`` in the run of ``.ci/run`` on a clean clone of commit 5663b10 (2026-12-22), on the drawn array, no mismatch samples.
+Figures from ``signoff sim signoff/ossiq_crossings.toml response --corner C`` and ``signoff sim signoff/ossiq_crossings.toml loops --corner C`` on commit c1709dd, on the drawn array, no mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -49,34 +49,34 @@ Figures from ``signoff run signoff/ossiq_crossings.toml`` in the run of ``.ci/ru
    * - ss_cold_nominal_rc
      - 6
      - 5.46
-     - 1.03, 1.51
+     - 1.04, 1.51
      - 31.21
-     - 53.7°, 53.2°
+     - 53.8°, 53.3°
    * - ss_cold_low_rc
      - 12
      - 5.23
-     - 2.73, 0.69
+     - 2.74, 0.69
      - 30.63
-     - 51.0°, 48.0°
+     - 51.1°, 48.1°
    * - ff_hot_low_vdd
      - 5
      - 5.73
-     - 4.10, 1.52
-     - 31.55
-     - 54.2°, 57.1°
+     - 4.17, 1.50
+     - 31.56
+     - 54.7°, 57.4°
    * - ff_hot_high_rc
      - 1
-     - 5.82
-     - 1.21, 4.07
-     - 31.88
-     - 26.8° (missed), 24.3° (missed)
+     - 5.89
+     - 2.73, 3.39
+     - 31.93
+     - 57.3°, 61.9°
 
-Every crossing tunes at least one code inside both ends of the range. At ff_hot_high_rc the high resistors and capacitors take the code down to 1, so the Miller banks, which follow the code, are near their smallest, while fast transistors at 1.98 V give the amplifiers their highest gm. The loops then cross where the output pole has taken the phase: the stage 1 amplifiers' differential loop at code 0 crosses at 280 MHz with 26.8°, and xa4's common-mode loop at 140 MHz with 24.3°. The Miller banks follow the RC code so that the unity-gain frequency follows the tuned RC and the phase-lead resistors cancel the amplifiers' excess phase at every locked corner, and that choice fails when the RC and the transistors move the opposite way. This case is kept as rows pm_diff and pm_cm of ``signoff/ossiq_crossings.toml`` and stands in ``signoff/pending``. At ss_cold_low_rc the gain is 0.23 dB inside its range, because the bank switches conduct poorly there (``doc/failures.rst``, switches near threshold).
+Every crossing tunes at least one code inside both ends of the range. At ff_hot_high_rc the high resistors and capacitors take the code down to 1, and the worst margins are on the biquad amplifiers, xa5's differential loop at code 15 and xa6's common-mode loop at code 0. Before commit c1709dd this crossing gave 26.8° on the stage 1 amplifiers' differential loop at code 0, crossing at 280 MHz, and 24.3° on xa4's common-mode loop at code 0, crossing at 140 MHz. The Miller zero resistors had lost their gate drive there, because their gates could not rise close enough to the 1.98 V supply. Each opamp now has a pfet beside every zero resistor unit for that case (Design failures, Zero resistors starved at ff, 85 C, 1.98 V). At ss_cold_low_rc the gain is 0.23 dB inside its range, because the bank switches conduct poorly there (Design failures, Switches near threshold at ss, -40 C, 1.62 V).
 
 Blocks
 ------
 
-Figures from the block decks of ``make crossings`` (``signoff sim benches/blocks.toml DECK --corner C --samples 0``) on commit 528375e, blocks alone with ideal bias where the deck has it.
+Figures from the block decks of ``make crossings`` (``signoff sim benches/blocks.toml DECK --corner C --samples 0``), blocks alone with ideal bias where the deck has it. The amp_open and amp_start rows are from commit c1709dd and the others from commit 528375e.
 
 .. list-table::
    :header-rows: 1
@@ -102,10 +102,10 @@ Figures from the block decks of ``make crossings`` (``signoff sim benches/blocks
      - 0, 22.1
      - 0, 24.6
    * - amp_open: DC gain (dB), unity-gain frequency (MHz), common-mode error (mV)
-     - 44.7, 154, 2.3
-     - 44.6, 166, 2.3
-     - 45.7, 224, 3.2
-     - 47.6, 346, 3.2
+     - 44.7, 156, 2.3
+     - 44.6, 168, 2.3
+     - 45.7, 217, 3.2
+     - 47.6, 176, 3.2
    * - amp_start: start-up time (ns)
      - 5.6
      - 5.3

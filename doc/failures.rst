@@ -381,3 +381,120 @@ Operating points after the input short was turned on
 ----------------------------------------------------
 
 The offset bench tunes with the short off and then turns it on with an alter of its source. The guesses for the short's drivers and wells were those of the short off, so every operating point that followed (the shorted offset and the four taps) needed gmin or source stepping at ss_cold and ff_cold and in most mismatch samples, and offset runs at ff_cold took up to 120 s. With the short on from the start and guesses for that state, every operating point at ss_cold converged directly. The harness now sets the short from a parameter that the guesses follow, and the offset bench turns the short on with alterparam and reset, then applies the tuned code again (benches/apply_code.inc). At ff_cold nine of ten mismatch samples then converge directly in every state, and at ss_cold only the last tap needs gmin stepping (signoff sim, offset).
+
+Zero resistors starved at ff, 85 C, 1.98 V
+------------------------------------------
+
+At the crossing ff_hot_high_rc (ff, high resistors and capacitors, 85 C, 1.98 V) the loops bench gave 26.8° differential margin on the stage 1 amplifiers at code 0, crossing at 280 MHz, and 24.3° common-mode margin on xa4 at code 0, crossing at 140 MHz. Even the tuned code 1 gave only 29.5°. At ff_cold the same amplifiers at code 0 cross at 176 MHz with 63.3°, although their Miller capacitors are smaller there.
+
+The zero resistor units are nfets whose sources sit on the first-stage node, one driver V_SG below vdd. ossiq_zbias sets their gates one V_GS of its level device above a replica of that node, and the level device takes its current from a pfet source on vdd. At ff and 85 C with high resistors the second stage runs at 179 µA, the driver needs only 0.88 V, and the first-stage node sits at 1.10 V. With 1.1 V of body bias the zero nfets' threshold is 0.78 V, so their gates would have to reach 1.97 V, 10 mV under the supply. The pfet source runs out of drain room with zg at 1.91 V. The level device then carries 2.6 µA in place of about 4.3 µA, and the zero units get 28 mV of overdrive. The operating point of xa1 at code 0 shows that no other corner comes close (fixed group of 16 units, no mismatch).
+
+.. list-table:: Zero resistor bias of xa1 at code 0, before the fix
+   :header-rows: 1
+
+   * - Corner
+     - First-stage node (V)
+     - zg under vdd (mV)
+     - Zero overdrive (mV)
+     - Fixed group (kΩ)
+     - Fixed group × gm of the driver
+   * - tt
+     - 0.76
+     - 163
+     - 86
+     - 1.29
+     - 2.96
+   * - ss_hot
+     - 0.66
+     - 132
+     - 82
+     - 2.05
+     - 3.85
+   * - ss_cold
+     - 0.44
+     - 283
+     - 85
+     - 0.94
+     - 2.26
+   * - ff_cold
+     - 0.84
+     - 203
+     - 93
+     - 0.74
+     - 2.21
+   * - ss_cold_nominal_rc
+     - 0.42
+     - 290
+     - 93
+     - 0.87
+     - 2.30
+   * - ss_cold_low_rc
+     - 0.41
+     - 301
+     - 104
+     - 0.79
+     - 2.34
+   * - ff_hot_low_vdd
+     - 0.71
+     - 106
+     - 84
+     - 1.73
+     - 3.45
+   * - ff_hot_high_rc
+     - 1.10
+     - 70
+     - 28
+     - 3.07
+     - 5.53
+
+With 3.07 kΩ in series, the 2 pF Miller bank of code 0 leaves the first-stage node above about 25 MHz. The loop gain then falls more slowly (8.9 dB at 100 MHz on xa1's differential loop) and crosses at 280 MHz, where the amplifier's higher poles have taken the phase. The common-mode loop runs through the same Miller path and loses its margin in the same way. The bias currents, the output pole and the CMFB are not the cause. In a scratch deck that moved only the zbias pfet source and its diode onto an ideal supply 0.4 V above vdd, zg rose to 1.970 V, the zero overdrive to 89 mV and the fixed group to 1.60 kΩ, and the margins at code 0 rose to 68.2° on xa1 (differential) and 74.0° on xa4 (common mode).
+
+The first-stage node cannot be moved down instead. At ss_cold it sits at 0.44 V over a tail at 0.28 V, and the input pair's saturation voltage is 54 mV, so the 60 to 100 mV that ff_hot_high_rc needs would leave the pair at the edge of saturation in the cold.
+
+Each nfet unit now has a pfet of 0.42/0.25 µm beside it, with its well on vdd, one for every Miller capacitor unit, so rz·c stays equal in every group. The fixed group's pfets have their gates on vss, and each switched group's pfets have theirs on its code complement, so they switch with the group. Their gate drive is the first-stage node's own level, so they conduct only where that node sits high. At ff_hot_high_rc the fixed group falls from 3.07 to 1.49 kΩ (stage 1) and from 3.93 to 1.67 kΩ (biquad, 0.8 µm units), 2.7 and 3.0 times 1/gm of the driver. At ff_hot_low_vdd it moves by 2.2% and 2.9%, and at the four locked corners by 0.7% at most. The change adds 60 MOS to the core (10 an opamp), which costs 0.1 to 0.3 s of load and operating point a run.
+
+.. list-table:: After the fix, commit c1709dd, no mismatch samples unless stated
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Before
+     - After
+   * - loops, differential and common-mode margin
+     - ff_hot_high_rc
+     - 26.8°, 24.3°
+     - 57.3° (xa5, code 15), 61.9° (xa6, code 0)
+   * - loops
+     - ss_cold_nominal_rc, ss_cold_low_rc, ff_hot_low_vdd
+     - 53.7° and 53.2°, 51.0° and 48.0°, 54.2° and 57.1°
+     - 53.8° and 53.3°, 51.1° and 48.1°, 54.7° and 57.4°
+   * - loops
+     - tt, ss_hot, ss_cold, ff_cold
+     - 56.0° and 55.3°, 47.6° and 50.8°, 57.0° and 59.0°, 48.1° and 46.2°
+     - 55.9° and 55.1°, 47.4° and 50.6°, 57.0° and 59.1°, 48.3° and 46.2°
+   * - response, gain, edge errors, image rejection
+     - ff_hot_high_rc
+     - 5.82 dB, 1.21% and 4.07%, 31.88 dB
+     - 5.89 dB, 2.73% and 3.39%, 31.93 dB
+   * - noise
+     - ss_hot
+     - 119.3 µV
+     - 119.3 µV
+   * - im3
+     - ss_hot, ss_cold
+     - -59.3, -55.9 dBc
+     - -59.3, -55.8 dBc
+   * - power
+     - tt
+     - 9.36 mW
+     - 9.36 mW
+   * - startup settling
+     - tt, ss_hot, ss_cold, ff_cold
+     - 0.053, 0.06, 0.06, 0.049 µs
+     - 0.065, 0.060, 0.063, 0.071 µs
+   * - image rejection and offset, worst of ten mismatch samples
+     - ff_cold
+     - 30.86 dB, 6.16 mV
+     - 30.69 dB, 7.07 mV
+
+The former figures are those of the sign-off runs in the README's results and in the crossings record, except at ff_hot_high_rc and ff_cold (loops) and at tt and ff_cold (startup), which were run again on the former design. Response rows at the four locked corners stay within 0.02 dB and 0.03% of their former figures. The added devices change the mismatch draws of the whole core, so the ten samples at ff_cold are new draws and cannot be compared one by one with the former ones. In those ten, no operating point of the code search, the short or the taps needed gmin or source stepping. The nominal offset run at ss_cold still needs gmin stepping on its last tap, now followed by source stepping (3 steps against 2).
