@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -244,6 +245,68 @@ def test_judge_core_needs_every_figure():
     del figures["tap9_t4_f1_im"]
     with pytest.raises(bench.BenchError, match="tap9_t4_f1_im"):
         bench.judge_core(figures)
+
+
+def control_reads(deck):
+    """Each echoed tap figure with the select, short and plot that the deck reads it from."""
+    control = deck.split("\n.control\n")[1].splitlines()
+    select, short, solved, plot, kept, reads = 0, 0, None, None, False, []
+    for line in control:
+        words = line.split()
+        if not words:
+            continue
+        if line == "option keepopinfo":
+            kept = True
+        elif words[0] == "alter" and words[1].startswith("vsel"):
+            bit = int(words[1][4:])
+            select = select | (1 << bit) if words[-1] == "$tune_vdd" else select & ~(1 << bit)
+        elif words[0] == "alter" and words[1] == "vshort":
+            short = int(words[-1] != "0")
+        elif words[0] in ("op", "ac"):
+            solved, plot = (select, short), words[0]
+        elif words[0] == "destroy":
+            solved, plot = None, None
+        elif line == "setplot op1":
+            assert plot == "ac" and kept
+            plot = "ac_op"
+        elif line == "setplot ac1":
+            assert plot == "ac_op"
+            plot = "ac"
+        elif words[0] == "echo" and words[1].startswith('"tap'):
+            reads.append((words[1][1:], solved, plot))
+    return reads
+
+
+def check_core_reads(deck):
+    counts = {}
+    for name, solved, plot in control_reads(deck):
+        sel = int(re.match(r"tap(\d+)_", name).group(1))
+        assert solved == (sel, 0), name
+        if name.endswith("_dc"):
+            assert plot in ("op", "ac_op"), name
+        else:
+            assert plot == "ac", name
+        counts[name] = counts.get(name, 0) + 1
+    assert all(count == 1 for count in counts.values())
+    assert all(f"tap{sel}_atest_dc" in counts for sel in range(16))
+    assert all(f"tap{sel}_t{tap}_dc" in counts for sel in bench.TAPS for tap in bench.TAPS)
+    assert all(f"tap{sel}_t{tap}_f{point}_im" in counts
+               for sel in range(1, 13) for tap in range(1, 13) for point in range(bench.TAP_POINTS))
+
+
+def test_core_deck_reads_each_tap_at_its_own_select():
+    check_core_reads(bench.core_deck("header.spice", "netlist.spice", "levels.spice"))
+
+
+def test_core_deck_check_catches_a_wrong_plot_or_select():
+    deck = bench.core_deck("header.spice", "netlist.spice", "levels.spice")
+    wrong_plot = deck.replace("setplot op1\nlet tap_now = v(atest)\necho \"tap5_", "let tap_now = v(atest)\necho \"tap5_")
+    wrong_select = deck.replace("alter vsel0 dc = $tune_vdd\nalter vsel1 dc = $tune_vdd\nalter vsel2 dc = 0",
+                                "alter vsel0 dc = $tune_vdd\nalter vsel1 dc = 0\nalter vsel2 dc = 0", 1)
+    for broken in (wrong_plot, wrong_select):
+        assert broken != deck
+        with pytest.raises(AssertionError):
+            check_core_reads(broken)
 
 
 # simulator output

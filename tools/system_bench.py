@@ -362,39 +362,57 @@ def deck_head(title, header, netlist, levels):
     return "\n".join([title, f".include {header}", f".include {netlist}", f".include {levels}", ""])
 
 
+def select_lines(sel):
+    return [f"alter vsel{bit} dc = {'$tune_vdd' if (sel >> bit) & 1 else '0'}" for bit in range(4)]
+
+
+def dc_reads(sel):
+    """Echo lines for atest and, for a tap, every tapped node, from a DC solution."""
+    names = [("atest", "atest")]
+    if sel in TAPS:
+        names += [(f"t{tap}", node) for tap, node in TAPS.items()]
+    lines = []
+    for name, node in names:
+        lines += [f"let tap_now = v({node})", f"echo \"tap{sel}_{name}_dc = $&tap_now\""]
+    return lines
+
+
 def core_deck(header, netlist, levels):
     lines = [deck_head("system: tuned code, input short and test taps on ossiq_core", header, netlist, levels),
              f".include {ROOT / 'benches/harness.inc'}", "", ".control",
              f".include {ROOT / 'benches/tune.inc'}",
              f".include {ROOT / 'benches/cmcheck.inc'}", ""]
 
+    # each ac keeps its operating point as plot op1 (every plot is destroyed before it), so the
+    # DC readings cost no operating point of their own
+    lines += ["option keepopinfo", ""]
+
     lines += ["* input short, quadrature drive at the centre"]
     for state, level in (("off", "0"), ("on", "$tune_vdd")):
         lines += [f"alter vshort dc = {level}", "ac lin 1 2.5meg 2.5meg",
                   "let gain_i = mag(v(outip) - v(outin))", "let gain_q = mag(v(outqp) - v(outqn))",
-                  f"echo \"short_{state}_i = $&gain_i\"", f"echo \"short_{state}_q = $&gain_q\"", "destroy all"]
+                  f"echo \"short_{state}_i = $&gain_i\"", f"echo \"short_{state}_q = $&gain_q\""]
+        if state == "off":
+            lines += ["setplot op1"] + dc_reads(0)
+        lines.append("destroy all")
     lines += ["alter vshort dc = 0", ""]
 
-    lines += ["* test taps, DC and AC against every tapped node"]
-    for sel in [0] + list(TAPS) + [15]:
-        for bit in range(4):
-            level = "$tune_vdd" if (sel >> bit) & 1 else "0"
-            lines.append(f"alter vsel{bit} dc = {level}")
-        lines += ["op", "let tap_now = v(atest)", f"echo \"tap{sel}_atest_dc = $&tap_now\""]
-        if sel in TAPS:
-            for tap, node in TAPS.items():
-                lines += [f"let tap_now = v({node})", f"echo \"tap{sel}_t{tap}_dc = $&tap_now\""]
+    lines += ["* signal taps, DC and AC against every tapped node"]
+    for sel in (tap for tap in TAPS if tap < 13):
+        lines += select_lines(sel) + [TAP_SWEEP, "setplot op1"] + dc_reads(sel) + ["setplot ac1"]
+        for point in range(TAP_POINTS):
+            lines += [f"let tap_now = real(frequency[{point}])", f"echo \"tap{sel}_freq_f{point} = $&tap_now\""]
+            for name, node in [("atest", "atest")] + [(f"t{tap}", node) for tap, node in TAPS.items() if tap < 13]:
+                lines += [f"let tap_now = real(v({node})[{point}])",
+                          f"echo \"tap{sel}_{name}_f{point}_re = $&tap_now\"",
+                          f"let tap_now = imag(v({node})[{point}])",
+                          f"echo \"tap{sel}_{name}_f{point}_im = $&tap_now\""]
         lines.append("destroy all")
-        if sel in TAPS and sel < 13:
-            lines.append(TAP_SWEEP)
-            for point in range(TAP_POINTS):
-                lines += [f"let tap_now = real(frequency[{point}])", f"echo \"tap{sel}_freq_f{point} = $&tap_now\""]
-                for name, node in [("atest", "atest")] + [(f"t{tap}", node) for tap, node in TAPS.items() if tap < 13]:
-                    lines += [f"let tap_now = real(v({node})[{point}])",
-                              f"echo \"tap{sel}_{name}_f{point}_re = $&tap_now\"",
-                              f"let tap_now = imag(v({node})[{point}])",
-                              f"echo \"tap{sel}_{name}_f{point}_im = $&tap_now\""]
-            lines.append("destroy all")
+    lines.append("")
+
+    lines += ["* vcm and bias taps and the upper off select"]
+    for sel in (13, 14, 15):
+        lines += select_lines(sel) + ["op"] + dc_reads(sel) + ["destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
