@@ -359,7 +359,10 @@ def levels_file(top, netlist, folder):
 
 
 def deck_head(title, header, netlist, levels):
-    return "\n".join([title, f".include {header}", f".include {netlist}", f".include {levels}", ""])
+    # klu loads and factors these matrices in about 60% of the time that sparse takes, with the
+    # same figures. It refuses .noise, which neither deck runs.
+    return "\n".join([title, f".include {header}", f".include {netlist}", f".include {levels}",
+                      ".option klu", ""])
 
 
 def select_lines(sel):
