@@ -105,10 +105,11 @@ def test_compare_bits_finds_wrong_and_undecided_pins():
         bench.compare_bits(volts, expected, VDD)
 
 
-def test_serial_sources_shift_msb_first_and_load_with_clock_low():
+@pytest.mark.parametrize("overlap", [False, True])
+def test_serial_sources_shift_msb_first_and_load_with_clock_low(overlap):
     words = [bench.word_bits(10, 1, 15), bench.word_bits(5, 0, 0)]
-    sources, reads = bench.serial_sources(words, VDD)
-    grid = np.arange(0, reads[-1], 0.05)
+    sources, reads = bench.serial_sources(words, VDD, overlap=overlap)
+    grid = np.arange(0, reads[-1] + 10, 0.05)
     sclk = pwl_value(sources["sclk"], grid)
     sdi = pwl_value(sources["sdi"], grid)
     sload = pwl_value(sources["sload"], grid)
@@ -119,16 +120,37 @@ def test_serial_sources_shift_msb_first_and_load_with_clock_low():
     # replay the shift register and latch on the waveforms
     rises = np.flatnonzero((sclk[:-1] < VDD / 2) & (sclk[1:] >= VDD / 2))
     loads = np.flatnonzero((sload[:-1] >= VDD / 2) & (sload[1:] < VDD / 2))
+    opens = np.flatnonzero((sload[:-1] < VDD / 2) & (sload[1:] >= VDD / 2))
     assert len(rises) == 18 and len(loads) == 2
-    shift, latched = [0] * 9, []
+    shift, latched, shifted_at_reads = [0] * 9, [], []
     for index in range(len(grid) - 1):
         if index in rises:
             assert abs(sdi[index - 20] - sdi[index + 20]) < 1e-9
             shift = shift[1:] + [int(sdi[index] > VDD / 2)]
         if index in loads:
             latched.append(list(shift))
+        if any(grid[index] <= read < grid[index + 1] for read in reads):
+            shifted_at_reads.append(list(shift))
     assert latched == words
     assert all(read > grid[index] for read, index in zip(reads, loads))
+    assert reads[0] < grid[opens[1]]
+
+    # with overlap the complement is read with the tuned word already in the shift register,
+    # so a latch that does not hold shows the wrong word
+    assert shifted_at_reads == ([words[1], words[1]] if overlap else words)
+
+
+def test_top_plan_leaves_the_filter_time_to_settle():
+    tuned = bench.word_bits(5, 0, 0)
+    _, reads = bench.serial_sources([[1 - bit for bit in tuned], tuned], VDD, overlap=True)
+    plan = bench.top_plan()
+    period = 1 / bench.TONE_HZ
+    last_load = (reads[-1] - bench.SETTLE_NS) * 1e-9
+    assert plan["plus_start"] - last_load >= 1.4e-6
+    assert plan["plus_start"] + plan["cycles"] * period <= plan["switch"] * (1 + 1e-9)
+    assert plan["switch"] / period == pytest.approx(round(plan["switch"] / period))
+    assert plan["minus_start"] - plan["switch"] >= 5 * period * (1 - 1e-9)
+    assert plan["minus_start"] + plan["cycles"] * period <= plan["stop"] * (1 + 1e-9)
 
 
 # image rejection on the top-level waveforms

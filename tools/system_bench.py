@@ -79,11 +79,13 @@ def compare_bits(volts, expected, vdd):
     return wrong
 
 
-def serial_sources(words, vdd, reset_ns=10.0):
+def serial_sources(words, vdd, reset_ns=10.0, overlap=False):
     """PWL strings for rst_n, sclk, sdi and sload, and the time after each load to read the pins.
 
     Data changes just after each falling edge, and sload is raised only with sclk held low after
-    the ninth rising edge.
+    the ninth rising edge. With overlap, the next word is shifted in while the latch still holds
+    the last one, and is loaded only after the last word has been read at the pins. Without it,
+    the shift register still holds the loaded word when it is read.
     """
     rst = [(0, 0), (reset_ns, 0), (reset_ns + EDGE_NS, vdd)]
     sclk, sdi, sload, reads = [(0, 0)], [(0, 0)], [(0, 0)], []
@@ -99,9 +101,11 @@ def serial_sources(words, vdd, reset_ns=10.0):
             fall = rise + SCLK_NS / 2
             sclk += [(rise, 0), (rise + EDGE_NS, vdd), (fall, vdd), (fall + EDGE_NS, 0)]
         load = start + 9 * SCLK_NS
+        if reads:
+            load = max(load, reads[-1] + SCLK_NS)
         sload += [(load, 0), (load + EDGE_NS, vdd), (load + SCLK_NS, vdd), (load + SCLK_NS + EDGE_NS, 0)]
         reads.append(load + SETTLE_NS)
-        start = load + SETTLE_NS + 2 * SCLK_NS
+        start = load + 2 * SCLK_NS if overlap else load + SETTLE_NS + 2 * SCLK_NS
 
     def pwl(points):
         return "pwl(" + " ".join(f"{time:g}n {value:g}" for time, value in points) + ")"
@@ -422,16 +426,17 @@ def core_deck(header, netlist, levels):
 
 def top_plan():
     """Times of the transient: tone switch, the two windows and the end, in seconds."""
-    # the slowest pole pair decays with about 0.21 us, so four periods after the last load or
-    # the tone flip put the transient more than 50 dB under the image
+    # the slowest pole pair decays with about 0.21 us. The wanted window opens 1.45 us after the
+    # tuned word's load, and the image window five periods after the flip, where the flip's
+    # transient is more than 50 dB under the image
     period = 1 / TONE_HZ
-    return {"plus_start": 6 * period, "switch": 12 * period, "minus_start": 16 * period,
-            "cycles": 6, "stop": 22 * period}
+    return {"plus_start": 5 * period, "switch": 7 * period, "minus_start": 12 * period,
+            "cycles": 2, "stop": 14 * period}
 
 
 def top_deck(header, netlist, levels, vdd, words, data_file):
     plan = top_plan()
-    sources, reads = serial_sources(words, vdd)
+    sources, reads = serial_sources(words, vdd, overlap=True)
     lines = [deck_head("system: ossiq_top loaded through the serial port, then quadrature tones",
                        header, netlist, levels)]
     lines += ["* supplies and common mode", "vsup vdd 0 {vdd}", "vgnd vss 0 0",
