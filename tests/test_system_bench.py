@@ -270,15 +270,19 @@ def test_judge_core_needs_every_figure():
 
 
 def control_reads(deck):
-    """Each echoed tap figure with the select, short and plot that the deck reads it from."""
+    """Each echoed tap or short figure with the select, short and plot that the deck reads it from."""
     control = deck.split("\n.control\n")[1].splitlines()
-    select, short, solved, plot, kept, reads = 0, 0, None, None, False, []
+    select, short, shorted, solved, plot, kept, reads = 0, 0, 0, None, None, False, []
     for line in control:
         words = line.split()
         if not words:
             continue
         if line == "option keepopinfo":
             kept = True
+        elif words[0] == "alterparam" and words[1].startswith("shorted="):
+            shorted = int(words[1].split("=")[1])
+        elif words[0] == "reset":
+            select, short, solved, plot = 0, shorted, None, None
         elif words[0] == "alter" and words[1].startswith("vsel"):
             bit = int(words[1][4:])
             select = select | (1 << bit) if words[-1] == "$tune_vdd" else select & ~(1 << bit)
@@ -294,7 +298,7 @@ def control_reads(deck):
         elif line == "setplot ac1":
             assert plot == "ac_op"
             plot = "ac"
-        elif words[0] == "echo" and words[1].startswith('"tap'):
+        elif words[0] == "echo" and words[1].startswith(('"tap', '"short')):
             reads.append((words[1][1:], solved, plot))
     return reads
 
@@ -302,14 +306,18 @@ def control_reads(deck):
 def check_core_reads(deck):
     counts = {}
     for name, solved, plot in control_reads(deck):
+        counts[name] = counts.get(name, 0) + 1
+        if name.startswith("short"):
+            assert solved == (0, int(name.startswith("short_on"))) and plot == "ac", name
+            continue
         sel = int(re.match(r"tap(\d+)_", name).group(1))
         assert solved == (sel, 0), name
         if name.endswith("_dc"):
             assert plot in ("op", "ac_op"), name
         else:
             assert plot == "ac", name
-        counts[name] = counts.get(name, 0) + 1
     assert all(count == 1 for count in counts.values())
+    assert all(f"short_{state}_{path}" in counts for state in ("off", "on") for path in "iq")
     assert all(f"tap{sel}_atest_dc" in counts for sel in range(16))
     assert all(f"tap{sel}_t{tap}_dc" in counts for sel in bench.TAPS for tap in bench.TAPS)
     assert all(f"tap{sel}_t{tap}_f{point}_im" in counts
@@ -320,12 +328,13 @@ def test_core_deck_reads_each_tap_at_its_own_select():
     check_core_reads(bench.core_deck("header.spice", "netlist.spice", "levels.spice"))
 
 
-def test_core_deck_check_catches_a_wrong_plot_or_select():
+def test_core_deck_check_catches_a_wrong_plot_select_or_short():
     deck = bench.core_deck("header.spice", "netlist.spice", "levels.spice")
     wrong_plot = deck.replace("setplot op1\nlet tap_now = v(atest)\necho \"tap5_", "let tap_now = v(atest)\necho \"tap5_")
     wrong_select = deck.replace("alter vsel0 dc = $tune_vdd\nalter vsel1 dc = $tune_vdd\nalter vsel2 dc = 0",
                                 "alter vsel0 dc = $tune_vdd\nalter vsel1 dc = 0\nalter vsel2 dc = 0", 1)
-    for broken in (wrong_plot, wrong_select):
+    short_left_off = deck.replace("alterparam shorted=1\n", "")
+    for broken in (wrong_plot, wrong_select, short_left_off):
         assert broken != deck
         with pytest.raises(AssertionError):
             check_core_reads(broken)

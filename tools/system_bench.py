@@ -384,6 +384,12 @@ def dc_reads(sel):
     return lines
 
 
+def short_lines(state):
+    return ["ac lin 1 2.5meg 2.5meg",
+            "let gain_i = mag(v(outip) - v(outin))", "let gain_q = mag(v(outqp) - v(outqn))",
+            f"echo \"short_{state}_i = $&gain_i\"", f"echo \"short_{state}_q = $&gain_q\""]
+
+
 def core_deck(header, netlist, levels):
     lines = [deck_head("system: tuned code, input short and test taps on ossiq_core", header, netlist, levels),
              f".include {ROOT / 'benches/harness.inc'}", "", ".control",
@@ -394,15 +400,8 @@ def core_deck(header, netlist, levels):
     # DC readings cost no operating point of their own
     lines += ["option keepopinfo", ""]
 
-    lines += ["* input short, quadrature drive at the centre"]
-    for state, level in (("off", "0"), ("on", "$tune_vdd")):
-        lines += [f"alter vshort dc = {level}", "ac lin 1 2.5meg 2.5meg",
-                  "let gain_i = mag(v(outip) - v(outin))", "let gain_q = mag(v(outqp) - v(outqn))",
-                  f"echo \"short_{state}_i = $&gain_i\"", f"echo \"short_{state}_q = $&gain_q\""]
-        if state == "off":
-            lines += ["setplot op1"] + dc_reads(0)
-        lines.append("destroy all")
-    lines += ["alter vshort dc = 0", ""]
+    lines += ["* input short off, quadrature drive at the centre, mux off"] + short_lines("off")
+    lines += ["setplot op1"] + dc_reads(0) + ["destroy all", ""]
 
     lines += ["* signal taps, DC and AC against every tapped node"]
     for sel in (tap for tap in TAPS if tap < 13):
@@ -420,6 +419,13 @@ def core_deck(header, netlist, levels):
     lines += ["* vcm and bias taps and the upper off select"]
     for sel in (13, 14, 15):
         lines += select_lines(sel) + ["op"] + dc_reads(sel) + ["destroy all"]
+
+    # reset rebuilds the circuit with the guesses of the short's drivers and wells for the new
+    # state (opguess.inc) and sets every source back to the deck, so the tuned code is applied
+    # again. With an alter of the short alone the guesses stay off, and the operating point
+    # needs gmin stepping away from tt.
+    lines += ["", "* input short on", "alterparam shorted=1", "reset", f".include {ROOT / 'benches/apply_code.inc'}"]
+    lines += short_lines("on") + ["destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
