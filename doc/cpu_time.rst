@@ -54,6 +54,77 @@ The figures below come from the run of ``.ci/run`` on a clean clone of commit c1
 
 These runs add up to 34.7 minutes. The planted start-up fault reruns the startup bench at the four corners (34 s of wall time with the four runs side by side). ``signoff/ossiq_crossings.toml`` runs response (8 to 11 s) and loops (31 to 42 s) at four crossings, 3.1 minutes in all, and ``signoff/ossiq_caparray.toml`` about 1.5 minutes, most of it DRC on one thread. A whole sign-off of the three configurations is therefore about 42 CPU minutes, about 21 minutes of wall time on a 2-core machine.
 
-Every bench but the system bench stays under 60 s a run at tt. The system bench takes 110 s at tt: its core deck spends most of its 35 s in the 28 operating points of the tap checks, and its top-level transient of 8.8 µs takes about 55 s. The system bench runs longer at ss_cold and ff_cold, because its operating points after a change of the short or the select need gmin or source stepping (``signoff/pending``, row bench_cpu). Sample 7 of the response bench at ff_cold falls back in every operating point of its code search and takes 100 s.
+In that run every bench but the system bench stayed under 60 s a run at tt. The system bench took 110 s at tt, and longer at ss_cold and ff_cold, where its operating points after a change of the short or the select need gmin or source stepping. It has since been cut to 46 s at tt (see below). Sample 7 of the response bench at ff_cold falls back in every operating point of its code search and takes 100 s.
 
-The code search halves the code range and visits four or five codes in place of sixteen, which took a response run at tt from about 38 s to 12 s. The im3 transient settles for 4 µs in place of 10 µs, which gave the same -56.21 dBc at ss_cold and cut a run from 64 s to 44 s of CPU (``signoff sim``, no mismatch sample). The system transient runs 22 periods of the tone in place of 30 with a 4 ns step, and seeds the top level with the core's guesses, which took it from 213 s to 90 s at tt.
+The code search halves the code range and visits four or five codes in place of sixteen, which took a response run at tt from about 38 s to 12 s. The im3 transient settles for 4 µs in place of 10 µs, which gave the same -56.21 dBc at ss_cold and cut a run from 64 s to 44 s of CPU (``signoff sim``, no mismatch sample). An earlier change ran the system transient for 22 periods of the tone in place of 30 and seeded the top level with the core's guesses, which took that transient from 213 s to 90 s at tt.
+
+System bench
+------------
+
+The system bench runs two decks. The core deck finds the code on ossiq_core and checks the input short and the 14 test taps. The top deck loads the complement and then the tuned word through the serial port of ossiq_top and measures the image rejection in transient. The times below are the user and system time of ``signoff sim signoff/ossiq.toml system --corner CORNER``, read with the shell's ``time`` because signoff sim does not print it. Other jobs shared the 8-core machine (load average 3 to 5), and the same top deck took between 26 s and 43 s within half an hour, so only runs made one after the other compare closely.
+
+.. list-table:: CPU time of one system run, no mismatch sample
+   :header-rows: 1
+
+   * - Corner
+     - Commit
+     - CPU (s)
+     - irr_db
+   * - tt
+     - d7dde58
+     - 104.1
+     - 31.67
+   * - tt
+     - e2a652b
+     - 46.1
+     - 31.69
+   * - ss_cold
+     - 2e80db6
+     - 100.5
+     - 31.91
+   * - ff_cold
+     - 2e80db6
+     - 126.2
+     - 31.39
+
+The two tt runs were made one after the other. ss_cold and ff_cold were run once each, on commit 2e80db6, which lacks the change of the input short below. In the CI run of c158c05 they took 178 s and 199 s. At tt the code, the short, the tap figures and the bits are the same before and after, the gains moved by 0.001 dB, and irr moved as the windows below explain.
+
+.. list-table:: Where the time goes at tt, commit e2a652b (ngspice ``rusage``)
+   :header-rows: 1
+
+   * - Part
+     - CPU (s)
+   * - core deck, load
+     - 2.0
+   * - code search, common-mode check and short off
+     - 3.6
+   * - taps 1 to 12, one AC sweep each
+     - 7.4
+   * - taps 13 and 14 and select 15, one operating point each
+     - 1.6
+   * - short on, after alterparam and reset
+     - 1.1
+   * - top deck, load
+     - 2.9
+   * - top-level operating point
+     - 1.7
+   * - transient to the end of the tuned word's load (0.57 µs)
+     - 10.1
+   * - transient of the tones (0.57 to 5.6 µs)
+     - 12.2
+
+The rest, about 3 s, is signoff's own work and the Python of the bench. The serial load costs as much as the tones because each clock edge breaks the time step down to 0.1 ns, about 26 time points a clock period, and each point takes about five Newton iterations.
+
+These changes cut the run from 104 s to 46 s at tt:
+
+- Each AC sweep of the tap checks keeps its operating point (``option keepopinfo``), so the DC readings of taps 1 to 12 need no operating point of their own, and select 0 is read from the short-off sweep. The tap checks need 15 analyses in place of 28. A DC sweep through selects 12 to 15 took more Newton iterations than separate operating points (135 against 100) and was not kept.
+- Both decks use the KLU solver, which loads and factors these matrices in about 60% of the time that Sparse 1.3 takes, with the same figures.
+- The tuned word is shifted in while the latch still holds the complement, and is loaded 20 ns after the complement has been read, at 550 ns in place of 750 ns. The complement is therefore read with the tuned word already in the shift register, so a latch that does not hold now fails the bench.
+- The wanted window opens 1.45 µs after the tuned word's load and the image window five periods after the flip, each two cycles long, and the transient ends at 5.6 µs in place of 8.8 µs. Against windows opened about ten periods after the load and after the flip (a 10.4 µs run), irr moved by 0.005 dB on I and 0.003 dB on Q. The old windows read 0.012 dB over the settled value on I and 0.010 dB under it on Q, which is why irr_db went from 31.67 to 31.69 dB.
+- The input short is turned on last, with ``alterparam shorted=1`` and ``reset``, so that its guesses follow its state as in the offset bench. Its operating point at ss_cold then converges directly in 27 iterations against 2608 with gmin stepping (3.7 s to 1.6 s of the core deck), and the reset costs 0.7 s at tt.
+
+A step of 6 ns in place of 4 ns would take 5 s more off the top deck, but it moved irr by 0.006 dB and the gains by 0.004 dB, so the step stays at 4 ns.
+
+Scratch copies of the netlist with faults still fail the bench's checks: taps 1 and 2 swapped give two tap errors, an I input short of 20 fingers in place of 2000 gives 10.4 dB against the 20 dB needed, and a controller whose load latches ignore sload gives 13 wrong pins on the complement word (core deck or top deck at tt).
+
+Two costs remain away from tt. At ss_cold the operating points at selects 7, 8, 12, 14 and 15 need gmin stepping from the guesses for select 0, about 24 s of the core deck. Guesses for each select would need a reset at each select, about 0.9 s each at tt. At ff_cold the top deck takes about 93 s, 70 s of it in the serial load, because the controller's cells need about 13 Newton iterations a time point there against 5 at tt (a deck of the controller alone shows the same), and the top-level operating point needs gmin stepping (12 s).
