@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -104,10 +105,11 @@ def test_compare_bits_finds_wrong_and_undecided_pins():
         bench.compare_bits(volts, expected, VDD)
 
 
-def test_serial_sources_shift_msb_first_and_load_with_clock_low():
+@pytest.mark.parametrize("overlap", [False, True])
+def test_serial_sources_shift_msb_first_and_load_with_clock_low(overlap):
     words = [bench.word_bits(10, 1, 15), bench.word_bits(5, 0, 0)]
-    sources, reads = bench.serial_sources(words, VDD)
-    grid = np.arange(0, reads[-1], 0.05)
+    sources, reads = bench.serial_sources(words, VDD, overlap=overlap)
+    grid = np.arange(0, reads[-1] + 10, 0.05)
     sclk = pwl_value(sources["sclk"], grid)
     sdi = pwl_value(sources["sdi"], grid)
     sload = pwl_value(sources["sload"], grid)
@@ -118,16 +120,37 @@ def test_serial_sources_shift_msb_first_and_load_with_clock_low():
     # replay the shift register and latch on the waveforms
     rises = np.flatnonzero((sclk[:-1] < VDD / 2) & (sclk[1:] >= VDD / 2))
     loads = np.flatnonzero((sload[:-1] >= VDD / 2) & (sload[1:] < VDD / 2))
+    opens = np.flatnonzero((sload[:-1] < VDD / 2) & (sload[1:] >= VDD / 2))
     assert len(rises) == 18 and len(loads) == 2
-    shift, latched = [0] * 9, []
+    shift, latched, shifted_at_reads = [0] * 9, [], []
     for index in range(len(grid) - 1):
         if index in rises:
             assert abs(sdi[index - 20] - sdi[index + 20]) < 1e-9
             shift = shift[1:] + [int(sdi[index] > VDD / 2)]
         if index in loads:
             latched.append(list(shift))
+        if any(grid[index] <= read < grid[index + 1] for read in reads):
+            shifted_at_reads.append(list(shift))
     assert latched == words
     assert all(read > grid[index] for read, index in zip(reads, loads))
+    assert reads[0] < grid[opens[1]]
+
+    # with overlap the complement is read with the tuned word already in the shift register,
+    # so a latch that does not hold shows the wrong word
+    assert shifted_at_reads == ([words[1], words[1]] if overlap else words)
+
+
+def test_top_plan_leaves_the_filter_time_to_settle():
+    tuned = bench.word_bits(5, 0, 0)
+    _, reads = bench.serial_sources([[1 - bit for bit in tuned], tuned], VDD, overlap=True)
+    plan = bench.top_plan()
+    period = 1 / bench.TONE_HZ
+    last_load = (reads[-1] - bench.SETTLE_NS) * 1e-9
+    assert plan["plus_start"] - last_load >= 1.4e-6
+    assert plan["plus_start"] + plan["cycles"] * period <= plan["switch"] * (1 + 1e-9)
+    assert plan["switch"] / period == pytest.approx(round(plan["switch"] / period))
+    assert plan["minus_start"] - plan["switch"] >= 5 * period * (1 - 1e-9)
+    assert plan["minus_start"] + plan["cycles"] * period <= plan["stop"] * (1 + 1e-9)
 
 
 # image rejection on the top-level waveforms
@@ -244,6 +267,77 @@ def test_judge_core_needs_every_figure():
     del figures["tap9_t4_f1_im"]
     with pytest.raises(bench.BenchError, match="tap9_t4_f1_im"):
         bench.judge_core(figures)
+
+
+def control_reads(deck):
+    """Each echoed tap or short figure with the select, short and plot that the deck reads it from."""
+    control = deck.split("\n.control\n")[1].splitlines()
+    select, short, shorted, solved, plot, kept, reads = 0, 0, 0, None, None, False, []
+    for line in control:
+        words = line.split()
+        if not words:
+            continue
+        if line == "option keepopinfo":
+            kept = True
+        elif words[0] == "alterparam" and words[1].startswith("shorted="):
+            shorted = int(words[1].split("=")[1])
+        elif words[0] == "reset":
+            select, short, solved, plot = 0, shorted, None, None
+        elif words[0] == "alter" and words[1].startswith("vsel"):
+            bit = int(words[1][4:])
+            select = select | (1 << bit) if words[-1] == "$tune_vdd" else select & ~(1 << bit)
+        elif words[0] == "alter" and words[1] == "vshort":
+            short = int(words[-1] != "0")
+        elif words[0] in ("op", "ac"):
+            solved, plot = (select, short), words[0]
+        elif words[0] == "destroy":
+            solved, plot = None, None
+        elif line == "setplot op1":
+            assert plot == "ac" and kept
+            plot = "ac_op"
+        elif line == "setplot ac1":
+            assert plot == "ac_op"
+            plot = "ac"
+        elif words[0] == "echo" and words[1].startswith(('"tap', '"short')):
+            reads.append((words[1][1:], solved, plot))
+    return reads
+
+
+def check_core_reads(deck):
+    counts = {}
+    for name, solved, plot in control_reads(deck):
+        counts[name] = counts.get(name, 0) + 1
+        if name.startswith("short"):
+            assert solved == (0, int(name.startswith("short_on"))) and plot == "ac", name
+            continue
+        sel = int(re.match(r"tap(\d+)_", name).group(1))
+        assert solved == (sel, 0), name
+        if name.endswith("_dc"):
+            assert plot in ("op", "ac_op"), name
+        else:
+            assert plot == "ac", name
+    assert all(count == 1 for count in counts.values())
+    assert all(f"short_{state}_{path}" in counts for state in ("off", "on") for path in "iq")
+    assert all(f"tap{sel}_atest_dc" in counts for sel in range(16))
+    assert all(f"tap{sel}_t{tap}_dc" in counts for sel in bench.TAPS for tap in bench.TAPS)
+    assert all(f"tap{sel}_t{tap}_f{point}_im" in counts
+               for sel in range(1, 13) for tap in range(1, 13) for point in range(bench.TAP_POINTS))
+
+
+def test_core_deck_reads_each_tap_at_its_own_select():
+    check_core_reads(bench.core_deck("header.spice", "netlist.spice", "levels.spice"))
+
+
+def test_core_deck_check_catches_a_wrong_plot_select_or_short():
+    deck = bench.core_deck("header.spice", "netlist.spice", "levels.spice")
+    wrong_plot = deck.replace("setplot op1\nlet tap_now = v(atest)\necho \"tap5_", "let tap_now = v(atest)\necho \"tap5_")
+    wrong_select = deck.replace("alter vsel0 dc = $tune_vdd\nalter vsel1 dc = $tune_vdd\nalter vsel2 dc = 0",
+                                "alter vsel0 dc = $tune_vdd\nalter vsel1 dc = 0\nalter vsel2 dc = 0", 1)
+    short_left_off = deck.replace("alterparam shorted=1\n", "")
+    for broken in (wrong_plot, wrong_select, short_left_off):
+        assert broken != deck
+        with pytest.raises(AssertionError):
+            check_core_reads(broken)
 
 
 # simulator output

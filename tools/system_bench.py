@@ -79,11 +79,13 @@ def compare_bits(volts, expected, vdd):
     return wrong
 
 
-def serial_sources(words, vdd, reset_ns=10.0):
+def serial_sources(words, vdd, reset_ns=10.0, overlap=False):
     """PWL strings for rst_n, sclk, sdi and sload, and the time after each load to read the pins.
 
     Data changes just after each falling edge, and sload is raised only with sclk held low after
-    the ninth rising edge.
+    the ninth rising edge. With overlap, the next word is shifted in while the latch still holds
+    the last one, and is loaded only after the last word has been read at the pins. Without it,
+    the shift register still holds the loaded word when it is read.
     """
     rst = [(0, 0), (reset_ns, 0), (reset_ns + EDGE_NS, vdd)]
     sclk, sdi, sload, reads = [(0, 0)], [(0, 0)], [(0, 0)], []
@@ -99,9 +101,11 @@ def serial_sources(words, vdd, reset_ns=10.0):
             fall = rise + SCLK_NS / 2
             sclk += [(rise, 0), (rise + EDGE_NS, vdd), (fall, vdd), (fall + EDGE_NS, 0)]
         load = start + 9 * SCLK_NS
+        if reads:
+            load = max(load, reads[-1] + SCLK_NS)
         sload += [(load, 0), (load + EDGE_NS, vdd), (load + SCLK_NS, vdd), (load + SCLK_NS + EDGE_NS, 0)]
         reads.append(load + SETTLE_NS)
-        start = load + SETTLE_NS + 2 * SCLK_NS
+        start = load + 2 * SCLK_NS if overlap else load + SETTLE_NS + 2 * SCLK_NS
 
     def pwl(points):
         return "pwl(" + " ".join(f"{time:g}n {value:g}" for time, value in points) + ")"
@@ -359,7 +363,31 @@ def levels_file(top, netlist, folder):
 
 
 def deck_head(title, header, netlist, levels):
-    return "\n".join([title, f".include {header}", f".include {netlist}", f".include {levels}", ""])
+    # klu loads and factors these matrices in about 60% of the time that sparse takes, with the
+    # same figures. It refuses .noise, which neither deck runs.
+    return "\n".join([title, f".include {header}", f".include {netlist}", f".include {levels}",
+                      ".option klu", ""])
+
+
+def select_lines(sel):
+    return [f"alter vsel{bit} dc = {'$tune_vdd' if (sel >> bit) & 1 else '0'}" for bit in range(4)]
+
+
+def dc_reads(sel):
+    """Echo lines for atest and, for a tap, every tapped node, from a DC solution."""
+    names = [("atest", "atest")]
+    if sel in TAPS:
+        names += [(f"t{tap}", node) for tap, node in TAPS.items()]
+    lines = []
+    for name, node in names:
+        lines += [f"let tap_now = v({node})", f"echo \"tap{sel}_{name}_dc = $&tap_now\""]
+    return lines
+
+
+def short_lines(state):
+    return ["ac lin 1 2.5meg 2.5meg",
+            "let gain_i = mag(v(outip) - v(outin))", "let gain_q = mag(v(outqp) - v(outqn))",
+            f"echo \"short_{state}_i = $&gain_i\"", f"echo \"short_{state}_q = $&gain_q\""]
 
 
 def core_deck(header, netlist, levels):
@@ -368,49 +396,53 @@ def core_deck(header, netlist, levels):
              f".include {ROOT / 'benches/tune.inc'}",
              f".include {ROOT / 'benches/cmcheck.inc'}", ""]
 
-    lines += ["* input short, quadrature drive at the centre"]
-    for state, level in (("off", "0"), ("on", "$tune_vdd")):
-        lines += [f"alter vshort dc = {level}", "ac lin 1 2.5meg 2.5meg",
-                  "let gain_i = mag(v(outip) - v(outin))", "let gain_q = mag(v(outqp) - v(outqn))",
-                  f"echo \"short_{state}_i = $&gain_i\"", f"echo \"short_{state}_q = $&gain_q\"", "destroy all"]
-    lines += ["alter vshort dc = 0", ""]
+    # each ac keeps its operating point as plot op1 (every plot is destroyed before it), so the
+    # DC readings cost no operating point of their own
+    lines += ["option keepopinfo", ""]
 
-    lines += ["* test taps, DC and AC against every tapped node"]
-    for sel in [0] + list(TAPS) + [15]:
-        for bit in range(4):
-            level = "$tune_vdd" if (sel >> bit) & 1 else "0"
-            lines.append(f"alter vsel{bit} dc = {level}")
-        lines += ["op", "let tap_now = v(atest)", f"echo \"tap{sel}_atest_dc = $&tap_now\""]
-        if sel in TAPS:
-            for tap, node in TAPS.items():
-                lines += [f"let tap_now = v({node})", f"echo \"tap{sel}_t{tap}_dc = $&tap_now\""]
+    lines += ["* input short off, quadrature drive at the centre, mux off"] + short_lines("off")
+    lines += ["setplot op1"] + dc_reads(0) + ["destroy all", ""]
+
+    lines += ["* signal taps, DC and AC against every tapped node"]
+    for sel in (tap for tap in TAPS if tap < 13):
+        lines += select_lines(sel) + [TAP_SWEEP, "setplot op1"] + dc_reads(sel) + ["setplot ac1"]
+        for point in range(TAP_POINTS):
+            lines += [f"let tap_now = real(frequency[{point}])", f"echo \"tap{sel}_freq_f{point} = $&tap_now\""]
+            for name, node in [("atest", "atest")] + [(f"t{tap}", node) for tap, node in TAPS.items() if tap < 13]:
+                lines += [f"let tap_now = real(v({node})[{point}])",
+                          f"echo \"tap{sel}_{name}_f{point}_re = $&tap_now\"",
+                          f"let tap_now = imag(v({node})[{point}])",
+                          f"echo \"tap{sel}_{name}_f{point}_im = $&tap_now\""]
         lines.append("destroy all")
-        if sel in TAPS and sel < 13:
-            lines.append(TAP_SWEEP)
-            for point in range(TAP_POINTS):
-                lines += [f"let tap_now = real(frequency[{point}])", f"echo \"tap{sel}_freq_f{point} = $&tap_now\""]
-                for name, node in [("atest", "atest")] + [(f"t{tap}", node) for tap, node in TAPS.items() if tap < 13]:
-                    lines += [f"let tap_now = real(v({node})[{point}])",
-                              f"echo \"tap{sel}_{name}_f{point}_re = $&tap_now\"",
-                              f"let tap_now = imag(v({node})[{point}])",
-                              f"echo \"tap{sel}_{name}_f{point}_im = $&tap_now\""]
-            lines.append("destroy all")
+    lines.append("")
+
+    lines += ["* vcm and bias taps and the upper off select"]
+    for sel in (13, 14, 15):
+        lines += select_lines(sel) + ["op"] + dc_reads(sel) + ["destroy all"]
+
+    # reset rebuilds the circuit with the guesses of the short's drivers and wells for the new
+    # state (opguess.inc) and sets every source back to the deck, so the tuned code is applied
+    # again. With an alter of the short alone the guesses stay off, and the operating point
+    # needs gmin stepping away from tt.
+    lines += ["", "* input short on", "alterparam shorted=1", "reset", f".include {ROOT / 'benches/apply_code.inc'}"]
+    lines += short_lines("on") + ["destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def top_plan():
     """Times of the transient: tone switch, the two windows and the end, in seconds."""
-    # the slowest pole pair decays with about 0.21 us, so four periods after the last load or
-    # the tone flip put the transient more than 50 dB under the image
+    # the slowest pole pair decays with about 0.21 us. The wanted window opens 1.45 us after the
+    # tuned word's load, and the image window five periods after the flip, where the flip's
+    # transient is more than 50 dB under the image
     period = 1 / TONE_HZ
-    return {"plus_start": 6 * period, "switch": 12 * period, "minus_start": 16 * period,
-            "cycles": 6, "stop": 22 * period}
+    return {"plus_start": 5 * period, "switch": 7 * period, "minus_start": 12 * period,
+            "cycles": 2, "stop": 14 * period}
 
 
 def top_deck(header, netlist, levels, vdd, words, data_file):
     plan = top_plan()
-    sources, reads = serial_sources(words, vdd)
+    sources, reads = serial_sources(words, vdd, overlap=True)
     lines = [deck_head("system: ossiq_top loaded through the serial port, then quadrature tones",
                        header, netlist, levels)]
     lines += ["* supplies and common mode", "vsup vdd 0 {vdd}", "vgnd vss 0 0",
