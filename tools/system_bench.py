@@ -462,9 +462,10 @@ def top_deck(header, netlist, levels, vdd, words, data_file):
     lines += [f"clo{pin} out{pin} 0 2p" for pin in ("ip", "in", "qp", "qn")]
     lines += ["rloi outip outin 20k", "rloq outqp outqn 20k", "cpad atest 0 10p", "rpad atest 0 1meg", ""]
 
-    lines += ["* serial port"]
+    lines += ["* serial port, 50 ohm tester drivers"]
     for name, pwl in sources.items():
-        lines.append(f"v{name} {name} 0 {pwl}")
+        lines.append(f"v{name} drive_{name} 0 {pwl}")
+        lines.append(f"r{name} drive_{name} {name} 50")
     lines += ["rsdo sdo 0 1meg", "csdo sdo 0 1p", ""]
 
     lines += ["* operating point guess, as in the core benches"]
