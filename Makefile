@@ -64,7 +64,31 @@ crossings: all
 	signoff run signoff/ossiq_caparray.toml
 	signoff run signoff/ossiq_crossings.toml
 
+# the datasheet plots are simulated again at every make, through a copy of signoff/ossiq.toml
+# with the plot decks added, so they show the current netlists and the extracted array
+PLOT_BENCHES = plot_response plot_centre plot_noise
+PLOT_CORNERS = tt,ss_hot,ss_cold,ff_cold
+
+build/plots.toml: signoff/ossiq.toml
+	mkdir -p build
+	cp signoff/ossiq.toml $@
+	for bench in $(PLOT_BENCHES); do \
+	  printf '\n[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\n' $$bench $$bench >> $@; \
+	done
+	signoff validate $@
+
+build/venv/installed:
+	$(PYTHON) -m venv build/venv
+	build/venv/bin/pip install -q matplotlib numpy
+	touch $@
+
+datasheet-plots: ctrl layout plots build/plots.toml build/venv/installed
+	signoff sim build/plots.toml plot_response --corner $(PLOT_CORNERS) --samples 0 -j 2
+	signoff sim build/plots.toml plot_centre --corner $(PLOT_CORNERS) --samples 0 -j 2
+	signoff sim build/plots.toml plot_noise --corner ss_hot --samples 0 -j 1
+	build/venv/bin/python tools/datasheet_plots.py --runs build/signoff --config plots --out doc
+
 clean:
 	rm -rf build
 
-.PHONY: all ctrl loops layout plots test unit crossings clean
+.PHONY: all ctrl loops layout plots datasheet-plots test unit crossings clean
