@@ -42,6 +42,8 @@ vcb3 codeb3 0 dc {vdd}
 * guesses of the short's drivers and wells follow (opguess.inc)
 .param shorted=0
 vshort short 0 dc {shorted*vdd}
+* a bench that reads a test tap sets alterparam select=N and resets before it alters these, so that the
+* mux guesses follow (opguess.inc)
 vsel0 sel0 0 dc 0
 vsel1 sel1 0 dc 0
 vsel2 sel2 0 dc 0

@@ -31,29 +31,24 @@ echo "offset: I $&offset_i_mv mV, Q $&offset_q_mv mV"
 destroy all
 
 * the same offsets read through the test mux taps 9 to 12
-alter vsel0 dc = $tune_vdd
-alter vsel3 dc = $tune_vdd
-op
-let tap_now = v(atest)
-set tap_9 = "$&tap_now"
-destroy all
-alter vsel0 dc = 0
-alter vsel1 dc = $tune_vdd
-op
-let tap_now = v(atest)
-set tap_10 = "$&tap_now"
-destroy all
-alter vsel0 dc = $tune_vdd
-op
-let tap_now = v(atest)
-set tap_11 = "$&tap_now"
-destroy all
-alter vsel0 dc = 0
-alter vsel1 dc = 0
-alter vsel2 dc = $tune_vdd
-op
-let tap_now = v(atest)
-set tap_12 = "$&tap_now"
+* reset again for each tap, so that the mux guesses follow the select
+foreach tap 9 10 11 12
+  alterparam select=$tap
+  reset
+  .include apply_code.inc
+  let level0 = ($tap - 2 * floor($tap / 2)) * $tune_vdd
+  let level1 = (floor($tap / 2) - 2 * floor($tap / 4)) * $tune_vdd
+  let level2 = (floor($tap / 4) - 2 * floor($tap / 8)) * $tune_vdd
+  let level3 = floor($tap / 8) * $tune_vdd
+  alter vsel0 dc = $&level0
+  alter vsel1 dc = $&level1
+  alter vsel2 dc = $&level2
+  alter vsel3 dc = $&level3
+  op
+  let tap_now = v(atest)
+  set tap_$tap = "$&tap_now"
+  destroy all
+end
 let tap_i_mv = abs($tap_9 - $tap_10) * 1000
 let tap_q_mv = abs($tap_11 - $tap_12) * 1000
 echo "vos_tap_i_mv = $&tap_i_mv"

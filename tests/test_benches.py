@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CORE_LINE = ".include ../spice/ossiq_core.spice"
 
 
-def run_bench(tmp_path, bench, params=None, edit=None, harness_edit=None):
+def run_bench(tmp_path, bench, params=None, edit=None, harness_edit=None, core_edit=None):
     """Run a bench deck on the ideal core, return (exit code, figures, log)."""
     work = tmp_path / "benches"
     tmp_path.mkdir(parents=True, exist_ok=True)
@@ -20,10 +20,15 @@ def run_bench(tmp_path, bench, params=None, edit=None, harness_edit=None):
     for name, value in (params or {}).items():
         core, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", core, count=1)
         assert count == 1, name
+    if core_edit:
+        changed = core_edit(core)
+        assert changed != core
+        core = changed
     (tmp_path / "ideal_core.spice").write_text(core)
     deck = (work / f"{bench}.sp").read_text()
     assert CORE_LINE in deck
-    deck = deck.replace(CORE_LINE, ".param vdd=1.8\n.include ../ideal_core.spice")
+    # the stand-ins leave out opguess.inc, which holds the tap select
+    deck = deck.replace(CORE_LINE, ".param vdd=1.8 select=0\n.include ../ideal_core.spice")
     if edit:
         deck = edit(deck)
     if harness_edit:
@@ -107,6 +112,27 @@ def test_offset_known(tmp_path):
                                        {"offset_i": first, "offset_q": second})
         assert code == 0, log
         assert figures["vos_mv"] == pytest.approx(8.0, abs=0.01)
+
+
+def tap_mux(core):
+    """A decoder in place of the pad load: select 9 to 12 read the outputs through 20 kohm, any other 0 V."""
+    select = "((v(sel0) > 0.9) + 2 * (v(sel1) > 0.9) + 4 * (v(sel2) > 0.9) + 8 * (v(sel3) > 0.9))"
+    taps = {9: "outip", 10: "outin", 11: "outqp", 12: "outqn"}
+    choice = "0"
+    for tap, node in taps.items():
+        choice = f"(abs({select} - {tap}) < 0.5 ? v({node}) : {choice})"
+    return core.replace("ratest atest vss 1meg", f"btap tapped vss v = {choice}\nratest tapped atest 20k")
+
+
+def test_offset_taps_known(tmp_path):
+    for first, second in ((0.005, 0.008), (0.008, 0.005)):
+        code, figures, log = run_bench(tmp_path / f"{first}", "offset",
+                                       {"offset_i": first, "offset_q": second}, core_edit=tap_mux)
+        assert code == 0, log
+        assert "Error" not in log
+        # the 20 kohm into the bench's 1 Mohm pad load keeps 98% of each reading
+        assert figures["vos_tap_i_mv"] == pytest.approx(first * 1000 / 1.02, abs=0.01)
+        assert figures["vos_tap_q_mv"] == pytest.approx(second * 1000 / 1.02, abs=0.01)
 
 
 def test_power_known(tmp_path):
