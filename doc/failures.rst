@@ -381,3 +381,32 @@ Operating points after the input short was turned on
 ----------------------------------------------------
 
 The offset bench tunes with the short off and then turns it on with an alter of its source. The guesses for the short's drivers and wells were those of the short off, so every operating point that followed (the shorted offset and the four taps) needed gmin or source stepping at ss_cold and ff_cold and in most mismatch samples, and offset runs at ff_cold took up to 120 s. With the short on from the start and guesses for that state, every operating point at ss_cold converged directly. The harness now sets the short from a parameter that the guesses follow, and the offset bench turns the short on with alterparam and reset, then applies the tuned code again (benches/apply_code.inc). At ff_cold nine of ten mismatch samples then converge directly in every state, and at ss_cold only the last tap needs gmin stepping (signoff sim, offset).
+
+Operating points at ff_cold and at the test taps
+------------------------------------------------
+
+Mismatch sample 7 at ff_cold fell back to gmin stepping in every operating point of the code search (18 steps, 99 s of CPU for a response run against about 8 s), although every guessed node lay within 63 mV of its solution. At ss_cold the offset bench's last tap needed gmin stepping in five samples of ten, and ff_cold sample 7 failed there in all five operating points with the short on (14 steps). Neither came from one wrong guess. A deck that starts from the converged solution converges in 9 to 11 iterations, and sample 7 converged directly once any of several groups of guesses (the bias outputs, or three of the mux wells) was moved to its solution, so the guesses were only just good enough at ff_cold. To find what made them marginal, every guess was moved by a fixed-seed random offset within ±2 mV, and the first operating point of ten ff_cold samples was solved for each draw, with groups of nodes started from the solution instead. These draws ran on the mux with the nfet ties described below, and the former mux gave 3 of 30 with the guesses alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Started from the solution
+     - Operating points that fell back
+   * - nothing (the guesses alone)
+     - 6 of 20
+   * - every node inside the six amplifiers
+     - 6 of 20
+   * - bias nodes and bias outputs
+     - 4 of 20
+   * - the test mux's a0 to a7, or its r1 to r14
+     - 0 of 20
+   * - the test mux's b0 to b3 and c0 to c1 only
+     - 20 of 20
+
+The 28 nodes of the test mux tree had no guess. Started from 0 V, the tree loads the thirteen taps, which are the amplifier outputs and vcm, through their 20 kΩ resistors while Newton starts. With the tap resistors replaced by 20 MΩ in a scratch deck, the former guesses fell back in 0 of 30 draws against 3 of 30. Every tree node is now guessed at the level of the leaf that it carries, the bias tap at 0.73 V and the missing leaves 0 and 15 at vss.
+
+The three wells above a0 at select 0 (ws1_0, ws2_0 and ws3_0, and ws1_7, ws2_3 and ws3_1 above a7 when the tree reaches it with sel0 high) had no DC path. The pfet tie has its gate and its source at 0 V when the tree reaches a grounded leaf, and the pull-up is off. Those wells floated on leakage at 0.12 to 0.14 V at ff_cold and 0.01 to 0.08 V at ss_hot, so their 0 V guess could not be exact, and a 100 GΩ load moved ws1_0 from 0.116 V to 0.104 V (about 12 GΩ). Sample 7 had converged directly with those three guesses at 0.05 V or at the floating level. Each of the six wells now has a minimum nfet tie gated like its level's nfet, which holds it at vss.
+
+The offset bench selected the taps with alter alone, so the guesses still described select 0, with 6 to 25 of the 28 wells guessed up to vdd away from their levels. The guesses of the tree and its wells now follow a parameter select (benches/opguess.inc), and the offset bench sets it with alterparam and reset for each tap, as it does for the short.
+
+With both changes, op_direct and op_direct_taps are 0 in each of ten mismatch samples at tt, ss_hot, ss_cold and ff_cold (signoff sim, response and offset), and 0 of 40 jittered draws fell back at ff_cold with either mux. The response run of ff_cold sample 7 takes 7.8 s of CPU against 99 s, and its offset run 11.6 s against 70 s. The four resets add 2.6 s to an offset run at tt (12.4 s against 9.8 s). Response figures without mismatch are unchanged at tt, ss_cold and ff_cold, vos_mv is unchanged to five digits in the ten ff_cold samples, and the tap offsets move by up to 0.03 mV, which lies within ngspice's default tolerance between two separately solved operating points. The off pad at ff, 85 C reads up to 10.0 µV against 9.0 µV (benches/atest_select.sp), and the tap path stays at 17.5 to 28.0 kΩ with no wrong code at tt, ss_hot, ss_cold, ff_cold and the two ff, 85 C crossings.
