@@ -86,8 +86,8 @@ Review of the first transistor netlists
    * - L3
      - No operating point of the core converged directly. Each fell back to a transient operating point, about 8 s each.
      - medium
-     - Off capacitor groups and off Miller groups are held low by weak pull-downs. The code complements come from the controller as inputs of the core, so no inverter inside the core has to be found by Newton. The benches start Newton from the working point with a nodeset (signal nodes at 1.0 V, bias nodes and first stages relative to vdd, the CMFB tails, the input short's drivers and wells, and the test mux wells for select 0). The code search converges directly at every corner and in 39 of 40 mismatch samples. The offset bench turns the short on with alterparam and reset, so the guesses of the short's drivers and wells follow its state. The tap states that follow a change of select can be seeded for select 0 only, and the last of them still needs gmin stepping at ss_cold.
-     - rows op_direct (response bench, the code search) and op_direct_taps (offset bench, input short and taps), which count every step of gmin stepping, source stepping or transient operating point in the run's log; the misses are listed in ``signoff/pending``
+     - Off capacitor groups and off Miller groups are held low by weak pull-downs, and the six test mux wells that sit above a grounded leaf are tied to vss by minimum nfets. The code complements come from the controller as inputs of the core, so no inverter inside the core has to be found by Newton. The benches start Newton from the working point with a nodeset (signal nodes at 1.0 V, bias nodes and first stages relative to vdd, the CMFB tails, the input short's drivers and wells, and every test mux node and well at the bench's select). The offset bench turns the short on and steps the select with alterparam and reset, so the guesses follow both. The code search, the shorted operating point and every tap converge directly at every corner in each of ten mismatch samples.
+     - rows op_direct (response bench, the code search) and op_direct_taps (offset bench, input short and taps), which count every step of gmin stepping, source stepping or transient operating point in the run's log
    * - L4
      - A response run cost about 190 s of CPU at tt, so a sign-off run did not fit in CI.
      - high

@@ -565,3 +565,8 @@ The three wells above a0 at select 0 (ws1_0, ws2_0 and ws3_0, and ws1_7, ws2_3 a
 The offset bench selected the taps with alter alone, so the guesses still described select 0, with 6 to 25 of the 28 wells guessed up to vdd away from their levels. The guesses of the tree and its wells now follow a parameter select (benches/opguess.inc), and the offset bench sets it with alterparam and reset for each tap, as it does for the short.
 
 With both changes, op_direct and op_direct_taps are 0 in each of ten mismatch samples at tt, ss_hot, ss_cold and ff_cold (signoff sim, response and offset), and 0 of 40 jittered draws fell back at ff_cold with either mux. The response run of ff_cold sample 7 takes 7.8 s of CPU against 99 s, and its offset run 11.6 s against 70 s. The four resets add 2.6 s to an offset run at tt (12.4 s against 9.8 s). Response figures without mismatch are unchanged at tt, ss_cold and ff_cold, vos_mv is unchanged to five digits in the ten ff_cold samples, and the tap offsets move by up to 0.03 mV, which lies within ngspice's default tolerance between two separately solved operating points. The off pad at ff, 85 C reads up to 10.0 µV against 9.0 µV (benches/atest_select.sp), and the tap path stays at 17.5 to 28.0 kΩ with no wrong code at tt, ss_hot, ss_cold, ff_cold and the two ff, 85 C crossings.
+
+Gain margin at the cold crossing with low passives
+--------------------------------------------------
+
+With the band widened for the closest-centre code, the gain at +2.5 MHz fell to 5.58 to 5.76 dB at the locked corners and to 5.16 dB at ss_cold_low_rc (ss, low resistors and capacitors, -40 C, 1.62 V), 0.16 dB inside the specification's 5 to 7 dB, where the bank switches conduct worst (see the switch section above). The stage 1 input units are now 4.66 µm long, 3% shorter than the feedback units, which raises the gain by 0.23 dB everywhere: 5.85 dB at tt, 5.99 dB at ss_hot, 5.80 dB at ff_cold, 5.38 dB at ss_cold_low_rc and 6.04 dB at ff_hot_high_rc, with codes, edges and image rejection unchanged (``signoff sim ... response --samples 0`` on each configuration). The differential input resistance falls from 7.07 kΩ to about 6.85 kΩ at tt. The switches themselves are not changed.

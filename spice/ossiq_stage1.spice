@@ -4,27 +4,27 @@
 * 4.82 um, 2% shorter, which widens the band by what the amplifiers take from it, so the
 * ratio of bandwidth to centre is 0.6 within 1% at the corners.
 
-* input, 5 units
-xrin_ip_1 inip rin_ip_1 vss sky130_fd_pr__res_high_po w=2.85 l=4.82
-xrin_ip_2 rin_ip_1 rin_ip_2 vss sky130_fd_pr__res_high_po w=2.85 l=4.82
-xrin_ip_3 rin_ip_2 rin_ip_3 vss sky130_fd_pr__res_high_po w=2.85 l=4.82
-xrin_ip_4 rin_ip_3 rin_ip_4 vss sky130_fd_pr__res_high_po w=2.85 l=4.82
-xrin_ip_5 rin_ip_4 vgip vss sky130_fd_pr__res_high_po w=2.85 l=4.82
-xrin_in_1 inin rin_in_1 vss sky130_fd_pr__res_high_po w=2.85 l=4.82
-xrin_in_2 rin_in_1 rin_in_2 vss sky130_fd_pr__res_high_po w=2.85 l=4.82
-xrin_in_3 rin_in_2 rin_in_3 vss sky130_fd_pr__res_high_po w=2.85 l=4.82
-xrin_in_4 rin_in_3 rin_in_4 vss sky130_fd_pr__res_high_po w=2.85 l=4.82
-xrin_in_5 rin_in_4 vgin vss sky130_fd_pr__res_high_po w=2.85 l=4.82
-xrin_qp_1 inqp rin_qp_1 vss sky130_fd_pr__res_high_po w=2.85 l=4.82
-xrin_qp_2 rin_qp_1 rin_qp_2 vss sky130_fd_pr__res_high_po w=2.85 l=4.82
-xrin_qp_3 rin_qp_2 rin_qp_3 vss sky130_fd_pr__res_high_po w=2.85 l=4.82
-xrin_qp_4 rin_qp_3 rin_qp_4 vss sky130_fd_pr__res_high_po w=2.85 l=4.82
-xrin_qp_5 rin_qp_4 vgqp vss sky130_fd_pr__res_high_po w=2.85 l=4.82
-xrin_qn_1 inqn rin_qn_1 vss sky130_fd_pr__res_high_po w=2.85 l=4.82
-xrin_qn_2 rin_qn_1 rin_qn_2 vss sky130_fd_pr__res_high_po w=2.85 l=4.82
-xrin_qn_3 rin_qn_2 rin_qn_3 vss sky130_fd_pr__res_high_po w=2.85 l=4.82
-xrin_qn_4 rin_qn_3 rin_qn_4 vss sky130_fd_pr__res_high_po w=2.85 l=4.82
-xrin_qn_5 rin_qn_4 vgqn vss sky130_fd_pr__res_high_po w=2.85 l=4.82
+* input, 5 units of 4.66 um, 3% short of the others: +0.25 dB of gain, which the switches and amplifiers take back (5.8 to 6.0 dB at the corners)
+xrin_ip_1 inip rin_ip_1 vss sky130_fd_pr__res_high_po w=2.85 l=4.66
+xrin_ip_2 rin_ip_1 rin_ip_2 vss sky130_fd_pr__res_high_po w=2.85 l=4.66
+xrin_ip_3 rin_ip_2 rin_ip_3 vss sky130_fd_pr__res_high_po w=2.85 l=4.66
+xrin_ip_4 rin_ip_3 rin_ip_4 vss sky130_fd_pr__res_high_po w=2.85 l=4.66
+xrin_ip_5 rin_ip_4 vgip vss sky130_fd_pr__res_high_po w=2.85 l=4.66
+xrin_in_1 inin rin_in_1 vss sky130_fd_pr__res_high_po w=2.85 l=4.66
+xrin_in_2 rin_in_1 rin_in_2 vss sky130_fd_pr__res_high_po w=2.85 l=4.66
+xrin_in_3 rin_in_2 rin_in_3 vss sky130_fd_pr__res_high_po w=2.85 l=4.66
+xrin_in_4 rin_in_3 rin_in_4 vss sky130_fd_pr__res_high_po w=2.85 l=4.66
+xrin_in_5 rin_in_4 vgin vss sky130_fd_pr__res_high_po w=2.85 l=4.66
+xrin_qp_1 inqp rin_qp_1 vss sky130_fd_pr__res_high_po w=2.85 l=4.66
+xrin_qp_2 rin_qp_1 rin_qp_2 vss sky130_fd_pr__res_high_po w=2.85 l=4.66
+xrin_qp_3 rin_qp_2 rin_qp_3 vss sky130_fd_pr__res_high_po w=2.85 l=4.66
+xrin_qp_4 rin_qp_3 rin_qp_4 vss sky130_fd_pr__res_high_po w=2.85 l=4.66
+xrin_qp_5 rin_qp_4 vgqp vss sky130_fd_pr__res_high_po w=2.85 l=4.66
+xrin_qn_1 inqn rin_qn_1 vss sky130_fd_pr__res_high_po w=2.85 l=4.66
+xrin_qn_2 rin_qn_1 rin_qn_2 vss sky130_fd_pr__res_high_po w=2.85 l=4.66
+xrin_qn_3 rin_qn_2 rin_qn_3 vss sky130_fd_pr__res_high_po w=2.85 l=4.66
+xrin_qn_4 rin_qn_3 rin_qn_4 vss sky130_fd_pr__res_high_po w=2.85 l=4.66
+xrin_qn_5 rin_qn_4 vgqn vss sky130_fd_pr__res_high_po w=2.85 l=4.66
 
 * feedback, 10 units
 xrf_ip_1 outip rf_ip_1 vss sky130_fd_pr__res_high_po w=2.85 l=4.82
