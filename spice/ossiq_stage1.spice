@@ -1,10 +1,11 @@
 .subckt ossiq_stage1 inip inin inqp inqn vgip vgin vgqp vgqn outip outin outqp outqn vss
 * unit 2.85 um wide: kit drawn width keeps head mismatch low
-* cross-coupling units 4.925 um long (about 704 ohm at tt) set the centre. Every other unit is
+* cross-coupling units 4.925 um long (about 704 ohm at tt) set the centre. The feedback units are
 * 4.82 um, 2% shorter, which widens the band by what the amplifiers take from it, so the
 * ratio of bandwidth to centre is 0.6 within 1% at the corners.
 
-* input, 5 units of 4.66 um, 3% short of the others: +0.25 dB of gain, which the switches and amplifiers take back (5.8 to 6.0 dB at the corners)
+* input, 5 units of 4.66 um, 3% shorter than the feedback units: +0.23 dB of gain, which the
+* switches and amplifiers take back (5.8 to 6.0 dB at the locked corners)
 xrin_ip_1 inip rin_ip_1 vss sky130_fd_pr__res_high_po w=2.85 l=4.66
 xrin_ip_2 rin_ip_1 rin_ip_2 vss sky130_fd_pr__res_high_po w=2.85 l=4.66
 xrin_ip_3 rin_ip_2 rin_ip_3 vss sky130_fd_pr__res_high_po w=2.85 l=4.66
