@@ -101,8 +101,8 @@ Review of the first transistor netlists
    * - L6
      - A bank switch measures about 5 kΩ at ss, -40 C, 1.62 V, so the switched units carry several times their share of the phase lead at a crossing with fast passives.
      - medium
-     - Not fixed. The unit switch measures 2.9 kΩ at ss_cold with its pfet well on the phase-lead node. Wider pfets of 40, 60 and 100 µm a unit raise the gain at ss, low RC, -40 C, 1.62 V from 5.37 to 5.67 dB but cost 1 to 5° of common-mode margin at ff_cold through their junction capacitance. With the re-centred bank that crossing tunes to code 13 at 5.37 dB, inside the 5 to 7 dB range.
-     - ``signoff/ossiq_crossings.toml`` (gain at four crossings); listed as pending
+     - The switches are not changed. The unit switch measures 2.9 kΩ at ss_cold with its pfet well on the phase-lead node, and wider pfets of 40, 60 and 100 µm a unit cost 1 to 5° of common-mode margin at ff_cold through their junction capacitance. A switch small against its share at every corner needs a gate driven beyond the supply or a lower-threshold device, neither of which the macro has. The gain margin is restored instead: the stage 1 input units are 3% shorter than its feedback units, which centres the gain at 5.8 to 6.0 dB at the locked corners and gives 5.38 dB at ss, low RC, -40 C, 1.62 V against the 5 dB limit.
+     - ``signoff/ossiq_crossings.toml`` (gain at four crossings); the switch resistance itself is listed as switch_conduction in ``signoff/pending``
 
 Second review of the plan
 -------------------------
@@ -141,4 +141,14 @@ Second review of the plan
      - medium
      - The array is drawn in Magic from the placement script's site table, with a dummy ring and routing that gives an I bank and its Q bank the same wires. ``signoff/ossiq.toml`` gives the array its layout, so every bench that simulates ossiq_core runs on the extracted array.
      - ``signoff/ossiq_caparray.toml`` (DRC, LVS, row array_iq, fault caparray_track_end); every row of ``signoff/ossiq.toml``
+   * - C6
+     - The Miller zero resistors starve at ff, high RC, 85 C, 1.98 V. Their nfet gates cannot rise the 1.97 V that a first-stage node at 1.10 V needs, so the fixed group reaches 3.07 kΩ, the Miller capacitors leave the first-stage node above 25 MHz, and the loops cross at 280 MHz with 26.8° (differential, stage 1, code 0) and 24.3° (common mode, xa4).
+     - high
+     - A 0.42/0.25 µm pfet beside every zero-resistor unit, gated like its group, conducts only where the first-stage node sits high. The fixed group falls to 1.49 kΩ there and moves by 0.7% at most at the locked corners.
+     - rows pm_diff and pm_cm of ``signoff/ossiq_crossings.toml``; loops at the locked corners
+   * - C7
+     - The code search chose between the two codes around 2.5 MHz by their edge error, which is not the specification's tuned code. With the closest centre, ss_cold tunes to code 1 and its lower edge is 8.7% off, because the passband was 2 to 3.5% narrower than 0.6 of its centre at every corner on top of the half-step of the code.
+     - high
+     - The search takes the closest centre, the lower code on a tie. The feedback, damping and input strings are 2% shorter than the cross-coupling strings (stage 1's input strings a further 3%, see L6) and the phase lead is 15% longer, so the band is 0.6 of the centre within 1% at every corner, and the cross-coupling strings are 0.5% short so that no crossing tunes to the end of the range. The lower edge at ss_cold is 4.8%, the closest edge figure to its limit.
+     - rows edge_low and edge_high at every corner; a test of the code search on the ideal stand-in that fails a choice by edge error
 
