@@ -46,6 +46,7 @@ module ossiq_tone_tb;
     int value;
     real wanted_i, wanted_q, image_i, image_q;
     if ($value$plusargs("code=%d", value)) code = value[3:0];
+    if ($value$plusargs("short=%d", value)) short = value[0];
     void'($value$plusargs("frequency=%f", frequency));
     #0.25;
 
@@ -54,6 +55,10 @@ module ossiq_tone_tb;
     measure(-1.0, image_i, image_q);
 
     $display("code = %0d", code);
+    $display("wanted_i = %.9e", wanted_i);
+    $display("wanted_q = %.9e", wanted_q);
+    $display("image_i = %.9e", image_i);
+    $display("image_q = %.9e", image_q);
     $display("gain_i_db = %.6f", 20.0 * $log10(wanted_i));
     $display("gain_q_db = %.6f", 20.0 * $log10(wanted_q));
     $display("irr_i_db = %.6f", 20.0 * $log10(wanted_i / image_i));

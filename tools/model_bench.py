@@ -9,6 +9,7 @@ from pathlib import Path
 import model_fit as fit
 
 ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
 
 # 0.1 MHz steps over the fit band, so 2.5 MHz is a point of its own
 SWEEP = "ac lin 37 0.9meg 4.5meg"
@@ -98,10 +99,10 @@ def probe_deck(header, netlist, levels):
     saved = ["vdd", "vcm"] + [node for pair in PROBES.values() for node in pair]
     lines = ["model: in-place ac of every integrator at the tuned code",
              f".include {header}", f".include {netlist}", f".include {levels}",
-             f".include {ROOT / 'benches/harness.inc'}", "",
+             f".include {BENCHES / 'harness.inc'}", "",
              ".control", "save " + " ".join(saved),
-             f".include {ROOT / 'benches/tune.inc'}",
-             f".include {ROOT / 'benches/cmcheck.inc'}",
+             f".include {BENCHES / 'tune.inc'}",
+             f".include {BENCHES / 'cmcheck.inc'}",
              "set wr_singlescale", "set wr_vecnames", "set numdgt=10", ""]
 
     # the Q run keeps the harness's phases, so it carries the wanted tone's Q
@@ -115,6 +116,17 @@ def probe_deck(header, netlist, levels):
         lines += [f"wrdata {DRIVES[drive]} " + " ".join(PROBES), "destroy all", ""]
     lines += ["echo \"probe_done = 1\"", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def judge_fit(residuals):
+    """The worst residual, which must stay under RESIDUAL_MAX."""
+    if set(residuals) != set(fit.STATES):
+        raise BenchError(f"residuals for {sorted(residuals)}, not for every integrator")
+    target = max(residuals, key=residuals.get)
+    worst = residuals[target]
+    if not math.isfinite(worst) or worst > RESIDUAL_MAX:
+        raise BenchError(f"fit residual {100 * worst:.3g}% at {target}, over {100 * RESIDUAL_MAX:g}%")
+    return worst
 
 
 def run_ngspice(deck, folder):
@@ -186,12 +198,9 @@ def main():
         rates, residuals = fit.fit_rates(frequency, [drive_i, drive_q])
         for target, residual in residuals.items():
             print(f"residual_{target}_pct = {100 * residual:.3f}")
-        worst_residual = max(residuals.values())
-        print(f"fit_residual_pct = {100 * worst_residual:.3f}")
         for rate in fit.RATES:
             print(f"{rate}: {rates[rate]:+.5e} rad/s")
-        if worst_residual > RESIDUAL_MAX:
-            raise BenchError(f"fit residual {100 * worst_residual:.2f}% over {100 * RESIDUAL_MAX:g}%")
+        print(f"fit_residual_pct = {100 * judge_fit(residuals):.3f}")
         params = folder / "model_params.txt"
         fit.write_params(params, rates, code)
         reference = fit.model_rejection(rates)
