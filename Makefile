@@ -64,7 +64,23 @@ crossings: all
 	signoff run signoff/ossiq_caparray.toml
 	signoff run signoff/ossiq_crossings.toml
 
+# model records: parameters from the model bench at each corner, then the runs on them
+MODEL_CORNERS = tt ss_hot ss_cold ff_cold
+MODEL_INPUTS = $(wildcard spice/*.spice) $(wildcard benches/*.inc) $(wildcard model/*.sv) \
+	tools/model_bench.py tools/model_fit.py tools/model_records.py signoff/ossiq.toml
+
+build/model/%/model_params.txt: $(MODEL_INPUTS) | all
+	$(PYTHON) tools/model_records.py params --corner $* --out build/model
+
+model-params: $(MODEL_CORNERS:%=build/model/%/model_params.txt)
+
+model-sweep: model-params
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) tools/model_records.py sweep --folder build/model
+
+model-search: model-params
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) tools/model_records.py search --folder build/model
+
 clean:
 	rm -rf build
 
-.PHONY: all ctrl loops layout plots test unit crossings clean
+.PHONY: all ctrl loops layout plots test unit crossings model-params model-sweep model-search clean
