@@ -96,6 +96,8 @@ def test_judge_fit_refuses_missing_or_broken_residuals():
         bench.judge_fit({"si": 0.001})
     with pytest.raises(bench.BenchError):
         bench.judge_fit(dict.fromkeys(fit.STATES, float("nan")))
+    with pytest.raises(bench.BenchError):
+        bench.judge_fit(dict(dict.fromkeys(fit.STATES, 0.001), oq=float("nan")))
 
 
 # data files
@@ -353,3 +355,12 @@ def test_bench_follows_a_short_cross_string(tmp_path, monkeypatch, capsys):
     assert figures["irr_transistor_q_db"] == pytest.approx(expected["q"], abs=0.05)
     assert figures["irr_transistor_db"] < 27
     assert figures["irr_err_db"] < 0.05
+
+
+def test_bench_fails_when_the_model_does_not_build(tmp_path, monkeypatch, capsys):
+    ideal_setup(tmp_path, monkeypatch)
+    monkeypatch.setattr(bench, "MODEL_SOURCES", ["model/no_such_filter.sv", "model/ossiq_tone_tb.sv"])
+    assert bench.main() == 1
+    out = capsys.readouterr()
+    assert "irr_err_db" not in out.out
+    assert "iverilog" in out.err

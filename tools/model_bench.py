@@ -122,9 +122,12 @@ def judge_fit(residuals):
     """The worst residual, which must stay under RESIDUAL_MAX."""
     if set(residuals) != set(fit.STATES):
         raise BenchError(f"residuals for {sorted(residuals)}, not for every integrator")
+    broken = [target for target, residual in residuals.items() if not math.isfinite(residual)]
+    if broken:
+        raise BenchError(f"no fit residual at {broken[0]}")
     target = max(residuals, key=residuals.get)
     worst = residuals[target]
-    if not math.isfinite(worst) or worst > RESIDUAL_MAX:
+    if worst > RESIDUAL_MAX:
         raise BenchError(f"fit residual {100 * worst:.3g}% at {target}, over {100 * RESIDUAL_MAX:g}%")
     return worst
 
@@ -216,7 +219,7 @@ def main():
         _, irr_fit = fit.worse_path(reference)
         _, irr_model = fit.worse_path(model)
         _, irr_transistor = fit.worse_path(transistor)
-    except (BenchError, fit.ModelError) as error:
+    except (BenchError, fit.ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
