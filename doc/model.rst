@@ -1,7 +1,7 @@
 Filter model
 ============
 
-The real-number model ``ossiq_filter`` (``model/ossiq_filter.sv``) describes the filter as six integrators: stage 1, int1 and int2 of the biquad, each on the I and the Q path. Every integrator's output changes at a rate set by the nodes that feed it, and each of these rates is the conductance of one resistor string over the integrating capacitance, in rad/s. The model holds one signed rate for each string of each path, 20 in all. It takes them from a parameter file written by the model bench, which measures them in the transistor netlist at the tuned code of the same run and mismatch sample. The states advance by fourth-order Runge-Kutta in steps of 1 ns, with the inputs held over a step. The model has only the differential signals. It carries no common mode, offset, noise or distortion.
+The real-number model ``ossiq_filter`` (``model/ossiq_filter.sv``) describes the filter as six integrators: stage 1, int1 and int2 of the biquad, each on the I and the Q path. Every integrator's output changes at a rate set by the nodes that feed it, and each of these rates is the conductance of one resistor string over the integrating capacitance, in rad/s. The model holds one signed rate for each string of each path and one for the damping of int2, which has no string and stands for the amplifiers' own loss, 20 in all. It takes them from a parameter file written by the model bench, which measures them in the transistor netlist at the tuned code of the same run and mismatch sample. The states advance by fourth-order Runge-Kutta in steps of 1 ns, with the inputs held over a step. The model has only the differential signals. It carries no common mode, offset, noise or distortion.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -127,13 +127,12 @@ The run fails with a non-zero exit and prints no irr_err_db when ngspice reports
 Results
 -------
 
-The figures come from ``signoff sim signoff/ossiq.toml model --corner C --samples 0`` on commit c1a0cd0 and ``signoff sim signoff/ossiq.toml model --corner ff_cold --samples 4`` on commit c20ad61, on the drawn array. CPU time is user and system time of the whole command, and the four samples ran in parallel.
+The nominal figures come from ``signoff sim signoff/ossiq.toml model --corner C --samples 0`` on commit c1a0cd0, on the drawn array. CPU time is user and system time of the whole command.
 
-.. list-table:: Bench model
+.. list-table:: Bench model, no mismatch sample
    :header-rows: 1
 
    * - Corner
-     - Sample
      - Code
      - Transistors (dB)
      - Model (dB)
@@ -141,7 +140,6 @@ The figures come from ``signoff sim signoff/ossiq.toml model --corner C --sample
      - Fit residual (%)
      - CPU (s)
    * - tt
-     - none
      - 5
      - 30.49
      - 30.30
@@ -149,7 +147,6 @@ The figures come from ``signoff sim signoff/ossiq.toml model --corner C --sample
      - 0.40
      - 17.0
    * - ss_hot
-     - none
      - 1
      - 31.29
      - 31.19
@@ -157,7 +154,6 @@ The figures come from ``signoff sim signoff/ossiq.toml model --corner C --sample
      - 0.25
      - 15.0
    * - ss_cold
-     - none
      - 1
      - 30.59
      - 30.49
@@ -165,23 +161,50 @@ The figures come from ``signoff sim signoff/ossiq.toml model --corner C --sample
      - 0.34
      - 17.0
    * - ff_cold
-     - none
      - 13
      - 30.83
      - 30.71
      - 0.12
      - 0.54
      - 21.7
+
+The row ``model`` was run with its four samples at every corner as part of the clean run of the fault check below (commit 2abcfd4). It passed with differences of 0.03 to 0.26 dB, the largest at tt sample 2. Each run took 8 to 14 s of wall time with two runs side by side. ``signoff sim signoff/ossiq.toml model --corner ff_cold --samples 4`` on commit c20ad61 gave the same ff_cold figures and took 53.8 s of CPU for the four runs.
+
+.. list-table:: Row model, samples 1 to 4
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Transistors (dB)
+     - Model (dB)
+     - Difference (dB)
+     - Fit residual (%)
+   * - tt
+     - 5
+     - 30.25, 30.29, 30.37, 30.05
+     - 30.00, 30.03, 30.18, 29.94
+     - 0.25, 0.26, 0.19, 0.11
+     - 0.45 to 0.56
+   * - ss_hot
+     - 1
+     - 30.97, 31.09, 31.10, 30.87
+     - 30.79, 30.89, 31.07, 30.82
+     - 0.19, 0.20, 0.03, 0.05
+     - 0.19 to 0.29
+   * - ss_cold
+     - 1
+     - 30.33, 30.27, 30.36, 30.18
+     - 30.12, 30.06, 30.30, 30.10
+     - 0.21, 0.20, 0.06, 0.08
+     - 0.27 to 0.34
    * - ff_cold
-     - 1, 2, 3, 4
      - 13
      - 30.57, 30.65, 30.61, 30.38
      - 30.38, 30.45, 30.53, 30.29
      - 0.18, 0.19, 0.09, 0.09
      - 0.61 to 0.80
-     - 53.8 for four
 
-The transistors' figure at tt equals the response bench's irr_db (30.488 dB from ``signoff sim signoff/ossiq.toml response --corner tt --samples 0``). The model reads 0.1 to 0.2 dB low at every corner. Its gain at +2.5 MHz is 5.73 dB at tt, taken from the pins, where the response bench gives 5.62 dB from the sources through 50 Ω. The other corners were not run with mismatch samples.
+The transistors' figure at tt equals the response bench's irr_db (30.488 dB from ``signoff sim signoff/ossiq.toml response --corner tt --samples 0``). The model reads 0.03 to 0.26 dB low in every run. Its gain at +2.5 MHz is 5.73 dB at tt, taken from the pins, where the response bench gives 5.62 dB from the sources through 50 Ω.
 
 Planted fault
 -------------
@@ -217,7 +240,7 @@ Planted fault
      - 24.56
      - 30.71
 
-The fault check reruns the row irr at four corners with ten samples each, about 40 response runs or some 9 minutes of CPU at the response bench's recorded run times. The fault check of ``signoff run`` itself was not run.
+The fault check reruns the row irr at four corners with ten samples each. ``signoff run build/fault_check.toml --only faults -j 2``, on a copy of ``signoff/ossiq.toml`` that lists this fault alone, caught it on commit 2abcfd4. The row failed in all 40 runs, from 24.13 to 25.11 dB, worst at ss_cold sample 8. The faulted runs took 268 s of wall time on two cores, about 9 minutes of CPU, which CI adds to its run. The clean side of that check ran the whole ``spec`` check, because no earlier run had left its results.
 
 Records outside CI
 ------------------
