@@ -67,4 +67,10 @@ crossings: all
 clean:
 	rm -rf build
 
-.PHONY: all ctrl loops layout plots test unit crossings clean
+ctrl-bench:
+	$(PYTHON) tools/ctrl_bench.py bench
+
+ctrl-reset: ctrl
+	$(PYTHON) tools/ctrl_bench.py reset
+
+.PHONY: all ctrl loops layout plots test unit crossings clean ctrl-bench ctrl-reset
