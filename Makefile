@@ -73,4 +73,7 @@ ctrl-bench:
 ctrl-reset: ctrl
 	$(PYTHON) tools/ctrl_bench.py reset
 
-.PHONY: all ctrl loops layout plots test unit crossings clean ctrl-bench ctrl-reset
+flow:
+	bash flow/run.sh
+
+.PHONY: all ctrl loops layout plots test unit crossings clean ctrl-bench ctrl-reset flow
