@@ -73,7 +73,7 @@ module ctrl_bench;
 
   // serial port
 
-  // one bit from a falling edge to the next; a pending load is pulsed in this low phase
+  // one bit, falling edge to falling edge, with any pending load pulsed in its low phase
   task automatic clock_bit(input logic value);
     #(GAP_NS);
     sdi = value;
