@@ -83,4 +83,13 @@ model-search: model-params
 clean:
 	rm -rf build
 
-.PHONY: all ctrl loops layout plots test unit crossings model-params model-sweep model-search clean
+ctrl-bench:
+	$(PYTHON) tools/ctrl_bench.py bench
+
+ctrl-reset: ctrl
+	$(PYTHON) tools/ctrl_bench.py reset
+
+flow:
+	bash flow/run.sh
+
+.PHONY: all ctrl loops layout plots test unit crossings model-params model-sweep model-search ctrl-bench ctrl-reset flow clean
