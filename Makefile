@@ -64,6 +64,22 @@ crossings: all
 	signoff run signoff/ossiq_caparray.toml
 	signoff run signoff/ossiq_crossings.toml
 
+# model records: parameters from the model bench at each corner, then the runs on them
+MODEL_CORNERS = tt ss_hot ss_cold ff_cold
+MODEL_INPUTS = $(wildcard spice/*.spice) $(wildcard benches/*.inc) $(wildcard model/*.sv) \
+	tools/model_bench.py tools/model_fit.py tools/model_records.py signoff/ossiq.toml
+
+build/model/%/model_params.txt: $(MODEL_INPUTS) | all
+	$(PYTHON) tools/model_records.py params --corner $* --out build/model
+
+model-params: $(MODEL_CORNERS:%=build/model/%/model_params.txt)
+
+model-sweep: model-params
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) tools/model_records.py sweep --folder build/model
+
+model-search: model-params
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) tools/model_records.py search --folder build/model
+
 # the datasheet plots are simulated again at every make, through a copy of signoff/ossiq.toml
 # with the plot decks added, so they show the current netlists and the extracted array
 PLOT_BENCHES = plot_response plot_centre plot_noise
@@ -91,4 +107,13 @@ datasheet-plots: ctrl layout plots build/plots.toml build/venv/installed
 clean:
 	rm -rf build
 
-.PHONY: all ctrl loops layout plots datasheet-plots test unit crossings clean
+ctrl-bench:
+	$(PYTHON) tools/ctrl_bench.py bench
+
+ctrl-reset: ctrl
+	$(PYTHON) tools/ctrl_bench.py reset
+
+flow:
+	bash flow/run.sh
+
+.PHONY: all ctrl loops layout plots datasheet-plots test unit crossings model-params model-sweep model-search ctrl-bench ctrl-reset flow clean

@@ -536,3 +536,37 @@ Each nfet unit now has a pfet of 0.42/0.25 µm beside it, with its well on vdd, 
      - 30.69 dB, 7.07 mV
 
 The former figures are those of the sign-off runs in the README's results and in the crossings record, except at ff_hot_high_rc and ff_cold (loops) and at tt and ff_cold (startup), which were run again on the former design. Response rows at the four locked corners stay within 0.02 dB and 0.03% of their former figures. The added devices change the mismatch draws of the whole core, so the ten samples at ff_cold are new draws and cannot be compared one by one with the former ones. In those ten, no operating point of the code search, the short or the taps needed gmin or source stepping. The nominal offset run at ss_cold still needs gmin stepping on its last tap, now followed by source stepping (3 steps against 2).
+
+Operating points at ff_cold and at the test taps
+------------------------------------------------
+
+Mismatch sample 7 at ff_cold fell back to gmin stepping in every operating point of the code search (18 steps, 99 s of CPU for a response run against about 8 s), although every guessed node lay within 63 mV of its solution. At ss_cold the offset bench's last tap needed gmin stepping in five samples of ten, and ff_cold sample 7 failed there in all five operating points with the short on (14 steps). Neither came from one wrong guess. A deck that starts from the converged solution converges in 9 to 11 iterations, and sample 7 converged directly once any of several groups of guesses (the bias outputs, or three of the mux wells) was moved to its solution, so the guesses were only just good enough at ff_cold. To find what made them marginal, every guess was moved by a fixed-seed random offset within ±2 mV, and the first operating point of ten ff_cold samples was solved for each draw, with groups of nodes started from the solution instead. These draws ran on the mux with the nfet ties described below, and the former mux gave 3 of 30 with the guesses alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Started from the solution
+     - Operating points that fell back
+   * - nothing (the guesses alone)
+     - 6 of 20
+   * - every node inside the six amplifiers
+     - 6 of 20
+   * - bias nodes and bias outputs
+     - 4 of 20
+   * - the test mux's a0 to a7, or its r1 to r14
+     - 0 of 20
+   * - the test mux's b0 to b3 and c0 to c1 only
+     - 20 of 20
+
+The 28 nodes of the test mux tree had no guess. Started from 0 V, the tree loads the thirteen taps, which are the amplifier outputs and vcm, through their 20 kΩ resistors while Newton starts. With the tap resistors replaced by 20 MΩ in a scratch deck, the former guesses fell back in 0 of 30 draws against 3 of 30. Every tree node is now guessed at the level of the leaf that it carries, the bias tap at 0.73 V and the missing leaves 0 and 15 at vss.
+
+The three wells above a0 at select 0 (ws1_0, ws2_0 and ws3_0, and ws1_7, ws2_3 and ws3_1 above a7 when the tree reaches it with sel0 high) had no DC path. The pfet tie has its gate and its source at 0 V when the tree reaches a grounded leaf, and the pull-up is off. Those wells floated on leakage at 0.12 to 0.14 V at ff_cold and 0.01 to 0.08 V at ss_hot, so their 0 V guess could not be exact, and a 100 GΩ load moved ws1_0 from 0.116 V to 0.104 V (about 12 GΩ). Sample 7 had converged directly with those three guesses at 0.05 V or at the floating level. Each of the six wells now has a minimum nfet tie gated like its level's nfet, which holds it at vss.
+
+The offset bench selected the taps with alter alone, so the guesses still described select 0, with 6 to 25 of the 28 wells guessed up to vdd away from their levels. The guesses of the tree and its wells now follow a parameter select (benches/opguess.inc), and the offset bench sets it with alterparam and reset for each tap, as it does for the short.
+
+With both changes, op_direct and op_direct_taps are 0 in each of ten mismatch samples at tt, ss_hot, ss_cold and ff_cold (signoff sim, response and offset), and 0 of 40 jittered draws fell back at ff_cold with either mux. The response run of ff_cold sample 7 takes 7.8 s of CPU against 99 s, and its offset run 11.6 s against 70 s. The four resets add 2.6 s to an offset run at tt (12.4 s against 9.8 s). Response figures without mismatch are unchanged at tt, ss_cold and ff_cold, vos_mv is unchanged to five digits in the ten ff_cold samples, and the tap offsets move by up to 0.03 mV, which lies within ngspice's default tolerance between two separately solved operating points. The off pad at ff, 85 C reads up to 10.0 µV against 9.0 µV (benches/atest_select.sp), and the tap path stays at 17.5 to 28.0 kΩ with no wrong code at tt, ss_hot, ss_cold, ff_cold and the two ff, 85 C crossings.
+
+Gain margin at the cold crossing with low passives
+--------------------------------------------------
+
+With the band widened for the closest-centre code, the gain at +2.5 MHz fell to 5.58 to 5.76 dB at the locked corners and to 5.16 dB at ss_cold_low_rc (ss, low resistors and capacitors, -40 C, 1.62 V), 0.16 dB inside the specification's 5 to 7 dB, where the bank switches conduct worst (see the switch section above). The stage 1 input units are now 4.66 µm long, 3% shorter than the feedback units, which raises the gain by 0.23 dB everywhere: 5.85 dB at tt, 5.99 dB at ss_hot, 5.80 dB at ff_cold, 5.38 dB at ss_cold_low_rc and 6.04 dB at ff_hot_high_rc, with codes, edges and image rejection unchanged (``signoff sim ... response --samples 0`` on each configuration). The differential input resistance falls from 7.07 kΩ to about 6.85 kΩ at tt. The switches themselves are not changed.
