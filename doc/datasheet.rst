@@ -1,0 +1,386 @@
+Ossiq datasheet
+===============
+
+Ossiq is a low-IF complex bandpass filter macro on SKY130 for the receiver of a 2.4 GHz IEEE 802.15.4 radio. It takes the I and Q outputs of a quadrature mixer, passes a 3 MHz channel centred at +2.5 MHz and rejects the image at -2.5 MHz. The filter is a third-order Butterworth lowpass prototype with a 1.5 MHz cutoff, shifted to +2.5 MHz by cross-coupling the I and Q paths, so the passband runs from 1 to 4 MHz. It is an active-RC filter built from a first-order complex stage with a gain of 2 and a complex Tow-Thomas biquad with a gain of 1, on six fully differential two-stage Miller opamps with NMOS inputs.
+
+Every time constant is a ratio of poly resistor units and MIM capacitor units. One 4-bit bank code switches all twelve integrating capacitors and the Miller capacitors of every opamp, so one code sets the centre frequency and the opamps' excess phase together at each process corner and temperature. The code is found once at test and loaded through the serial port. An input short, an analog test mux to one pad and the serial test controller give a production tester access to the code and to internal nodes.
+
+.. code-block:: text
+
+                    ossiq_top
+     +-----------------------------------------------------------------------+
+     |  ossiq_core                                                           |
+     |             +---------+      +----------------+     +-------------+   |
+     | in_i  ---+--| stage1 I|--+-->| biquad int1 I  |---->| int2 I      |---+--> out_i
+     |          |  +---------+  x   +----------------+  x  +-------------+   |
+     | in_q  ---+--| stage1 Q|--+-->| biquad int1 Q  |---->| int2 Q      |---+--> out_q
+     |   inshort   +---------+      +----------------+     +-------------+   |
+     |             4 capbanks        caparray: 8 banks, one common-centroid  |
+     |  bias (constant gm, start-up) -> opamps        atest mux -------------+--> atest
+     +-----------------------------------------------------------------------+
+     |  ossiq_ctrl: shift register, load latch -> code[3:0], short, sel[3:0] |
+     +-----------------------------------------------------------------------+
+        rst_n sclk sdi sload                                   sdo
+     (x: I/Q cross-coupling resistors)
+
+The filter output is the second integrator of the biquad. The biquad's eight capacitor banks are one common-centroid MIM array, which is drawn and extracted (Capacitor array layout). The controller is synthesised from SystemVerilog onto sky130_fd_sc_hd cells.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - ``vdd``, ``vss``
+     - supply
+     - shared by the analog blocks and the controller
+   * - ``inip``, ``inin``, ``inqp``, ``inqn``
+     - input
+     - I and Q inputs, differential, about 6.85 kΩ differential load at tt
+   * - ``outip``, ``outin``, ``outqp``, ``outqn``
+     - output
+     - I and Q outputs, differential
+   * - ``vcm``
+     - input
+     - common-mode reference for the inputs, outputs and virtual grounds, draws no DC current
+   * - ``atest``
+     - output
+     - analog test pad
+   * - ``rst_n``
+     - input
+     - asynchronous reset, active low
+   * - ``sclk``
+     - input
+     - shift clock
+   * - ``sdi``
+     - input
+     - serial data in, MSB first
+   * - ``sload``
+     - input
+     - latch enable, transparent while high
+   * - ``sdo``
+     - output
+     - serial data out, the last stage of the shift register
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - supply ``vdd``
+     - 1.62 to 1.98 V
+   * - temperature
+     - -40 to 85 C
+   * - ``vcm``
+     - 1.0 V
+   * - input and output common mode
+     - equal to ``vcm``
+   * - output level, two tones together
+     - up to 700 mVpp differential
+   * - logic inputs
+     - CMOS levels at ``vdd``
+
+The figures on this page were simulated with the loads below, and a design that integrates the macro should stay within them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Source or load in the testbenches
+   * - ``inip``, ``inin``, ``inqp``, ``inqn``
+     - 50 Ω source a pin
+   * - ``vcm``
+     - 1.0 V through 1 kΩ
+   * - ``outip``, ``outin``, ``outqp``, ``outqn``
+     - 2 pF to ``vss`` a pin and 20 kΩ across each pair
+   * - ``atest``
+     - 10 pF and 1 MΩ to ``vss``
+   * - ``rst_n``, ``sclk``, ``sdi``, ``sload``
+     - 1 ns edges, 50 Ω source in the system bench
+
+The macro is judged at four corners of process, supply, temperature and passives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - nominal
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 85 C
+     - high
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - ff_cold
+     - ff
+     - 1.98 V
+     - -40 C
+     - low
+
+Performance
+-----------
+
+The figures below come from the sign-off run of ``.ci/run`` on a clean clone of commit c158c05 (2026-12-22). Every figure is from transistors, with every block simulated from its schematic except the biquad's capacitor array, which is drawn and extracted (capacitance only). None comes from the model. Image rejection and offset are the worst of ten fixed-seed mismatch samples at each corner, and every row is taken at the tuned code of its corner. The operating-point rows count steps of gmin stepping, source stepping or transient operating point in the worst of ten samples, so they describe the simulation and not the circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - tuned code
+     -
+     - 6
+     - 1
+     - 2
+     - 13
+   * - image rejection, worst sample
+     - at least 28 dB
+     - 31.16
+     - 31.28
+     - 31.36
+     - 30.86
+   * - gain at +2.5 MHz
+     - 5 to 7 dB
+     - 5.73
+     - 5.84
+     - 5.75
+     - 5.66
+   * - lower edge error
+     - at most 5%
+     - 0.71
+     - 3.02
+     - 0.66
+     - 1.78
+   * - upper edge error
+     - at most 5%
+     - 2.99
+     - 3.24
+     - 4.10
+     - 1.63
+   * - output offset, inputs shorted, worst sample
+     - at most 20 mV
+     - 6.26
+     - 6.46
+     - 6.62
+     - 6.16
+   * - noise, I input, 1 to 4 MHz
+     - at most 120 µV
+     -
+     - 119.3
+     -
+     -
+   * - IM3, 700 mVpp output
+     - at most -35 dBc
+     -
+     - -59.3
+     - -55.9
+     -
+   * - supply power
+     - at most 10 mW
+     - 9.36
+     -
+     -
+     -
+   * - differential phase margin, worst opamp, codes 0, 15 and tuned
+     - at least 45°
+     - 56.0
+     - 47.6
+     - 57.0
+     - 48.1
+   * - common-mode phase margin, same
+     - at least 45°
+     - 55.3
+     - 50.8
+     - 59.0
+     - 46.2
+   * - start-up settling
+     - at most 20 µs
+     - 0.05
+     - 0.06
+     - 0.06
+     - 0.05
+   * - whole macro in transient, code loaded serially, image rejection
+     - at least 28 dB
+     - 31.67
+     - 31.84
+     - 31.90
+     - 31.37
+   * - operating-point fallback steps, code search, worst sample
+     - 0
+     - 0
+     - 0
+     - 0
+     - 18
+   * - the same, short on and taps selected
+     - 0
+     - 0
+     - 0
+     - 2
+     - 14
+
+Image rejection is the ratio of the gains at +2.5 MHz and -2.5 MHz under quadrature drive, and the edges are the -3 dB points of the quadrature-driven gain against 1 MHz and 4 MHz. Noise is referred to the I input source with the Q input quiet and integrated over 1 to 4 MHz, at ss_hot only. IM3 is measured at 2.2 and 2.8 MHz for quadrature tones at 2.4 and 2.6 MHz, at 1.62 V. Power is the idle supply power at tt. Start-up settling is the time from the end of a supply ramp of 1 µs or 100 µs, or from outputs forced to 0 V, until the bias and the output common modes settle. The whole-macro row runs ``ossiq_top`` in transient with the tuned word shifted in through the serial port. The image rejection also meets the specification's stretch aim of 30 dB at every corner.
+
+The filter was also run at the crossings of the supply and temperature ranges that the four corners leave out, with the transistors and passives paired the other way (Crossings). Without mismatch, every crossing tunes inside the code range and meets the gain, edge, image rejection and phase margin rows.
+
+Rows unmet in the table's run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table's run left the rows below unmet. Later commits meet each of them in runs of their own, which the next whole sign-off run will confirm, and none of them stands in ``signoff/pending`` any more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Table's run
+     - Later run
+   * - operating-point fallback steps, code search, worst sample
+     - 0
+     - 18 at ff_cold
+     - 0 in each of ten samples at every corner (Design failures, Operating points at ff_cold and at the test taps)
+   * - the same, short on and taps selected
+     - 0
+     - 2 at ss_cold, 14 at ff_cold
+     - the same
+   * - model against the transistors' image rejection, four samples
+     - at most 2 dB
+     - not built
+     - 0.26 dB, worst of every corner (Filter model, Results)
+   * - controller bench failures, unknown outputs after reset
+     - 0
+     - not built
+     - 0 and 0 (Test controller, Bench and Reset test)
+   * - controller route violations, setup and hold slack at the slow and fast corners
+     - 0, at least 0 ns
+     - not built
+     - 0 violations, worst slack 0.211 ns, hold at the fast corner (Test controller, Flow)
+
+The operating points of the first two rows were still found, by gmin or source stepping, and their samples are among those judged in the table above. Two figures meet their rows with little margin. The noise at ss_hot is 0.7 µV under its limit in the table's run. At ss, -40 C, 1.62 V with low resistors and capacitors, a crossing and not one of the four corners, the gain is 5.38 dB against its lower limit of 5 dB, because the bank switches conduct poorly there (Design failures, Gain margin at the cold crossing with low passives).
+
+Plots
+~~~~~
+
+The plots below are simulated without mismatch, so the image response shows the filter's own rejection and the table's worst samples lie below it. ``make datasheet-plots`` draws them from the current netlists with the extracted array, at the tuned code of each corner, and puts the date of the run in each title. They were drawn from the netlists of commit 0b64dcb, which is later than the table's run. There tt and ss_cold tune to codes 5 and 1 in place of 6 and 2, and the noise at ss_hot is 114.7 µV. The plots and the table agree only once both are made from the same commit.
+
+.. image:: ossiq_response.png
+   :width: 640
+
+The response is the gain from the quadrature input to the differential I output. The wanted curve is driven with Q lagging I (+f) and the image curve with Q leading I (-f).
+
+.. image:: ossiq_noise.png
+   :width: 640
+
+The noise density is referred to the I input source with the Q input quiet, which is the density that the noise row integrates from 1 to 4 MHz. In the passband the gain from that source is half the complex gain, and the noise of both paths reaches the I output.
+
+Serial port
+-----------
+
+The controller holds a 9-bit shift register and a load latch. A rising edge of ``sclk`` shifts ``sdi`` in MSB first, and ``sdo`` is the last stage of the shift register. The latch is transparent while ``sload`` is high and drives the bank code, its complement, the input short and the test mux select into the core, which has no logic of its own on these lines. ``rst_n`` is asynchronous and active low, and sets both the shift register and the latch to the reset word ``0x0c0``, so a load with no new data after reset keeps the reset state.
+
+.. list-table:: Register map
+   :header-rows: 1
+
+   * - Latch bits
+     - Field
+     - Reset
+     - Meaning
+   * - 8:5
+     - ``code``
+     - 6
+     - capacitor bank code
+   * - 4
+     - ``short``
+     - 0
+     - inputs shorted
+   * - 3:0
+     - ``sel``
+     - 0
+     - test tap: 0 and 15 off, 1 to 4 stage 1 (I+, I-, Q+, Q-), 5 to 8 int1, 9 to 12 outputs, 13 vcm, 14 bias mirror leg
+
+Bit 8 is shifted in first, so after nine rising edges the first bit sent lies in bit 8 and appears on ``sdo``. A word is shifted in with nine ``sclk`` pulses and loaded with one ``sload`` pulse while ``sclk`` is low. ``sclk`` may stop low during the load or keep running. ``sdi`` is sampled on the rising edge of ``sclk`` and ``sdo`` changes just after it, so the tester reads ``sdo`` on the falling edge.
+
+.. list-table:: Serial timing at the pins
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - ``sclk`` period
+     - at least 20 ns
+   * - ``sdi`` and ``rst_n`` change after a falling ``sclk`` edge
+     - 2 to 4 ns
+   * - ``sdo`` valid before the next falling ``sclk`` edge, tester setup
+     - 4 ns
+   * - ``sload`` rise after the last falling ``sclk`` edge
+     - at least 2 ns
+   * - ``sload`` fall before the next rising ``sclk`` edge
+     - at least 2 ns
+   * - ``code``, ``code_n``, ``short`` and ``sel`` settled after ``sload`` rises
+     - at most 10 ns
+
+These times are the constraints that the controller's place-and-route flow meets at the slow and fast Liberty corners (Test controller, Flow). The routed block of that flow is not the netlist in ``ossiq_top``, which is synthesised by Yosys alone. The system bench loads words into ``ossiq_top`` at transistor level with a 20 ns ``sclk`` period and 1 ns edges, changes ``sdi`` 2 ns after each falling edge, raises ``sload`` 10 ns after the last falling edge for 20 ns, and checks the core's code, short and select lines 300 ns after ``sload`` rises.
+
+Tuning
+------
+
+The tuned code at a corner is the single bank code whose centre frequency lies closest to 2.5 MHz, and every row above is taken at it. The centre is the mean of the two -3 dB edges of the quadrature-driven gain, taken 3 dB below the maximum of the passband. A tie goes to the lower code.
+
+The centre falls as the code adds capacitance, by about 3% to 7% a step, so the tester finds the code by halving the code range:
+
+1. Drive the inputs in quadrature, with Q lagging I, and sweep the tone from 0.2 to 12 MHz, as the benches do, so that both edges are found at every code.
+2. Load a word with the code under test, ``short`` at 0 and ``sel`` at 0, and take the centre from the I output.
+3. Keep the half of the code range on the side of 2.5 MHz, and repeat until two neighbouring codes lie on either side of it. This takes four or five codes in place of sixteen.
+4. Load the word with the code of the two whose centre lies closer to 2.5 MHz.
+
+The residual error of the centre is at most half a step, under 3.5% at every code. The reset code 6 lies close to the tuned code at tt, and a tuned code far from 6 points to a resistor and capacitor corner, with high passives driving it down and low passives up.
+
+.. image:: ossiq_centre.png
+   :width: 640
+
+Test mode
+---------
+
+With ``short`` set, a transmission gate closes across each differential input pair, and the filter's outputs and internal nodes settle to their offsets. ``sel`` connects one of fourteen taps to ``atest``. Each tap is a 20 kΩ isolation resistor and a transmission gate in series. Both sides of every tapped pair are tapped, and ``vcm`` through an identical path, so every tap sees the same load. The pad's load divides every reading by the same factor, so the common error cancels when two readings are subtracted, and the ``vcm`` reading gives the factor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``sel``
+     - Tap
+   * - 0, 15
+     - off
+   * - 1, 2, 3, 4
+     - stage 1 outputs I+, I-, Q+, Q-
+   * - 5, 6, 7, 8
+     - biquad first integrator outputs I+, I-, Q+, Q-
+   * - 9, 10, 11, 12
+     - filter outputs I+, I-, Q+, Q-
+   * - 13
+     - ``vcm``
+   * - 14
+     - a mirror leg of the bias reference
+
+To read an offset, set ``short`` and read ``atest`` with the two taps of a pair in turn. Their difference is that node pair's differential DC level with the inputs shorted (stage 1 from taps 1 and 2 for I and 3 and 4 for Q, the first integrator from 5 to 8, the outputs from 9 to 12). The stage 1 taps show the offset of the first stage alone, and the later taps show the offset accumulated through the filter up to that node. A tap reading less the ``vcm`` reading gives the node's common-mode error. The tap path is 17.5 to 28 kΩ at the four corners, so with the 10 pF pad load of the testbenches a reading settles well within 10 µs. The bias tap reads a mirror leg of its own and never a node of the reference loop, so selecting it with the pad discharged cannot starve the reference.
+
+A mismatch failure can therefore be told from a mistuned RC corner. A large offset or poor image rejection at a normal tuned code points to mismatch rather than to the passives.
