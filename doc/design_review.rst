@@ -152,3 +152,33 @@ Second review of the plan
      - The search takes the closest centre, the lower code on a tie. The feedback, damping and input strings are 2% shorter than the cross-coupling strings (stage 1's input strings a further 3%, see L6) and the phase lead is 15% longer, so the band is 0.6 of the centre within 1% at every corner, and the cross-coupling strings are 0.5% short so that no crossing tunes to the end of the range. The lower edge at ss_cold is 4.8%, the closest edge figure to its limit.
      - rows edge_low and edge_high at every corner; a test of the code search on the ideal stand-in that fails a choice by edge error
 
+
+Review of the model and the controller's sequences
+--------------------------------------------------
+
+The model and the controller were worked through in the same way as the netlists. The model takes its rates from an in-place fit of every integrator in the same ngspice run as the transistors' image rejection, so both see one mismatch draw, and it agrees with the transistors within 0.03 to 0.26 dB over the sixteen runs of the locked corners and samples (``doc/model.rst``). The controller's bench worked through every sequence that the tester may drive: words shifted in with sload raised after the last falling edge and with sload inside the low phase while sclk keeps running, the complement loaded before every word, a load after reset with no new data, a reset in the middle of a word, and sload held high while rst_n falls and rises (R4). None of them showed a fault in rtl/ossiq_ctrl.sv (``doc/controller.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A biquad cross-coupling string one unit short in one path takes the image rejection only to 28.7 to 29.3 dB, and the model follows it, so neither the image rejection row nor the model row catches that slip reliably.
+     - low
+     - The planted circuit fault shortens the stage 1 cross-coupling strings of the I path by one unit, which takes the image rejection to about 24.6 dB at every corner in the transistors and in the model alike.
+     - fault ``tests/faults/stage1_cross_short.patch`` (row irr)
+   * - M2
+     - The tester's code search run in the model picks code 6 at tt where the transistors pick code 5. Their centres lie 60 and 62 kHz from 2.5 MHz, and the model's centre is 0.2% off, which turns the near tie.
+     - low
+     - None. Both codes meet every row at tt, and the search agrees at ss_hot, ss_cold and ff_cold.
+     - ``make model-search`` (``doc/model.rst``); listed in ``signoff/pending``
+   * - S1
+     - The stock flow buffers the code lines for their gate loads (a buf_8 on code_n), while ossiq_top takes the Yosys netlist, whose latch outputs drive those gates directly, so the routed controller and the one simulated with the core are not the same netlist.
+     - low
+     - None. The system bench reads the core's pins 300 ns after sload, which covers the slower edges of the unbuffered netlist, and the flow's timing covers the routed one.
+     - system bench (word at the core's pins); flow rows
