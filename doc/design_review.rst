@@ -173,7 +173,7 @@ The model and the controller were worked through in the same way as the netlists
      - The planted circuit fault shortens the stage 1 cross-coupling strings of the I path by one unit, which takes the image rejection to about 24.6 dB at every corner in the transistors and in the model alike.
      - fault ``tests/faults/stage1_cross_short.patch`` (row irr)
    * - M2
-     - The tester's code search run in the model picks code 6 at tt where the transistors pick code 5. Their centres lie 60 and 62 kHz from 2.5 MHz, and the model's centre is 0.2% off, which turns the near tie.
+     - The tester's code search run in the model picks code 6 at tt where the transistors pick code 5. Their centres lie 60 and 62 kHz from 2.5 MHz, and the model's centre is 0.2% off, which tips the near tie.
      - low
      - None. Both codes meet every row at tt, and the search agrees at ss_hot, ss_cold and ff_cold.
      - ``make model-search`` (``doc/model.rst``); listed in ``signoff/pending``
