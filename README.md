@@ -62,9 +62,9 @@ The serial word is 9 bits, shifted in MSB first on rising sclk and copied to the
 
 ## Set-up
 
-The project needs the machine's ngspice, Yosys, Magic, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on the machine. signoff judges every row of the specification over corners and mismatch. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
+The project needs the machine's ngspice, Yosys, Magic, Icarus Verilog, OpenROAD with OpenSTA and the OpenROAD flow scripts under `$FLOW_HOME`, KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on the machine. signoff judges every row of the specification over corners and mismatch. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
 
-Build the controller netlist and run the main bench at the typical corner:
+Build the controller netlist and the array, and run the main bench at the typical corner:
 
     make && signoff sim signoff/ossiq.toml response --corner tt
 
@@ -72,7 +72,18 @@ Run the tests and the whole sign-off:
 
     make test
 
-`make test` runs three configurations: `signoff/ossiq.toml` (the locked rows), `signoff/ossiq_caparray.toml` (the drawn array alone) and `signoff/ossiq_crossings.toml` (the whole filter at four crossings of the specification's ranges). `make layout` draws the array in Magic, `make plots` writes its picture, and `make crossings` adds the block decks at the crossings. `make unit` runs the measurement tests alone. The block-level decks `bias_ref`, `atest_select` and `atest_inshort` run through `benches/blocks.toml` in the same way, for example `signoff sim benches/blocks.toml atest_inshort --corner ss_cold`.
+`make test` runs three configurations: `signoff/ossiq.toml` (the locked rows, among them the model's agreement and the controller's bench, reset test and flow), `signoff/ossiq_caparray.toml` (the drawn array alone) and `signoff/ossiq_crossings.toml` (the whole filter at four crossings of the specification's ranges). `make unit` runs the measurement tests alone.
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the biquad's capacitor array in Magic |
+| `make plots` | writes the picture of the drawn array |
+| `make datasheet-plots` | simulates and draws the datasheet's curves (needs matplotlib, which it installs in a venv under build/) |
+| `make crossings` | adds the block decks at the crossings |
+| `make model-params`, `make model-sweep`, `make model-search` | the model's parameters at every corner, image rejection over all codes and 1,000 mismatch draws, and the tester's code search in the model |
+| `make ctrl-bench`, `make ctrl-reset`, `make flow` | the controller's bench, reset test and flow outside sign-off |
+
+The block-level decks `bias_ref`, `atest_select` and `atest_inshort` run through `benches/blocks.toml`, for example `signoff sim benches/blocks.toml atest_inshort --corner ss_cold`.
 
 ## Files
 
@@ -81,8 +92,11 @@ Run the tests and the whole sign-off:
 | spice/ | one hand-written subcircuit a block |
 | layout/ | the Magic script that draws the biquad's capacitor array |
 | rtl/ | the test controller in SystemVerilog |
-| benches/ | ngspice decks, one a bench of the specification, and their shared includes |
-| tools/ | the controller's synthesis and netlist conversion, the system bench, the capacitor array generator, the operating-point log count, the array plot |
+| model/ | the real-number model of the filter and its testbenches |
+| tb/ | the controller's self-checking bench and reset test |
+| flow/ | the controller's OpenROAD flow and its sign-off timing |
+| benches/ | ngspice decks, one a bench of the specification, their shared includes and the datasheet's plot decks |
+| tools/ | the controller's synthesis and netlist conversion, the system and model benches, the parameter fit, the capacitor array generator, the operating-point log count, report readers and plots |
 | tests/ | tests of the measurements and tools, their cases and the planted faults |
 | signoff/ | the sign-off configurations, the copies of the locked limits and the pending list |
-| doc/ | design review, design failures, run times, the array layout and the crossings |
+| doc/ | datasheet, design review, design failures, run times, the model, the controller, the array layout and the crossings |
