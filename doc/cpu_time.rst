@@ -1,7 +1,7 @@
 Run time
 ========
 
-The figures below come from the run of ``.ci/run`` on a clean clone of commit c158c05 on 2026-12-22, on an 8-core machine, with every ngspice run on one thread. A run's time is taken from its folder, from the deck's creation to its last output, so it is the wall time of one single-threaded run while up to seven others ran beside it, and an upper bound on its CPU time. The whole ``.ci/run`` took 585 s of wall time. Of that, the tests took 35 s, the row checks of ``signoff/ossiq.toml`` 389 s and its fault 34 s, the checks of ``signoff/ossiq_caparray.toml`` 82 s (DRC 54 s) and the row checks of ``signoff/ossiq_crossings.toml`` 57 s. Earlier runs on clean clones took 731 s (commit 5663b10) and 666 s (174718e), before the offset bench turned the short on with guesses of its own.
+The figures below come from the run of ``.ci/run`` on a clean clone of commit e105f28 on 2026-12-23, on an 8-core machine, with every ngspice run on one thread. A run's time is taken from its folder, from the deck's creation to its last output, so it is the wall time of one single-threaded run while up to seven others ran beside it, and an upper bound on its CPU time. The whole ``.ci/run`` took 763 s of wall time. Of that, the tests took 49 s, the row checks of ``signoff/ossiq.toml`` 308 s and its three faults 284 s, the checks of ``signoff/ossiq_caparray.toml`` about 88 s (DRC 55 s) and the row checks of ``signoff/ossiq_crossings.toml`` 51 s. Earlier runs on clean clones took 731 s (commit 5663b10), 666 s (174718e) and 585 s (c158c05), before the model, the controller's benches and their faults were added.
 
 .. list-table:: signoff/ossiq.toml
    :header-rows: 1
@@ -14,47 +14,62 @@ The figures below come from the run of ``.ci/run`` on a clean clone of commit c1
    * - response
      - tt, ss_hot, ss_cold, ff_cold
      - 11 each
-     - 10.5, 9.3, 11.6, 20.4
-     - 12.0, 10.2, 13.4, 100.5
+     - 13.4, 13.2, 13.6, 11.6
+     - 14.2, 14.3, 14.6, 12.5
    * - offset
      - tt, ss_hot, ss_cold, ff_cold
      - 10 each
-     - 10.7, 10.5, 14.5, 17.8
-     - 11.6, 11.3, 17.5, 70.9
+     - 16.4, 15.9, 16.0, 13.3
+     - 16.9, 17.2, 16.7, 13.8
    * - noise
      - ss_hot
      - 1
-     - 7.5
-     - 7.5
+     - 8.9
+     - 8.9
    * - im3
      - ss_hot, ss_cold
      - 1 each
-     - 43.2, 44.4
-     - 43.2, 44.4
+     - 48.5, 46.8
+     - 48.5, 46.8
    * - power
      - tt
      - 1
-     - 11.7
-     - 11.7
+     - 10.7
+     - 10.7
    * - loops
      - tt, ss_hot, ss_cold, ff_cold
      - 1 each
-     - 38.6, 29.5, 41.2, 72.4
-     - 38.6, 29.5, 41.2, 72.4
+     - 35.4, 37.7, 38.0, 35.2
+     - 35.4, 37.7, 38.0, 35.2
    * - startup
      - tt, ss_hot, ss_cold, ff_cold
      - 1 each
-     - 20.5, 21.6, 23.2, 29.7
-     - 20.5, 21.6, 23.2, 29.7
+     - 22.5, 22.9, 19.9, 25.6
+     - 22.5, 22.9, 19.9, 25.6
    * - system
      - tt, ss_hot, ss_cold, ff_cold
      - 1 each
-     - 109.8, 108.9, 178.3, 199.1
-     - 109.8, 108.9, 178.3, 199.1
+     - 57.4, 51.6, 112.2, 108.0
+     - 57.4, 51.6, 112.2, 108.0
+   * - model
+     - tt, ss_hot, ss_cold, ff_cold
+     - 4 each
+     - 8.9, 9.6, 10.5, 8.7
+     - 9.0, 9.8, 10.7, 9.0
+   * - ctrl_bench, ctrl_reset
+     - no corner
+     - 1 each
+     - 1.7, 0.3
+     - 1.7, 0.3
+   * - flow
+     - no corner
+     - 1
+     - 65.4
+     - 65.4
 
-These runs add up to 34.7 minutes. The planted start-up fault reruns the startup bench at the four corners (34 s of wall time with the four runs side by side). ``signoff/ossiq_crossings.toml`` runs response (8 to 11 s) and loops (31 to 42 s) at four crossings, 3.1 minutes in all, and ``signoff/ossiq_caparray.toml`` about 1.5 minutes, most of it DRC on one thread. A whole sign-off of the three configurations is therefore about 42 CPU minutes, about 21 minutes of wall time on a 2-core machine.
+These runs add up to 34.7 minutes. The planted faults rerun their rows: the stage 1 cross-coupling fault reruns irr at the four corners with ten samples each, 40 response runs or about 9 CPU minutes, the bias start-up fault the startup bench at the four corners, about 1.5 minutes, and the logic fault the controller's bench. ``signoff/ossiq_crossings.toml`` runs response (10 to 11 s) and loops (37 to 46 s) at four crossings, 3.4 minutes in all, and ``signoff/ossiq_caparray.toml`` about 1.5 minutes, most of it DRC on one thread. A whole sign-off of the three configurations is therefore about 50 CPU minutes, about 25 minutes of wall time on a 2-core machine.
 
-In that run every bench but the system bench stayed under 60 s a run at tt. The system bench took 110 s at tt, and longer at ss_cold and ff_cold, where its operating points after a change of the short or the select need gmin or source stepping. It has since been cut to 46 s at tt (see below). Sample 7 of the response bench at ff_cold falls back in every operating point of its code search and takes 100 s.
+Every bench stays under 60 s a run at tt, the system bench closest with 57 s. The system bench takes about 110 s at ss_cold and ff_cold, for the reasons given below, and the flow, which has no corner, 65 s. The response runs of ff_cold sample 7, which took 100 s when every operating point of its code search fell back to gmin stepping, now take 12 s (Design failures, Operating points at ff_cold and at the test taps).
 
 The code search halves the code range and visits four or five codes in place of sixteen, which took a response run at tt from about 38 s to 12 s. The im3 transient settles for 4 µs in place of 10 µs, which gave the same -56.21 dBc at ss_cold and cut a run from 64 s to 44 s of CPU (``signoff sim``, no mismatch sample). An earlier change ran the system transient for 22 periods of the tone in place of 30 and seeded the top level with the core's guesses, which took that transient from 213 s to 90 s at tt.
 

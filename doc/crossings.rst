@@ -35,7 +35,7 @@ The locked corners pair slow transistors with high passives and fast transistors
 Whole filter
 ------------
 
-Figures from ``signoff sim signoff/ossiq_crossings.toml response --corner C`` and ``signoff sim signoff/ossiq_crossings.toml loops --corner C`` on commit c1709dd, on the drawn array, no mismatch samples.
+Figures from ``signoff run signoff/ossiq_crossings.toml`` in the run of ``.ci/run`` on a clean clone of commit e105f28 (2026-12-23), on the drawn array, no mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -48,30 +48,30 @@ Figures from ``signoff sim signoff/ossiq_crossings.toml response --corner C`` an
      - Differential, common-mode margin
    * - ss_cold_nominal_rc
      - 6
-     - 5.46
-     - 1.04, 1.51
-     - 31.21
-     - 53.8°, 53.3°
+     - 5.61
+     - 2.68, 0.86
+     - 30.66
+     - 53.4°, 53.4°
    * - ss_cold_low_rc
      - 12
-     - 5.23
-     - 2.74, 0.69
-     - 30.63
-     - 51.1°, 48.1°
+     - 5.38
+     - 0.78, 1.32
+     - 30.09
+     - 50.7°, 48.2°
    * - ff_hot_low_vdd
      - 5
-     - 5.73
-     - 4.17, 1.50
-     - 31.56
-     - 54.7°, 57.4°
+     - 5.88
+     - 0.30, 0.77
+     - 31.00
+     - 54.4°, 57.6°
    * - ff_hot_high_rc
      - 1
-     - 5.89
-     - 2.73, 3.39
-     - 31.93
-     - 57.3°, 61.9°
+     - 6.04
+     - 1.26, 2.64
+     - 31.36
+     - 57.2°, 62.0°
 
-Every crossing tunes at least one code inside both ends of the range. At ff_hot_high_rc the high resistors and capacitors take the code down to 1, and the worst margins are on the biquad amplifiers, xa5's differential loop at code 15 and xa6's common-mode loop at code 0. Before commit c1709dd this crossing gave 26.8° on the stage 1 amplifiers' differential loop at code 0, crossing at 280 MHz, and 24.3° on xa4's common-mode loop at code 0, crossing at 140 MHz. The Miller zero resistors had lost their gate drive there, because their gates could not rise close enough to the 1.98 V supply. Each opamp now has a pfet beside every zero resistor unit for that case (Design failures, Zero resistors starved at ff, 85 C, 1.98 V). At ss_cold_low_rc the gain is 0.23 dB inside its range, because the bank switches conduct poorly there (Design failures, Switches near threshold at ss, -40 C, 1.62 V).
+Every crossing tunes at least one code inside both ends of the range. At ff_hot_high_rc the high resistors and capacitors take the code down to 1, and the worst margins are on the biquad amplifiers, xa5's differential loop at code 15 and xa6's common-mode loop at code 0. Before commit c1709dd this crossing gave 26.8° on the stage 1 amplifiers' differential loop at code 0, crossing at 280 MHz, and 24.3° on xa4's common-mode loop at code 0, crossing at 140 MHz. The Miller zero resistors had lost their gate drive there, because their gates could not rise close enough to the 1.98 V supply. Each opamp now has a pfet beside every zero resistor unit for that case (Design failures, Zero resistors starved at ff, 85 C, 1.98 V). At ss_cold_low_rc the gain is the lowest of all cases, 5.38 dB, because the bank switches conduct poorly there (Design failures, Switches near threshold at ss, -40 C, 1.62 V). The stage 1 input units, 3% shorter than its feedback units, hold it 0.38 dB inside its range (Design failures, Gain margin at the cold crossing with low passives).
 
 Blocks
 ------

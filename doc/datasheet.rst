@@ -138,7 +138,7 @@ The macro is judged at four corners of process, supply, temperature and passives
 Performance
 -----------
 
-The figures below come from the sign-off run of ``.ci/run`` on a clean clone of commit c158c05 (2026-12-22). Every figure is from transistors, with every block simulated from its schematic except the biquad's capacitor array, which is drawn and extracted (capacitance only). None comes from the model. Image rejection and offset are the worst of ten fixed-seed mismatch samples at each corner, and every row is taken at the tuned code of its corner. The operating-point rows count steps of gmin stepping, source stepping or transient operating point in the worst of ten samples, so they describe the simulation and not the circuit.
+The figures below come from the sign-off run of ``.ci/run`` on a clean clone of commit e105f28 (2026-12-23). Every figure but the model's agreement is from transistors, with every block simulated from its schematic except the biquad's capacitor array, which is drawn and extracted (capacitance only). The model row compares the real-number model with those transistors in the same run and sample. Image rejection and offset are the worst of ten fixed-seed mismatch samples at each corner and the model row the worst of four, and every row is taken at the tuned code of its corner. The operating-point rows count steps of gmin stepping, source stepping or transient operating point in the worst of ten samples, so they describe the simulation and not the circuit.
 
 .. list-table::
    :header-rows: 1
@@ -151,51 +151,51 @@ The figures below come from the sign-off run of ``.ci/run`` on a clean clone of 
      - ff_cold
    * - tuned code
      -
-     - 6
+     - 5
      - 1
-     - 2
+     - 1
      - 13
    * - image rejection, worst sample
      - at least 28 dB
-     - 31.16
-     - 31.28
-     - 31.36
-     - 30.86
+     - 29.87
+     - 30.54
+     - 29.89
+     - 30.15
    * - gain at +2.5 MHz
      - 5 to 7 dB
-     - 5.73
-     - 5.84
-     - 5.75
-     - 5.66
+     - 5.85
+     - 5.99
+     - 5.92
+     - 5.80
    * - lower edge error
      - at most 5%
-     - 0.71
-     - 3.02
-     - 0.66
-     - 1.78
+     - 1.96
+     - 0.99
+     - 4.76
+     - 1.92
    * - upper edge error
      - at most 5%
-     - 2.99
-     - 3.24
-     - 4.10
-     - 1.63
+     - 2.64
+     - 2.51
+     - 2.63
+     - 0.95
    * - output offset, inputs shorted, worst sample
      - at most 20 mV
-     - 6.26
-     - 6.46
-     - 6.62
-     - 6.16
+     - 7.42
+     - 7.78
+     - 7.99
+     - 7.24
    * - noise, I input, 1 to 4 MHz
      - at most 120 µV
      -
-     - 119.3
+     - 114.7
      -
      -
    * - IM3, 700 mVpp output
      - at most -35 dBc
      -
-     - -59.3
-     - -55.9
+     - -59.2
+     - -56.1
      -
    * - supply power
      - at most 10 mW
@@ -205,84 +205,62 @@ The figures below come from the sign-off run of ``.ci/run`` on a clean clone of 
      -
    * - differential phase margin, worst opamp, codes 0, 15 and tuned
      - at least 45°
-     - 56.0
-     - 47.6
-     - 57.0
+     - 55.5
+     - 47.0
+     - 56.7
      - 48.1
    * - common-mode phase margin, same
      - at least 45°
-     - 55.3
-     - 50.8
-     - 59.0
-     - 46.2
+     - 55.2
+     - 50.7
+     - 59.2
+     - 46.3
    * - start-up settling
      - at most 20 µs
-     - 0.05
      - 0.06
      - 0.06
-     - 0.05
+     - 0.08
+     - 0.07
    * - whole macro in transient, code loaded serially, image rejection
      - at least 28 dB
-     - 31.67
-     - 31.84
-     - 31.90
-     - 31.37
+     - 30.49
+     - 31.29
+     - 30.59
+     - 30.83
+   * - model against transistors, image rejection, worst sample (model)
+     - at most 2 dB
+     - 0.26
+     - 0.20
+     - 0.21
+     - 0.19
    * - operating-point fallback steps, code search, worst sample
      - 0
      - 0
      - 0
      - 0
-     - 18
+     - 0
    * - the same, short on and taps selected
      - 0
      - 0
      - 0
-     - 2
-     - 14
+     - 0
+     - 0
 
-Image rejection is the ratio of the gains at +2.5 MHz and -2.5 MHz under quadrature drive, and the edges are the -3 dB points of the quadrature-driven gain against 1 MHz and 4 MHz. Noise is referred to the I input source with the Q input quiet and integrated over 1 to 4 MHz, at ss_hot only. IM3 is measured at 2.2 and 2.8 MHz for quadrature tones at 2.4 and 2.6 MHz, at 1.62 V. Power is the idle supply power at tt. Start-up settling is the time from the end of a supply ramp of 1 µs or 100 µs, or from outputs forced to 0 V, until the bias and the output common modes settle. The whole-macro row runs ``ossiq_top`` in transient with the tuned word shifted in through the serial port. The image rejection also meets the specification's stretch aim of 30 dB at every corner.
+Image rejection is the ratio of the gains at +2.5 MHz and -2.5 MHz under quadrature drive, and the edges are the -3 dB points of the quadrature-driven gain against 1 MHz and 4 MHz. Noise is referred to the I input source with the Q input quiet and integrated over 1 to 4 MHz, at ss_hot only. IM3 is measured at 2.2 and 2.8 MHz for quadrature tones at 2.4 and 2.6 MHz, at 1.62 V. Power is the idle supply power at tt. Start-up settling is the time from the end of a supply ramp of 1 µs or 100 µs, or from outputs forced to 0 V, until the bias and the output common modes settle. The whole-macro row runs ``ossiq_top`` in transient with the tuned word shifted in through the serial port.
 
 The filter was also run at the crossings of the supply and temperature ranges that the four corners leave out, with the transistors and passives paired the other way (Crossings). Without mismatch, every crossing tunes inside the code range and meets the gain, edge, image rejection and phase margin rows.
 
-Rows unmet in the table's run
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Margins and open items
+~~~~~~~~~~~~~~~~~~~~~~
 
-The table's run left the rows below unmet. Later commits meet each of them in runs of their own, which the next whole sign-off run will confirm, and none of them stands in ``signoff/pending`` any more.
+Every row of the specification is met at every corner in the table's run. The specification's stretch aim of 30 dB image rejection is missed in one mismatch sample at tt (29.87 dB) and one at ss_cold (29.89 dB). Three figures meet their rows with little margin. The lower edge at ss_cold is 4.76% against 5%, because the code step at the slow end of the range is 6% of the capacitance and the centre there lies close to half a step from 2.5 MHz. At ss, -40 C, 1.62 V with low resistors and capacitors, a crossing and not one of the four corners, the gain is 5.38 dB against its lower limit of 5 dB, because the bank switches conduct poorly there (Design failures, Gain margin at the cold crossing with low passives). The common-mode margin at ff_cold is 46.3° against 45°.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - Table's run
-     - Later run
-   * - operating-point fallback steps, code search, worst sample
-     - 0
-     - 18 at ff_cold
-     - 0 in each of ten samples at every corner (Design failures, Operating points at ff_cold and at the test taps)
-   * - the same, short on and taps selected
-     - 0
-     - 2 at ss_cold, 14 at ff_cold
-     - the same
-   * - model against the transistors' image rejection, four samples
-     - at most 2 dB
-     - not built
-     - 0.26 dB, worst of every corner (Filter model, Results)
-   * - controller bench failures, unknown outputs after reset
-     - 0
-     - not built
-     - 0 and 0 (Test controller, Bench and Reset test)
-   * - controller route violations, setup and hold slack at the slow and fast corners
-     - 0, at least 0 ns
-     - not built
-     - 0 violations, worst slack 0.211 ns, hold at the fast corner (Test controller, Flow)
-
-The operating points of the first two rows were still found, by gmin or source stepping, and their samples are among those judged in the table above. Two figures meet their rows with little margin. The noise at ss_hot is 0.7 µV under its limit in the table's run. At ss, -40 C, 1.62 V with low resistors and capacitors, a crossing and not one of the four corners, the gain is 5.38 dB against its lower limit of 5 dB, because the bank switches conduct poorly there (Design failures, Gain margin at the cold crossing with low passives).
+The project's own open items are the bank switches' resistance in the cold (2.9 kΩ a unit at ss, -40 C, 1.62 V), the noise aim of 105 µV (114.7 µV), the opamp's DC gain against the plan's 55 dB (44.6 to 47.6 dB), the MIM overlap that the extraction counts (about 30 fF a unit), and the model's code search at tt, which picks code 6 where the transistors pick code 5 (Filter model).
 
 Plots
 ~~~~~
 
-The plots below are simulated without mismatch, so the image response shows the filter's own rejection and the table's worst samples lie below it. ``make datasheet-plots`` draws them from the current netlists with the extracted array, at the tuned code of each corner, and puts the date of the run in each title. They were drawn from the netlists of commit 0b64dcb, which is later than the table's run. There tt and ss_cold tune to codes 5 and 1 in place of 6 and 2, and the noise at ss_hot is 114.7 µV. The plots and the table agree only once both are made from the same commit.
+The plots below are simulated without mismatch, so the image response shows the filter's own rejection and the table's worst samples lie below it. ``make datasheet-plots`` draws them from the current netlists with the extracted array, at the tuned code of each corner, and puts the date of the run in each title. They were drawn from the netlists of commit 0b64dcb, whose circuits and benches are those of the table's run.
 
 .. image:: ossiq_response.png
    :width: 640
@@ -361,7 +339,7 @@ The residual error of the centre is at most half a step, under 3.5% at every cod
 Test mode
 ---------
 
-With ``short`` set, a transmission gate closes across each differential input pair, and the filter's outputs and internal nodes settle to their offsets. ``sel`` connects one of fourteen taps to ``atest``. Each tap is a 20 kΩ isolation resistor and a transmission gate in series. Both sides of every tapped pair are tapped, and ``vcm`` through an identical path, so every tap sees the same load. The pad's load divides every reading by the same factor, so the common error cancels when two readings are subtracted, and the ``vcm`` reading gives the factor.
+With ``short`` set, a wide pfet in an n-well of its own closes across each differential input pair, and the filter's outputs and internal nodes settle to their offsets. ``sel`` connects one of fourteen taps to ``atest``. Each tap is a 20 kΩ isolation resistor followed by a tree of transmission gates, whose pfets sit in n-wells of their own. Both sides of every tapped pair are tapped, and ``vcm`` through an identical path, so every tap sees the same load. The pad's load divides every reading by the same factor, so the common error cancels when two readings are subtracted, and the ``vcm`` reading gives the factor.
 
 .. list-table::
    :header-rows: 1
