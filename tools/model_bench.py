@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import model_fit as fit
+from bench_support import BenchError, levels_file, need, read_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -26,71 +27,6 @@ PROBES = {
     "oi": ("outip", "outin"), "oq": ("outqp", "outqn"),
 }
 MODEL_SOURCES = ["model/ossiq_filter.sv", "model/ossiq_tone_tb.sv"]
-FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
-
-
-class BenchError(Exception):
-    pass
-
-
-def read_figures(text):
-    """Every "name = number" line; a repeated name keeps its last value."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    return figures
-
-
-def need(figures, name):
-    if name not in figures or not math.isfinite(figures[name]):
-        raise BenchError(f"no {name} in the simulator's output")
-    return figures[name]
-
-
-# netlist levels above the listed cells
-
-def subcircuits(path, skip, seen=None):
-    """Subcircuit blocks of a file and of its includes, leaving out those named in skip."""
-    seen = set() if seen is None else seen
-    path = Path(path).resolve()
-    if path in seen:
-        return []
-    seen.add(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    blocks, current, name = [], None, None
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if current is None:
-            if keyword == ".include" and len(words) > 1:
-                blocks += subcircuits(path.parent / words[1].strip("\"'"), skip, seen)
-            elif keyword == ".subckt":
-                current, name = [line], words[1].lower()
-        else:
-            current.append(line)
-            if keyword.startswith(".ends"):
-                if name not in skip:
-                    blocks.append("\n".join(current))
-                current = None
-    if current is not None:
-        raise BenchError(f"{path}: subcircuit {name} has no .ends")
-    return blocks
-
-
-def defined_cells(netlist):
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read {netlist}: {error}") from None
-    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
 
 
 # probe deck
@@ -178,8 +114,7 @@ def main():
 
     try:
         # transistors: tuned code, then I and Q driven alone
-        levels = folder / "ossiq_core_levels.spice"
-        levels.write_text("\n\n".join(subcircuits(ROOT / "spice/ossiq_core.spice", defined_cells(netlist))) + "\n")
+        levels = levels_file(ROOT / "spice/ossiq_core.spice", netlist, folder)
         figures = read_figures(run_ngspice(probe_deck(header, netlist, levels), folder))
         need(figures, "probe_done")
         code = need(figures, "code")

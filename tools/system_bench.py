@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from bench_support import BenchError, listed_cells, levels_file, need, read_figures, subcircuits  # noqa: F401
+
 ROOT = Path(__file__).resolve().parents[1]
 
 TONE_HZ = 2.5e6
@@ -39,11 +41,6 @@ TAPS = {1: "xdut.s1ip", 2: "xdut.s1in", 3: "xdut.s1qp", 4: "xdut.s1qn",
         5: "xdut.b1ip", 6: "xdut.b1in", 7: "xdut.b1qp", 8: "xdut.b1qn",
         9: "outip", 10: "outin", 11: "outqp", 12: "outqn", 13: "vcm", 14: "xdut.vtap"}
 
-FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
-
-
-class BenchError(Exception):
-    pass
 
 
 # control word
@@ -177,25 +174,6 @@ def read_table(path, columns):
     return data[:, 0], {column: data[:, names.index(column)] for column in columns}
 
 
-def read_figures(text):
-    """Every "name = number" line of a simulator log; a repeated name keeps its last value."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    return figures
-
-
-def need(figures, name):
-    if name not in figures or not math.isfinite(figures[name]):
-        raise BenchError(f"simulation printed no {name}")
-    return figures[name]
-
-
 # core checks
 
 def pad_divider(frequency, path_ohms=TAP_OHMS):
@@ -306,61 +284,6 @@ def judge_core(figures):
 
 
 # decks
-
-def subcircuits(path, skip, seen=None):
-    """Subcircuit blocks of a file and its includes, leaving out those named in skip."""
-    seen = set() if seen is None else seen
-    path = Path(path).resolve()
-    if path in seen:
-        return []
-    seen.add(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    blocks, current = [], None
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if current is None:
-            if keyword == ".include" and len(words) > 1:
-                blocks += subcircuits(path.parent / words[1].strip("\"'"), skip, seen)
-            elif keyword == ".subckt":
-                current = [line]
-                name = words[1].lower()
-        else:
-            current.append(line)
-            if keyword.startswith(".ends"):
-                if name not in skip:
-                    blocks.append("\n".join(current))
-                current = None
-    if current is not None:
-        raise BenchError(f"{path}: subcircuit {name} has no .ends")
-    return blocks
-
-
-def listed_cells(netlist, seen=None):
-    """Names of the subcircuits that a netlist and its includes define."""
-    seen = set() if seen is None else seen
-    path = Path(netlist).resolve()
-    if path in seen:
-        return set()
-    seen.add(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    names = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
-    for include in re.findall(r"(?im)^\s*\.include\s+(\S+)", text):
-        names |= listed_cells(path.parent / include.strip("\"'"), seen)
-    return names
-
-
-def levels_file(top, netlist, folder):
-    out = Path(folder) / f"{Path(top).stem}_levels.spice"
-    out.write_text("\n\n".join(subcircuits(ROOT / top, listed_cells(netlist))) + "\n")
-    return out
-
 
 def deck_head(title, header, netlist, levels):
     # klu loads and factors these matrices in about 60% of the time that sparse takes, with the
@@ -544,7 +467,7 @@ def main():
         (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
 
         # tuned code, short and taps on ossiq_core
-        levels = levels_file("spice/ossiq_core.spice", netlist, folder)
+        levels = levels_file(ROOT / "spice/ossiq_core.spice", netlist, folder)
         log = run_ngspice(core_deck(header, netlist, levels), folder, "core")
         figures = read_figures(log)
         code = int(need(figures, "code"))
@@ -559,7 +482,7 @@ def main():
         # ossiq_top, complement then tuned word, then the tones
         tuned = word_bits(code, 0, 0)
         words = [[1 - bit for bit in tuned], tuned]
-        levels = levels_file("spice/ossiq_top.spice", netlist, folder)
+        levels = levels_file(ROOT / "spice/ossiq_top.spice", netlist, folder)
         deck, reads = top_deck(header, netlist, levels, vdd, words, "top.dat")
         run_ngspice(deck, folder, "top")
         names = [f"v({node})" for node in OUTPUTS + [f"xtop.{pin}" for pin in PINS + COMPLEMENTS]]
