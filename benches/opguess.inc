@@ -16,6 +16,7 @@
 .param select_bit0={select-2*floor(select/2)} select_bit1={floor(select/2)-2*floor(select/4)}
 .param select_bit2={floor(select/4)-2*floor(select/8)} select_bit3={floor(select/8)}
 .func mux_node(leaf) {leaf == 0 || leaf == 15 ? 0 : (leaf == 14 ? 0.73 : 1.0)}
+* mux_well repeats mux_node's levels because a .func cannot call another .func
 .func mux_well(conducts, leaf) {conducts ? (leaf == 0 || leaf == 15 ? 0 : (leaf == 14 ? 0.73 : 1.0)) : vdd}
 .nodeset v(xdut.xmux.r1)=1.0 v(xdut.xmux.r2)=1.0 v(xdut.xmux.r3)=1.0 v(xdut.xmux.r4)=1.0 v(xdut.xmux.r5)=1.0
 .nodeset v(xdut.xmux.r6)=1.0 v(xdut.xmux.r7)=1.0 v(xdut.xmux.r8)=1.0 v(xdut.xmux.r9)=1.0 v(xdut.xmux.r10)=1.0

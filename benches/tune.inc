@@ -2,9 +2,8 @@
 * the centre (mean of the edges 3 dB below the passband maximum, in .ac under quadrature drive)
 * falls as the code adds capacitance, so the search halves the code range down to the two codes
 * whose centres lie on either side of 2.5 MHz and takes the closer, the lower code on a tie.
-* A visited code whose centre breaks that
-* order voids the run. The search state lives in the const plot, and each code's plots are
-* destroyed so that a failed measure leaves no old value behind.
+* A visited code whose centre breaks that order voids the run. The search state lives in the
+* const plot, and each code's plots are destroyed so that a failed measure leaves no old value behind.
 op
 let vsupply = v(vdd)
 set tune_vdd = "$&vsupply"

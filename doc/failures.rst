@@ -387,7 +387,7 @@ Tuned code chosen by edge error
 
 The code search had been changed to take, of the two codes whose centres lie either side of 2.5 MHz, the one with the smaller worse edge error. That is not the specification's tuned code, which is the code whose centre lies closest to 2.5 MHz, and it hid a miss at ss_cold. With the closest centre, ss_cold tunes to code 1, where the centre lies 3.2% high, and the lower edge is 8.7% off against 5% (``signoff sim signoff/ossiq.toml response --corner ss_cold --samples 0``). The search now takes the closest centre, the lower code on a tie, and a test on the ideal stand-in core fails a search that chooses by edge error.
 
-The error was not the code step alone. In a pure scaling of RC every edge moves by the centre's share, 3.2% here. The measured passband was also 2 to 3.5% narrower than 0.6 of its centre at every corner (0.579 at ss_cold, 0.589 at tt and ff_cold), and a narrow band moves the lower edge by 1.5 times that on top of the centre. The amplifiers' residual excess phase and the bank switches' own lead, which changes with the code, take that much damping. Three changes were measured at the four locked corners with no mismatch.
+The error was not the code step alone. In a pure scaling of RC every edge moves by the centre's share, 3.2% here. The measured passband was also 2 to 3.5% narrower than 0.6 of its centre at every corner (0.579 at ss_cold, 0.589 at tt and ff_cold), and a narrow band moves the lower edge by 1.5 times that on top of the centre. The amplifiers' residual excess phase and the bank switches' own phase lead, which changes with the code, take that much damping. Three changes were measured at the four locked corners with no mismatch.
 
 .. list-table:: Passband at the closest-centre code (lower and upper edge error, bandwidth over centre)
    :header-rows: 1
@@ -412,7 +412,7 @@ The error was not the code step alone. In a pure scaling of RC every edge moves 
      - code 1: 1.25%, 2.26%, 0.597
      - code 1: 4.56%, 2.89%, 0.595
      - code 13: 2.41%, 0.63%, 0.606
-   * - kept: lead 15% longer, cross-coupling units 0.5% and other units 2.6% shorter
+   * - kept: phase lead 15% longer, cross-coupling units 0.5% and other units 2.6% shorter
      - code 5: 2.01%, 2.65%, 0.603
      - see the sign-off run
      - code 1: 4.83%, 2.64%, 0.594

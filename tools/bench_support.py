@@ -1,5 +1,6 @@
 import math
 import re
+import subprocess
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -82,3 +83,17 @@ def levels_file(top, netlist, folder):
     out = Path(folder) / f"{Path(top).stem}_levels.spice"
     out.write_text("\n\n".join(subcircuits(top, listed_cells(netlist))) + "\n")
     return out
+
+
+def run_ngspice(deck, folder, name):
+    """Write the deck as NAME.sp in folder, run ngspice there in batch, keep NAME.log, return the log."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    problems = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
+    if done.returncode != 0 or problems:
+        tail = "\n".join((problems or log.splitlines())[-5:])
+        raise BenchError(f"ngspice failed on {name} (exit {done.returncode}):\n{tail}")
+    return log

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import model_fit as fit
-from bench_support import BenchError, levels_file, need, read_figures
+from bench_support import BenchError, levels_file, need, read_figures, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -68,19 +67,6 @@ def judge_fit(residuals):
     return worst
 
 
-def run_ngspice(deck, folder):
-    path = Path(folder) / "probe.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (Path(folder) / "probe.log").write_text(log)
-    problems = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
-    if done.returncode != 0 or problems:
-        tail = "\n".join((problems or log.splitlines())[-5:])
-        raise BenchError(f"ngspice failed (exit {done.returncode}):\n{tail}")
-    return log
-
-
 # the model in Icarus
 
 def compile_model(folder):
@@ -115,7 +101,7 @@ def main():
     try:
         # transistors: tuned code, then I and Q driven alone
         levels = levels_file(ROOT / "spice/ossiq_core.spice", netlist, folder)
-        figures = read_figures(run_ngspice(probe_deck(header, netlist, levels), folder))
+        figures = read_figures(run_ngspice(probe_deck(header, netlist, levels), folder, "probe"))
         need(figures, "probe_done")
         code = need(figures, "code")
         if code != int(code) or not 0 <= code <= 15:

@@ -1,14 +1,12 @@
 #!/usr/bin/env python3
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from bench_support import BenchError, listed_cells, levels_file, need, read_figures, subcircuits  # noqa: F401
+from bench_support import BenchError, levels_file, need, read_figures, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -40,7 +38,6 @@ OUTPUTS = ["outip", "outin", "outqp", "outqn"]
 TAPS = {1: "xdut.s1ip", 2: "xdut.s1in", 3: "xdut.s1qp", 4: "xdut.s1qn",
         5: "xdut.b1ip", 6: "xdut.b1in", 7: "xdut.b1qp", 8: "xdut.b1qn",
         9: "outip", 10: "outin", 11: "outqp", 12: "outqn", 13: "vcm", 14: "xdut.vtap"}
-
 
 
 # control word
@@ -409,19 +406,6 @@ def top_deck(header, netlist, levels, vdd, words, data_file):
               f"wrdata {data_file} " + " ".join(f"v({node})" for node in saved),
               ".endc", ".end", ""]
     return "\n".join(lines), reads
-
-
-def run_ngspice(deck, folder, name):
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
-    problems = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
-    if done.returncode != 0 or problems:
-        tail = "\n".join((problems or log.splitlines())[-5:])
-        raise BenchError(f"ngspice failed on {name} (exit {done.returncode}):\n{tail}")
-    return log
 
 
 def judge_top(times, columns, vdd, words, reads):
