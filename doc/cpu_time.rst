@@ -1,7 +1,7 @@
 Run time
 ========
 
-The figures below come from the run of ``.ci/run`` on a clean clone of commit e105f28 on 2026-12-23, on an 8-core machine, with every ngspice run on one thread. A run's time is taken from its folder, from the deck's creation to its last output, so it is the wall time of one single-threaded run while up to seven others ran beside it, and an upper bound on its CPU time. The whole ``.ci/run`` took 763 s of wall time. Of that, the tests took 49 s, the row checks of ``signoff/ossiq.toml`` 308 s and its three faults 284 s, the checks of ``signoff/ossiq_caparray.toml`` about 88 s (DRC 55 s) and the row checks of ``signoff/ossiq_crossings.toml`` 51 s. Earlier runs on clean clones took 731 s (commit 5663b10), 666 s (174718e) and 585 s (c158c05), before the model, the controller's benches and their faults were added. The next run, on commit fddd71a, which moves the system and model benches' shared reading code into one module and changes no figure, took 945 s of wall time with the same verdicts and figures.
+The figures below come from the run of ``.ci/run`` on a clean clone of commit e105f28 on 2026-12-23, on an 8-core machine, with every ngspice run on one thread. A run's time is taken from its folder, from the deck's creation to its last output, so it is the wall time of one single-threaded run while up to seven others ran beside it, and an upper bound on its CPU time. The whole ``.ci/run`` took 763 s of wall time. Of that, the tests took 49 s, the row checks of ``signoff/ossiq.toml`` 308 s and its three faults 284 s, the checks of ``signoff/ossiq_caparray.toml`` about 88 s (DRC 55 s) and the row checks of ``signoff/ossiq_crossings.toml`` 51 s. Earlier runs on clean clones took 731 s (commit 5663b10), 666 s (174718e) and 585 s (c158c05), before the model, the controller's benches and their faults were added. The next run, on commit fddd71a, which moves the system and model benches' shared reading code into one module and changes no figure, took 945 s of wall time with the same verdicts and figures. The run of commit c489ef8, which also shares the benches' ngspice runner, took 1015 s, again with the same verdicts and figures.
 
 .. list-table:: signoff/ossiq.toml
    :header-rows: 1
