@@ -69,6 +69,8 @@ The figures below come from the run of ``.ci/run`` on a clean clone of commit e1
 
 These runs add up to 34.7 minutes. The planted faults rerun their rows: the stage 1 cross-coupling fault reruns irr at the four corners with ten samples each, 40 response runs or about 9 CPU minutes, the bias start-up fault the startup bench at the four corners, about 1.5 minutes, and the logic fault the controller's bench. ``signoff/ossiq_crossings.toml`` runs response (10 to 11 s) and loops (37 to 46 s) at four crossings, 3.4 minutes in all, and ``signoff/ossiq_caparray.toml`` about 1.5 minutes, most of it DRC on one thread. A whole sign-off of the three configurations is therefore about 50 CPU minutes, about 25 minutes of wall time on a 2-core machine.
 
+The bias_loop bench came after that run. Its row runs it 24 times in ``signoff/ossiq.toml`` (four corners, three supplies, two temperatures) and four times in ``signoff/ossiq_crossings.toml``, at about 1.6 s of CPU a run, of which ngspice takes about 1.2 s. The 36 runs of ``signoff sim signoff/ossiq.toml bias_loop --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at vdd=1.62,1.8,1.98 --at temp=-40,27,85 -j 1`` on commit 70d0708 took 58 s of user and system time.
+
 Every bench stays under 60 s a run at tt, the system bench closest with 57 s. The system bench takes about 110 s at ss_cold and ff_cold, for the reasons given below, and the flow, which has no corner, 65 s. The response runs of ff_cold sample 7, which took 100 s when every operating point of its code search fell back to gmin stepping, now take 12 s (Design failures, Operating points at ff_cold and at the test taps).
 
 The code search halves the code range and visits four or five codes in place of sixteen, which took a response run at tt from about 38 s to 12 s. The im3 transient settles for 4 µs in place of 10 µs, which gave the same -56.21 dBc at ss_cold and cut a run from 64 s to 44 s of CPU (``signoff sim``, no mismatch sample). An earlier change ran the system transient for 22 periods of the tone in place of 30 and seeded the top level with the core's guesses, which took that transient from 213 s to 90 s at tt.

@@ -119,7 +119,7 @@ def margin_lines(output, loop):
 
 
 def test_model_reference():
-    # 272.7 over poles at 10 kHz and 3.0 MHz: unity at 2.2 MHz, 180 - 89.7 - 36.2 degrees
+    # 272.7 over poles at 10 kHz and 3.0 MHz crosses at 2.2 MHz with 180 - 89.7 - 36.2 degrees
     (margin, unity), = crossings(vgsr_gain, STANDIN)
     assert margin == pytest.approx(54.0, abs=0.1)
     assert unity == pytest.approx(2.2, abs=0.01)
@@ -151,9 +151,9 @@ def test_first_pole_moves_unity(tmp_path):
 
 
 @pytest.mark.parametrize("divider, worst", [
-    # a notch at 300 kHz: the crossing into it has the least margin
+    # the crossing into a notch at 300 kHz has the least margin
     (notch(300e3, 1000, 100, 2900), 0),
-    # a resonance at 8 MHz above the main crossing: the crossing past its peak has the least
+    # with a resonance at 8 MHz, above the main crossing, the crossing past its peak has the least
     (resonance(8e6, 1000, 4), 2),
 ], ids=["first", "last"])
 def test_worst_of_several_crossings(tmp_path, divider, worst):
@@ -193,7 +193,7 @@ def test_worst_loop_both_orders(tmp_path, c3, worst):
 
 
 def test_latching_core_gives_negative_margin(tmp_path):
-    # positive feedback above unity at DC: the margin at the crossing is the lag there, negative
+    # with positive feedback above unity at DC the margin is the lag at the crossing, so negative
     changes = {"g4": 2e-3, "c3": 100e-12}
     values = dict(STANDIN, **changes)
     (margin, unity), = crossings(cgm_gain, values)
