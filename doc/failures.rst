@@ -570,3 +570,8 @@ Gain margin at the cold crossing with low passives
 --------------------------------------------------
 
 With the band widened for the closest-centre code, the gain at +2.5 MHz fell to 5.58 to 5.76 dB at the locked corners and to 5.16 dB at ss_cold_low_rc (ss, low resistors and capacitors, -40 C, 1.62 V), 0.16 dB inside the specification's 5 to 7 dB, where the bank switches conduct worst (see the switch section above). The stage 1 input units are now 4.66 µm long, 3% shorter than the feedback units, which raises the gain by 0.23 dB everywhere: 5.85 dB at tt, 5.99 dB at ss_hot, 5.80 dB at ff_cold, 5.38 dB at ss_cold_low_rc and 6.04 dB at ff_hot_high_rc, with codes, edges and image rejection unchanged (``signoff sim ... response --samples 0`` on each configuration). The differential input resistance falls from 7.07 kΩ to about 6.85 kΩ at tt. The switches themselves are not changed.
+
+Start-up ramps began from the operating-point guesses
+-----------------------------------------------------
+
+The startup bench says that every node starts at 0 V, because its two transients run with uic while vcm and the inputs rise with the supply. On the stand-in core with known time constants (``tests/cases/startup_core.spice``), the 1 µs ramp settled in 2.95 µs where a start from 0 V gives 3.69 µs. Under uic ngspice loads each .nodeset value as the node's initial voltage, so the 24 signal nodes seeded at 1.0 V by ``benches/harness.inc`` and the bias and amplifier nodes seeded by ``benches/opguess.inc`` start at their guesses. On the macro at tt the effect is small. ``signoff sim signoff/ossiq.toml startup --corner tt --samples 0`` gave 0.0210 µs for the 1 µs ramp, and a scratch copy of the deck with uic removed, whose transients start from the operating point with the supply at 0 V, gave 0.0218 µs, with the other three cases unchanged (0.064 µs after the release, 0 after the tap selection and the 100 µs ramp). The deck is not changed yet. Its test stays in as an expected failure, and dropping uic from both transients would start them from 0 V.

@@ -341,9 +341,9 @@ def test_probe_sweep_holds_the_centre():
 def test_bench_follows_a_short_cross_string(tmp_path, monkeypatch, capsys):
     ideal_setup(tmp_path, monkeypatch)
     core = (tmp_path / "ideal_core.spice").read_text()
-    for line in ("rx1 s1qp s1vgip {rx}", "rx2 s1qn s1vgin {rx}"):
+    for line in ("rx1 s1qp s1vgip {rx*cross_i}", "rx2 s1qn s1vgin {rx*cross_i}"):
         assert line in core
-        core = core.replace(line, line.replace("{rx}", "{rx*5/6}"))
+        core = core.replace(line, line.replace("{rx*cross_i}", "{rx*cross_i*5/6}"))
     (tmp_path / "ideal_core.spice").write_text(core)
     assert bench.main() == 0
     figures = figures_of(capsys.readouterr().out)
