@@ -114,7 +114,7 @@ The transistors' image rejection is the response bench's definition, taken from 
    * - irr_transistor_db
      - transistors' image rejection, worse output (dB)
    * - irr_model_db
-     - model's image rejection in Icarus, worse output (dB)
+     - model's image rejection in Icarus, worse output, the row ``model_irr`` (dB)
    * - irr_fit_db
      - the fitted equations solved in the frequency domain (dB)
    * - irr_err_db
@@ -239,6 +239,8 @@ Planted fault
      - 24.60
      - 24.56
      - 30.71
+
+The project's own row ``model_irr`` (``signoff/ossiq.toml``) holds irr_model_db to at least 28 dB in four samples at every locked corner, and a second ``[[fault]]`` entry, ``stage1_cross_short_model``, plants the same patch against it. The fault check then shows the model's own figure falling with a circuit fault. A model held at its nominal rates would leave the row met under the patch, and the fault entry would fail. ``signoff sim signoff/ossiq.toml model --corner tt`` (four samples, netlists of commit ef0be77, drawn array) met the row with 29.94 to 30.19 dB, and on a patched copy missed it in all four samples with 24.38 to 24.91 dB, while the row ``model`` still passed there with differences of 0.014 to 0.026 dB. The other corners of the row and its fault check were not run.
 
 The fault check reruns the row irr at four corners with ten samples each. ``signoff run build/fault_check.toml --only faults -j 2``, on a copy of ``signoff/ossiq.toml`` that lists this fault alone, caught it on commit 2abcfd4. The row failed in all 40 runs, from 24.13 to 25.11 dB, worst at ss_cold sample 8. The faulted runs took 268 s of wall time on two cores, about 9 minutes of CPU, which CI adds to its run. The clean side of that check ran the whole ``spec`` check, because no earlier run had left its results.
 
