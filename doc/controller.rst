@@ -138,6 +138,8 @@ Flow
 
 ``flow/run.sh`` takes ``ossiq_ctrl`` through the stock OpenROAD flow in ``$FLOW_HOME`` on the platform sky130hd in a work folder of its own (``build/flow``, or the bench's folder under sign-off). It then times the routed netlist and its extracted parasitics in OpenSTA, once with the slow Liberty (``ss_100C_1v60``) and once with the fast Liberty (``ff_n40C_1v95``), one corner loaded at a time, and reads the router's log and both timing reports with ``tools/flow_report.py``. ``flow/config.mk`` gives the flow both corners to repair (``CORNERS = slow fast``) with a hold margin of 0.1 ns. Timing repair after the clock tree runs in ``flow/post_cts.tcl``, after the SDC is read again with the tree built, and ``conb_1`` is padded before each legalisation. The die is 60 by 60 um.
 
+OpenSTA's annotation report (``report_parasitic_annotation -report_unannotated``) has a section of its own in each timing log, after the SPEF is read. ``tools/flow_report.py`` fails the run on any driver that the SPEF leaves wholly or partly without parasitics, except the outputs of the clock tree's two dummy loads (``clkload0`` and ``clkload1``, each a ``clkbuf_1`` whose output drives no net). A SPEF that does not match the routed netlist therefore cannot give slack without wires. In ``make flow`` on commit ef0be77 both corners listed exactly these two drivers, and with the wires of one net (``net18``, from ``place18``) taken out of the SPEF the slow corner still gave 3.084 ns of setup slack, which the check now refuses.
+
 The constraints time ``sload`` as a second clock of the ``sclk`` period that is high from 12 to 18 ns, inside the ``sclk`` low phase with the 2 ns gaps of the serial timing. The latch hold check then covers the next rising ``sclk`` edge after ``sload`` falls. The static outputs carry a 10 ns bound from the latch and no hold check. ``code_n`` is loaded with 3 pF and ``code`` with 0.6 pF, the estimated gate loads of the bank switches, and every input is driven by a ``buf_2``. Derates of 0.95 (early) and 1.05 (late) apply to every cell and net.
 
 The figures below come from ``signoff sim signoff/ossiq.toml flow --corner tt``, which took 63 s of CPU. Three runs gave the same figures.

@@ -1,6 +1,7 @@
 read_liberty $::env(OSSIQ_LIBERTY)
 read_verilog $::env(OSSIQ_NETLIST)
 link_design ossiq_ctrl
+puts "ossiq_sta: annotation"
 read_spef $::env(OSSIQ_SPEF)
 report_parasitic_annotation -report_unannotated
 

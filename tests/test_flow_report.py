@@ -12,6 +12,8 @@ ROUTE = (CASES / "flow_route.log").read_text()
 SLOW = (CASES / "flow_sta_slow.log").read_text()
 FAST = (CASES / "flow_sta_fast.log").read_text()
 VIOLATED = (CASES / "flow_sta_violated.log").read_text()
+UNANNOTATED = (CASES / "flow_sta_unannotated.log").read_text()
+NO_ANNOTATION = (CASES / "flow_sta_no_annotation.log").read_text()
 
 
 def replace_last(text, old, new):
@@ -69,6 +71,38 @@ def test_sta_refused(text):
         flow_report.read_sta_log(text)
 
 
+def test_annotation_lists_only_the_clock_tree_loads():
+    assert flow_report.unannotated_drivers(flow_report.sta_sections(SLOW)["annotation"]) == {
+        "unannotated": ["clkload0/X", "clkload1/X"], "partially unannotated": []}
+
+
+def test_extra_unannotated_driver_fails():
+    # the same run with the wires of place18's output net taken out of the SPEF
+    with pytest.raises(flow_report.ReportError, match="place18/X"):
+        flow_report.read_sta_log(UNANNOTATED)
+
+
+def test_missing_annotation_section_fails():
+    # the annotation report printed before the first marker, with no section of its own
+    with pytest.raises(flow_report.ReportError, match="sections"):
+        flow_report.read_sta_log(NO_ANNOTATION)
+
+
+@pytest.mark.parametrize("text", [
+    SLOW.replace("Found 0 partially unannotated drivers.", "Found 1 partially unannotated drivers.\n place18/X"),
+    SLOW.replace("Found 2 unannotated drivers.", "Found 3 unannotated drivers."),
+    SLOW.replace("Found 2 unannotated drivers.", "Found 1 unannotated drivers."),
+    SLOW.replace("Found 0 partially unannotated drivers.\n", ""),
+    SLOW.replace("Found 2 unannotated drivers.\n clkload0/X\n clkload1/X\n", ""),
+    SLOW.replace("ossiq_sta: annotation\n", "ossiq_sta: annotation\nWarning: 6_final.spef line 12, net18 not found.\n"),
+    SLOW.replace(" clkload1/X", " clkload2/X"),
+])
+def test_annotation_refused(text):
+    assert text != SLOW
+    with pytest.raises(flow_report.ReportError):
+        flow_report.read_sta_log(text)
+
+
 def test_figures(capsys):
     arguments = ["--route", str(CASES / "flow_route.log"),
                  "--slow", str(CASES / "flow_sta_violated.log"), "--fast", str(CASES / "flow_sta_fast.log")]
@@ -77,6 +111,13 @@ def test_figures(capsys):
     assert "route_violations = 0" in lines
     assert "setup_slack_slow_ns = -4.1785" in lines
     assert "hold_slack_fast_ns = 0.2113" in lines
+
+
+def test_unannotated_report_fails(capsys):
+    arguments = ["--route", str(CASES / "flow_route.log"),
+                 "--slow", str(CASES / "flow_sta_unannotated.log"), "--fast", str(CASES / "flow_sta_fast.log")]
+    assert flow_report.main(arguments) == 1
+    assert "setup_slack" not in capsys.readouterr().out
 
 
 def test_missing_report_fails(tmp_path):

@@ -9,10 +9,14 @@ ROUTE_DONE = "[INFO DRT-0198] Complete detail routing."
 DRC_COUNT = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$")
 ANTENNA_NETS = re.compile(r"^\[INFO ANT-0002\] Found (\d+) net violations\.$")
 
-STA_SECTIONS = ["check_setup", "setup", "hold", "end"]
+STA_SECTIONS = ["annotation", "check_setup", "setup", "hold", "end"]
 STA_MARKER = re.compile(r"^ossiq_sta: (\w+)$")
+UNANNOTATED = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers?\.$")
 WORST_SLACK = re.compile(r"^worst slack (max|min) (\S+)$")
 PATH_SLACK = re.compile(r"^(\S+)\s+slack \((MET|VIOLATED)\)$")
+
+# the clock tree's two dummy loads drive no net, so the SPEF has nothing to annotate on them
+KNOWN_UNANNOTATED = {"clkload0/X", "clkload1/X"}
 
 # report_checks rounds to 4 digits
 SLACK_TOLERANCE_NS = 1e-3
@@ -54,6 +58,35 @@ def sta_sections(text):
     return sections
 
 
+def unannotated_drivers(lines):
+    """Drivers without parasitics, from report_parasitic_annotation -report_unannotated."""
+    found = {}
+    index = 0
+    while index < len(lines):
+        match = UNANNOTATED.match(lines[index])
+        if not match:
+            raise ReportError(f"annotation: unexpected line '{lines[index]}'")
+        kind, count = match.group(2), int(match.group(1))
+        if kind in found:
+            raise ReportError(f"annotation: {kind} drivers reported twice")
+        names = lines[index + 1:index + 1 + count]
+        if len(names) != count or any(UNANNOTATED.match(name) or " " in name for name in names):
+            raise ReportError(f"annotation: {count} {kind} drivers announced, {len(names)} listed")
+        found[kind] = names
+        index += 1 + count
+    if sorted(found) != ["partially unannotated", "unannotated"]:
+        raise ReportError(f"annotation: counts of {sorted(found)} drivers, expected both")
+    return found
+
+
+def check_annotation(lines):
+    found = unannotated_drivers(lines)
+    unknown = [name for name in found["unannotated"] if name not in KNOWN_UNANNOTATED]
+    unknown += found["partially unannotated"]
+    if unknown:
+        raise ReportError(f"drivers without parasitics, so the SPEF does not cover the netlist: {', '.join(unknown)}")
+
+
 def number(text):
     try:
         value = float(text)
@@ -87,6 +120,7 @@ def worst_slack(lines, side):
 def read_sta_log(text):
     """Worst setup and hold slack in ns of one OpenSTA run of flow/sta.tcl."""
     sections = sta_sections(text)
+    check_annotation(sections["annotation"])
     if sections["check_setup"]:
         raise ReportError(f"check_setup: {sections['check_setup'][0]}")
     return worst_slack(sections["setup"], "max"), worst_slack(sections["hold"], "min")
