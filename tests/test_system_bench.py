@@ -206,9 +206,10 @@ def test_judge_top_flags_a_wrong_bit_and_a_dead_filter():
 
 # core checks
 
-def core_figures(short_on=0.05, swap=None, open_mux=False, path=27.5e3):
-    figures = {"short_off_i": 1.94, "short_off_q": 1.94, "short_on_i": short_on, "short_on_q": short_on / 2,
-               "tap0_atest_dc": 0.001, "tap15_atest_dc": 0.001}
+def core_figures(short_on=0.05, swap=None, open_mux=False, path=27.5e3, weaker="i"):
+    stronger = "q" if weaker == "i" else "i"
+    figures = {"short_off_i": 1.94, "short_off_q": 1.94, f"short_on_{weaker}": short_on,
+               f"short_on_{stronger}": short_on / 2, "tap0_atest_dc": 0.001, "tap15_atest_dc": 0.001}
     rng = np.random.default_rng(3)
     dc = {tap: 1.0 + 0.002 * tap for tap in bench.TAPS}
     dc[14] = 0.62
@@ -237,6 +238,17 @@ def test_judge_core_passes_a_working_short_and_mux():
     assert failures == []
     assert "tap_errors = 0" in report
     assert "short_db = 31.78" in report
+
+
+@pytest.mark.parametrize("weaker", ["i", "q"])
+def test_judge_core_takes_the_weaker_short_either_way(weaker):
+    # 50 mV left of 1.94 V is 31.78 dB, and 25 mV on the other path 37.80 dB
+    failures, report = bench.judge_core(core_figures(weaker=weaker))
+    assert failures == []
+    assert "short_db = 31.78" in report
+    failures, report = bench.judge_core(core_figures(short_on=0.5, weaker=weaker))
+    assert "short_db = 11.78" in report
+    assert len(failures) == 1 and f"on path {weaker.upper()}," in failures[0]
 
 
 def test_judge_core_flags_weak_short_open_mux_and_swapped_taps():
