@@ -40,7 +40,7 @@ alter vforce pwl = [ 0 0 26e-6 0 26.001e-6 1 30e-6 1 30.001e-6 0 ]
 alter vsel1 pwl = [ 0 0 55e-6 0 55.001e-6 $tune_vdd ]
 alter vsel2 pwl = [ 0 0 55e-6 0 55.001e-6 $tune_vdd ]
 alter vsel3 pwl = [ 0 0 55e-6 0 55.001e-6 $tune_vdd ]
-tran 100n 80.2u uic
+tran 100n 80.2u
 * settling after the 1 us ramp
 let inwin = (time gt 1e-6) * (time lt 26e-6)
 let worst = 0
@@ -221,7 +221,7 @@ alter vip pwl = [ 0 0 100e-6 1.0 ]
 alter vin pwl = [ 0 0 100e-6 1.0 ]
 alter vqp pwl = [ 0 0 100e-6 1.0 ]
 alter vqn pwl = [ 0 0 100e-6 1.0 ]
-tran 200n 125.2u uic
+tran 200n 125.2u
 * settling after the 100 us ramp
 let inwin = (time gt 100e-6) * (time lt 125e-6)
 let worst = 0

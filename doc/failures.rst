@@ -574,4 +574,4 @@ With the band widened for the closest-centre code, the gain at +2.5 MHz fell to 
 Start-up ramps began from the operating-point guesses
 -----------------------------------------------------
 
-The startup bench says that every node starts at 0 V, because its two transients run with uic while vcm and the inputs rise with the supply. On the stand-in core with known time constants (``tests/cases/startup_core.spice``), the 1 µs ramp settled in 2.95 µs where a start from 0 V gives 3.69 µs. Under uic ngspice loads each .nodeset value as the node's initial voltage, so the 24 signal nodes seeded at 1.0 V by ``benches/harness.inc`` and the bias and amplifier nodes seeded by ``benches/opguess.inc`` start at their guesses. On the macro at tt the effect is small. ``signoff sim signoff/ossiq.toml startup --corner tt --samples 0`` gave 0.0210 µs for the 1 µs ramp, and a scratch copy of the deck with uic removed, whose transients start from the operating point with the supply at 0 V, gave 0.0218 µs, with the other three cases unchanged (0.064 µs after the release, 0 after the tap selection and the 100 µs ramp). The deck is not changed yet. Its test stays in as an expected failure, and dropping uic from both transients would start them from 0 V.
+The startup bench says that every node starts at 0 V, because its two transients run with uic while vcm and the inputs rise with the supply. On the stand-in core with known time constants (``tests/cases/startup_core.spice``), the 1 µs ramp settled in 2.95 µs where a start from 0 V gives 3.69 µs. Under uic ngspice loads each .nodeset value as the node's initial voltage, so the 24 signal nodes seeded at 1.0 V by ``benches/harness.inc`` and the bias and amplifier nodes seeded by ``benches/opguess.inc`` start at their guesses. On the macro at tt the effect is small. ``signoff sim signoff/ossiq.toml startup --corner tt --samples 0`` gave 0.0210 µs for the 1 µs ramp, and a scratch copy of the deck with uic removed, whose transients start from the operating point with the supply at 0 V, gave 0.0218 µs, with the other three cases unchanged (0.064 µs after the release, 0 after the tap selection and the 100 µs ramp). Both transients now run without uic, so they start from the operating point with the supply at 0 V, and the stand-in's test of a start from 0 V passes.

@@ -385,8 +385,6 @@ def test_startup_reports_whole_window_when_unsettled(tmp_path):
     assert cases["forced"] < 2
 
 
-@pytest.mark.xfail(strict=True, reason="under uic ngspice starts each node at its .nodeset value, and harness.inc "
-                   "seeds the watched signal nodes at 1.0 V, so the ramps do not start from 0 V as startup.sp says")
 def test_startup_ramp_starts_from_zero(tmp_path):
     # from 0 V the watched nodes lag vcm's 1 V/us ramp by tau * (1 - exp(-1 / tau)) at its end
     code, figures, log = run_bench(tmp_path, "startup", {"force_tau": "0.9u"}, stand_in="startup_core")
