@@ -1,13 +1,15 @@
-array: I and Q bank capacitance of the biquad's array over the bank code
+array: I and Q bank capacitance and wiring loads of the biquad's array over the bank code
 .include ../spice/ossiq_caparray.spice
 
 xarr a_i1p f_i1p g1_i1p g2_i1p g4_i1p g8_i1p a_i1n f_i1n g1_i1n g2_i1n g4_i1n g8_i1n
 + a_q1p f_q1p g1_q1p g2_q1p g4_q1p g8_q1p a_q1n f_q1n g1_q1n g2_q1n g4_q1n g8_q1n
 + a_i2p f_i2p g1_i2p g2_i2p g4_i2p g8_i2p a_i2n f_i2n g1_i2n g2_i2n g4_i2n g8_i2n
-+ a_q2p f_q2p g1_q2p g2_q2p g4_q2p g8_q2p a_q2n f_q2n g1_q2n g2_q2n g4_q2n g8_q2n 0 ossiq_caparray
++ a_q2p f_q2p g1_q2p g2_q2p g4_q2p g8_q2p a_q2n f_q2n g1_q2n g2_q2n g4_q2n g8_q2n vss ossiq_caparray
 
-* every port held by a source: one a is driven at a time, and the currents into its
-* own f and groups give the transcapacitances, so the other banks and groups sit at vss
+* every port held by a source: one port is driven at a time, and the currents into the
+* others give the transcapacitances, so the other banks and groups sit at vss; vss has a
+* source of its own, which leaves the substrate as the only path straight to ground
+vvss vss 0 0
 va_i1p a_i1p 0 dc 0 ac 0
 va_i1n a_i1n 0 dc 0 ac 0
 va_q1p a_q1p 0 dc 0 ac 0
@@ -16,58 +18,80 @@ va_i2p a_i2p 0 dc 0 ac 0
 va_i2n a_i2n 0 dc 0 ac 0
 va_q2p a_q2p 0 dc 0 ac 0
 va_q2n a_q2n 0 dc 0 ac 0
-vf_i1p f_i1p 0 0
-vf_i1n f_i1n 0 0
-vf_q1p f_q1p 0 0
-vf_q1n f_q1n 0 0
-vf_i2p f_i2p 0 0
-vf_i2n f_i2n 0 0
-vf_q2p f_q2p 0 0
-vf_q2n f_q2n 0 0
-vg1_i1p g1_i1p 0 0
-vg1_i1n g1_i1n 0 0
-vg1_q1p g1_q1p 0 0
-vg1_q1n g1_q1n 0 0
-vg1_i2p g1_i2p 0 0
-vg1_i2n g1_i2n 0 0
-vg1_q2p g1_q2p 0 0
-vg1_q2n g1_q2n 0 0
-vg2_i1p g2_i1p 0 0
-vg2_i1n g2_i1n 0 0
-vg2_q1p g2_q1p 0 0
-vg2_q1n g2_q1n 0 0
-vg2_i2p g2_i2p 0 0
-vg2_i2n g2_i2n 0 0
-vg2_q2p g2_q2p 0 0
-vg2_q2n g2_q2n 0 0
-vg4_i1p g4_i1p 0 0
-vg4_i1n g4_i1n 0 0
-vg4_q1p g4_q1p 0 0
-vg4_q1n g4_q1n 0 0
-vg4_i2p g4_i2p 0 0
-vg4_i2n g4_i2n 0 0
-vg4_q2p g4_q2p 0 0
-vg4_q2n g4_q2n 0 0
-vg8_i1p g8_i1p 0 0
-vg8_i1n g8_i1n 0 0
-vg8_q1p g8_q1p 0 0
-vg8_q1n g8_q1n 0 0
-vg8_i2p g8_i2p 0 0
-vg8_i2n g8_i2n 0 0
-vg8_q2p g8_q2p 0 0
-vg8_q2n g8_q2n 0 0
+vf_i1p f_i1p 0 dc 0 ac 0
+vf_i1n f_i1n 0 dc 0 ac 0
+vf_q1p f_q1p 0 dc 0 ac 0
+vf_q1n f_q1n 0 dc 0 ac 0
+vf_i2p f_i2p 0 dc 0 ac 0
+vf_i2n f_i2n 0 dc 0 ac 0
+vf_q2p f_q2p 0 dc 0 ac 0
+vf_q2n f_q2n 0 dc 0 ac 0
+vg1_i1p g1_i1p 0 dc 0 ac 0
+vg1_i1n g1_i1n 0 dc 0 ac 0
+vg1_q1p g1_q1p 0 dc 0 ac 0
+vg1_q1n g1_q1n 0 dc 0 ac 0
+vg1_i2p g1_i2p 0 dc 0 ac 0
+vg1_i2n g1_i2n 0 dc 0 ac 0
+vg1_q2p g1_q2p 0 dc 0 ac 0
+vg1_q2n g1_q2n 0 dc 0 ac 0
+vg2_i1p g2_i1p 0 dc 0 ac 0
+vg2_i1n g2_i1n 0 dc 0 ac 0
+vg2_q1p g2_q1p 0 dc 0 ac 0
+vg2_q1n g2_q1n 0 dc 0 ac 0
+vg2_i2p g2_i2p 0 dc 0 ac 0
+vg2_i2n g2_i2n 0 dc 0 ac 0
+vg2_q2p g2_q2p 0 dc 0 ac 0
+vg2_q2n g2_q2n 0 dc 0 ac 0
+vg4_i1p g4_i1p 0 dc 0 ac 0
+vg4_i1n g4_i1n 0 dc 0 ac 0
+vg4_q1p g4_q1p 0 dc 0 ac 0
+vg4_q1n g4_q1n 0 dc 0 ac 0
+vg4_i2p g4_i2p 0 dc 0 ac 0
+vg4_i2n g4_i2n 0 dc 0 ac 0
+vg4_q2p g4_q2p 0 dc 0 ac 0
+vg4_q2n g4_q2n 0 dc 0 ac 0
+vg8_i1p g8_i1p 0 dc 0 ac 0
+vg8_i1n g8_i1n 0 dc 0 ac 0
+vg8_q1p g8_q1p 0 dc 0 ac 0
+vg8_q1n g8_q1n 0 dc 0 ac 0
+vg8_i2p g8_i2p 0 dc 0 ac 0
+vg8_i2n g8_i2n 0 dc 0 ac 0
+vg8_q2p g8_q2p 0 dc 0 ac 0
+vg8_q2n g8_q2n 0 dc 0 ac 0
 
 .control
 set banks = ( i1p i1n q1p q1n i2p i2n q2p q2n )
 set nodes = ( f g1 g2 g4 g8 )
+save vvss#branch
 foreach bank $banks
-  foreach node $nodes
+  foreach node a $nodes
     save v{$node}_{$bank}#branch
   end
 end
 
-* transcapacitance from a to each node of its own bank, at 1 MHz, kept in the constant plot
 let omega = 2 * pi * 1e6
+
+* capacitance matrix at 1 MHz, one row for each driven port, read by tools/array_loads.py;
+* the driven port's own entry is minus its total capacitance
+foreach bank $banks
+  foreach node a $nodes
+    alter v{$node}_{$bank} acmag = 1
+    ac lin 1 1meg 1meg
+    set acplot = $curplot
+    setplot const
+    foreach other $banks
+      foreach held a $nodes
+        let c_now = real(imag({$acplot}.v{$held}_{$other}#branch) / omega)
+        echo "capacitance {$node}_{$bank} {$held}_{$other} $&c_now"
+      end
+    end
+    let c_now = real(imag({$acplot}.vvss#branch) / omega)
+    echo "capacitance {$node}_{$bank} vss $&c_now"
+    alter v{$node}_{$bank} acmag = 0
+  end
+end
+
+* transcapacitance from a to each node of its own bank, kept in the constant plot
 let reached = 0
 foreach bank $banks
   alter va_{$bank} acmag = 1

@@ -5,7 +5,7 @@ snap internal
 set sites_file build/layout/ossiq_caparray.sites
 set gds_file build/gds/ossiq_caparray.gds
 set banks {i1p i1n q1p q1n i2p i2n q2p q2n}
-set groups {f g1 g2 g4 g8}
+set pairs {{i1p i1n} {q1p q1n} {i2p i2n} {q2p q2n}}
 set grid 18
 
 # unit offsets from the lower-left corner of the generated cell, in um
@@ -22,8 +22,8 @@ set strip_y2 18.66
 
 # pitch, tracks and trunks
 set pitch_x 21.5
-# tracks of neighbouring banks run side by side through every channel, so a 2 um pitch keeps
-# their coupling to about 0.4 pF a pair
+# the two tracks of a pair run side by side through every channel, so a 2 um pitch keeps
+# their coupling to about 0.36 pF
 set track_pitch 2.0
 set track_width 0.5
 set track_gap 1.4
@@ -48,28 +48,28 @@ proc via {x y} {
     rect via3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc hwire {layer y x1 x2} {
-    global track_width
-    set half [expr {$track_width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
 proc vwire {layer x y1 y2 {width 0.5}} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
-# site table: the kit's first MIM terminal, the group net, is the top plate
+# site table: the kit's first MIM terminal, the group net, is the top plate; the track lines
+# give each channel block's bank order from the top
 set sites [dict create]
+set orders [dict create]
 set handle [open $sites_file]
 foreach line [split [read $handle] "\n"] {
     if {$line eq "" || [string index $line 0] eq "#"} continue
+    if {[lindex $line 0] eq "track"} {
+        dict set orders [lindex $line 1],[lindex $line 2] [lrange $line 3 end]
+        continue
+    }
     lassign $line row col bottom top
     dict set sites $row,$col [list $bottom $top]
 }
 close $handle
-if {[dict size $sites] != $grid * $grid} {
-    error "site table has [dict size $sites] sites"
+if {[dict size $sites] != $grid * $grid || [dict size $orders] != 3 * ($grid - 2)} {
+    error "site table has [dict size $sites] sites and [dict size $orders] track orders"
 }
 
 # unit from the kit's generator; the offsets above follow its drawing, so its size is checked
@@ -92,6 +92,20 @@ proc site_y {row} {
     return [expr {($grid - 1 - $row) * $pitch_y}]
 }
 
+# odd columns are mirrored, so each unit's strap faces a strap or its plate faces a plate and
+# no bottom plate lies beside another bank's top plate
+proc mirrored {col} {
+    return [expr {$col % 2}]
+}
+
+proc unit_x {col offset} {
+    global unit_width
+    if {[mirrored $col]} {
+        set offset [expr {$unit_width - $offset}]
+    }
+    return [expr {[site_x $col] + $offset}]
+}
+
 # channel below a row: shield 0, group tracks 1 to 8, shield 9, bottom-plate tracks 10 to 17,
 # shield 18; the outer shields keep the plate edges off the tracks of their own bank
 proc track_y {row index} {
@@ -99,15 +113,15 @@ proc track_y {row index} {
     return [expr {[site_y $row] - $track_gap - $track_width / 2.0 - $index * $track_pitch}]
 }
 
-proc group_index {net} {
-    global banks groups
-    lassign [split $net _] group bank
-    return [expr {[lsearch $groups $group] * [llength $banks] + [lsearch $banks $bank]}]
+proc group_track {row col bank} {
+    global orders
+    set block [expr {$col <= 8 ? "left" : "right"}]
+    return [expr {1 + [lsearch [dict get $orders $row,$block] $bank]}]
 }
 
-proc bank_index {net} {
-    global banks
-    return [lsearch $banks [lindex [split $net _] end]]
+proc bottom_track {row bank} {
+    global orders
+    return [expr {10 + [lsearch [dict get $orders $row,bottom] $bank]}]
 }
 
 # units
@@ -115,39 +129,84 @@ for {set row 0} {$row < $grid} {incr row} {
     for {set col 0} {$col < $grid} {incr col} {
         box values [internal [site_x $col]] [internal [site_y $row]] \
             [internal [site_x $col]] [internal [site_y $row]]
-        getcell $unit
+        if {[mirrored $col]} {
+            # getcell puts a flipped cell off the box corner, so it is moved onto its site
+            getcell $unit h
+            move e [expr {[internal [site_x $col]] - [lindex [box values] 0]}]
+        } else {
+            getcell $unit
+        }
     }
 }
 
-set array_x2 [expr {[site_x [expr {$grid - 1}]] + $unit_width}]
-set middle_x [expr {([site_x 8] + $unit_width + [site_x 9]) / 2.0}]
-set group_count [expr {[llength $groups] * [llength $banks]}]
-
-proc left_trunk_x {index} {
+proc bar_y {index} {
     global trunk_gap track_pitch track_width
     return [expr {-$trunk_gap - $track_width / 2.0 - $index * $track_pitch}]
 }
 
-proc right_trunk_x {index} {
+# trunk order from the array outwards: on the left the bottom-plate pairs, then on both sides
+# the group nets of each integrator, p from f to g8 and n back; a vss trunk closes every
+# integrator, so every trunk of one kind has the same neighbours and no two integrators meet
+set left_trunks {vss}
+foreach pair $pairs {
+    lappend left_trunks a_[lindex $pair 0] a_[lindex $pair 1] vss
+}
+set bottom_trunks [llength $left_trunks]
+set right_trunks {vss}
+foreach pair $pairs {
+    lassign $pair p n
+    lappend right_trunks f_$p g1_$p g2_$p g4_$p g8_$p g8_$n g4_$n g2_$n g1_$n f_$n vss
+}
+set left_trunks [concat $left_trunks [lrange $right_trunks 1 end]]
+
+set trunk_top [expr {[site_y 0] - $track_gap}]
+set trunk_bottom [expr {[bar_y [expr {[llength $right_trunks] - 1}]] - $track_width / 2.0 - $track_gap}]
+set array_x2 [expr {[site_x [expr {$grid - 1}]] + $unit_width}]
+set middle_x [expr {([site_x 8] + $unit_width + [site_x 9]) / 2.0}]
+
+proc trunk_x {side index} {
     global trunk_gap track_pitch track_width array_x2
-    return [expr {$array_x2 + $trunk_gap + $track_width / 2.0 + $index * $track_pitch}]
+    set offset [expr {$trunk_gap + $track_width / 2.0 + $index * $track_pitch}]
+    return [expr {$side eq "left" ? -$offset : $array_x2 + $offset}]
 }
 
-set shield_trunk $group_count
-set left_end [expr {[left_trunk_x [expr {$group_count - 1}]] - $track_width / 2.0}]
-set right_end [expr {[right_trunk_x [expr {$group_count - 1}]] + $track_width / 2.0}]
-set shield_left [expr {[left_trunk_x $shield_trunk] - $track_width / 2.0}]
-set shield_right [expr {[right_trunk_x $shield_trunk] + $track_width / 2.0}]
-set bottom_left [expr {[left_trunk_x [expr {$shield_trunk + [llength $banks]}]] - $track_width / 2.0}]
+# the bottom-plate trunks stop at the foot of the array, above the bars
+proc trunk_low {side index} {
+    global bottom_trunks trunk_bottom
+    return [expr {$side eq "left" && $index < $bottom_trunks - 1 ? 0.0 : $trunk_bottom}]
+}
+
+set left_end [expr {[trunk_x left [expr {[llength $left_trunks] - 1}]] - $track_width / 2.0}]
+set right_end [expr {[trunk_x right [expr {[llength $right_trunks] - 1}]] + $track_width / 2.0}]
+set bottom_end [expr {[trunk_x left [expr {$bottom_trunks - 2}]] - $track_width / 2.0}]
+
+# a metal 3 wire with a via onto every trunk of its own net that it crosses
+proc hwire {net y x1 x2} {
+    global track_width left_trunks right_trunks
+    set half [expr {$track_width / 2.0}]
+    rect m3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    foreach side {left right} trunks [list $left_trunks $right_trunks] {
+        set index 0
+        foreach trunk $trunks {
+            set x [trunk_x $side $index]
+            if {$trunk eq $net && $x > min($x1, $x2) && $x < max($x1, $x2) && $y > [trunk_low $side $index]} {
+                via $x $y
+            }
+            incr index
+        }
+    }
+}
 
 # dummies: both plates on vss, joined to the next dummy in the row
 proc dummy {row col} {
-    global sites plate_x2 plate_y1 plate_y2 strip_x1 strip_x2 pitch_x plate_x1
-    set x [site_x $col]
+    global sites plate_x1 plate_x2 plate_y1 plate_y2 strip_x1 strip_x2
     set y [site_y $row]
-    rect m4 [expr {$x + $plate_x2}] [expr {$y + $plate_y1}] [expr {$x + $strip_x1}] [expr {$y + $plate_y2}]
-    if {[dict exists $sites $row,[expr {$col + 1}]] && [lindex [dict get $sites $row,[expr {$col + 1}]] 1] eq "vss"} {
-        rect m4 [expr {$x + $strip_x2}] [expr {$y + $plate_y1}] [expr {$x + $pitch_x + $plate_x1}] [expr {$y + $plate_y2}]
+    rect m4 [unit_x $col $plate_x2] [expr {$y + $plate_y1}] [unit_x $col $strip_x1] [expr {$y + $plate_y2}]
+    set next [expr {$col + 1}]
+    if {[dict exists $sites $row,$next] && [lindex [dict get $sites $row,$next] 1] eq "vss"} {
+        set from [expr {max([unit_x $col $plate_x1], [unit_x $col $strip_x2])}]
+        set to [expr {min([unit_x $next $plate_x1], [unit_x $next $strip_x2])}]
+        rect m4 $from [expr {$y + $plate_y1}] $to [expr {$y + $plate_y2}]
     }
 }
 
@@ -160,7 +219,7 @@ dict for {place nets} $sites {
 
 # ring columns tie the shields of every channel to vss
 foreach col [list 0 [expr {$grid - 1}]] {
-    set x [expr {[site_x $col] + $plate_stub_x}]
+    set x [unit_x $col $plate_stub_x]
     for {set row 0} {$row < $grid - 1} {incr row} {
         vwire m4 $x [expr {[site_y [expr {$row + 1}]] + $plate_y2}] [expr {[site_y $row] + $plate_y1}] 2.0
         foreach shield {0 9 18} {
@@ -172,9 +231,7 @@ foreach col [list 0 [expr {$grid - 1}]] {
 # shields
 for {set row 0} {$row < $grid - 1} {incr row} {
     foreach shield {0 9 18} {
-        hwire m3 [track_y $row $shield] $shield_left $shield_right
-        via [left_trunk_x $shield_trunk] [track_y $row $shield]
-        via [right_trunk_x $shield_trunk] [track_y $row $shield]
+        hwire vss [track_y $row $shield] $left_end $right_end
     }
 }
 
@@ -184,20 +241,19 @@ dict for {place nets} $sites {
     lassign [split $place ,] row col
     lassign $nets bottom top
     if {$top eq "vss"} continue
-    set x [site_x $col]
     set y [site_y $row]
-    set bank [bank_index $top]
+    set bank [lindex [split $top _] 1]
 
-    set stub_x [expr {$x + $plate_stub_x}]
+    set stub_x [unit_x $col $plate_stub_x]
     set stub_end [expr {[track_y $row 8] - $track_width / 2.0}]
     vwire m4 $stub_x $stub_end [expr {$y + $plate_y1 + 0.5}]
-    via $stub_x [track_y $row [expr {1 + $bank}]]
+    via $stub_x [track_y $row [group_track $row $col $bank]]
 
-    set strip_x [expr {$x + ($strip_x1 + $strip_x2) / 2.0}]
+    set strip_x [unit_x $col [expr {($strip_x1 + $strip_x2) / 2.0}]]
     set above [expr {$row - 1}]
     set stub_end [expr {[track_y $above 10] + $track_width / 2.0}]
     vwire m4 $strip_x [expr {$y + $strip_y2 - 0.5}] $stub_end [expr {$strip_x2 - $strip_x1}]
-    via $strip_x [track_y $above [expr {10 + $bank}]]
+    via $strip_x [track_y $above [bottom_track $row $bank]]
 }
 
 # group tracks: one per bank in each half row, left halves to the left trunks, right
@@ -206,41 +262,29 @@ for {set row 1} {$row < $grid - 1} {incr row} {
     for {set col 1} {$col < $grid - 1} {incr col} {
         set top [lindex [dict get $sites $row,$col] 1]
         if {$top eq "vss"} continue
-        set y [track_y $row [expr {1 + [bank_index $top]}]]
-        set trunk [group_index $top]
+        set y [track_y $row [group_track $row $col [lindex [split $top _] 1]]]
         if {$col <= 8} {
-            hwire m3 $y $left_end [expr {$middle_x - 0.3}]
-            via [left_trunk_x $trunk] $y
+            hwire $top $y $left_end [expr {$middle_x - 0.3}]
         } else {
-            hwire m3 $y [expr {$middle_x + 0.3}] $right_end
-            via [right_trunk_x $trunk] $y
+            hwire $top $y [expr {$middle_x + 0.3}] $right_end
         }
     }
 }
 
-# bottom-plate tracks: one per bank in each row, full width, to the outer left trunks
+# bottom-plate tracks: one per bank in each row, full width, to the bottom-plate trunks
 for {set row 1} {$row < $grid - 1} {incr row} {
-    set above [expr {$row - 1}]
     foreach bank $banks {
-        set index [lsearch $banks $bank]
-        set y [track_y $above [expr {10 + $index}]]
-        hwire m3 $y $bottom_left [expr {$array_x2 - 0.5}]
-        via [left_trunk_x [expr {$shield_trunk + 1 + $index}]] $y
+        hwire a_$bank [track_y [expr {$row - 1}] [bottom_track $row $bank]] $bottom_end [expr {$array_x2 - 0.5}]
     }
 }
 
-# bars join the left and right trunk of every group net below the array
-set trunk_top [expr {[site_y 0] - $track_gap}]
-proc bar_y {index} {
-    global trunk_gap track_pitch track_width
-    return [expr {-$trunk_gap - $track_width / 2.0 - $index * $track_pitch}]
+# bars join the left and right trunks of every group net below the array, in the right
+# side's order
+set index 0
+foreach net $right_trunks {
+    hwire $net [bar_y $index] $left_end $right_end
+    incr index
 }
-for {set index 0} {$index < $group_count} {incr index} {
-    hwire m3 [bar_y $index] $left_end $right_end
-    via [left_trunk_x $index] [bar_y $index]
-    via [right_trunk_x $index] [bar_y $index]
-}
-set trunk_bottom [expr {[bar_y [expr {$group_count - 1}]] - $track_width / 2.0 - $track_gap}]
 
 # trunks and port labels
 proc label_at {name x y} {
@@ -249,21 +293,19 @@ proc label_at {name x y} {
     label $name c m4
 }
 
-for {set index 0} {$index <= $shield_trunk} {incr index} {
-    vwire m4 [left_trunk_x $index] $trunk_bottom $trunk_top
-    vwire m4 [right_trunk_x $index] $trunk_bottom $trunk_top
-}
-foreach group $groups {
-    foreach bank $banks {
-        label_at ${group}_$bank [left_trunk_x [group_index ${group}_$bank]] $trunk_bottom
+foreach side {left right} trunks [list $left_trunks $right_trunks] {
+    set index 0
+    foreach net $trunks {
+        set x [trunk_x $side $index]
+        set low [trunk_low $side $index]
+        vwire m4 $x $low $trunk_top
+        if {$side eq "left" && $net ne "vss"} {
+            label_at $net $x $low
+        }
+        incr index
     }
 }
-label_at vss [left_trunk_x $shield_trunk] $trunk_bottom
-foreach bank $banks {
-    set x [left_trunk_x [expr {$shield_trunk + 1 + [lsearch $banks $bank]}]]
-    vwire m4 $x $trunk_bottom $trunk_top
-    label_at a_$bank $x $trunk_bottom
-}
+label_at vss [trunk_x left [expr {[llength $left_trunks] - 1}]] $trunk_bottom
 
 select top cell
 gds write $gds_file

@@ -1,10 +1,13 @@
 """Known-answer checks of the array bench on an ideal stand-in for ossiq_caparray."""
 
+import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
-from benchrun import run_deck
+from benchrun import FIGURE, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 ARRAY_LINE = ".include ../spice/ossiq_caparray.spice"
@@ -12,8 +15,11 @@ BANKS = ["i1p", "i1n", "q1p", "q1n", "i2p", "i2n", "q2p", "q2n"]
 UNITS = {"f": 15, "g1": 1, "g2": 2, "g4": 4, "g8": 8}
 
 
-def stand_in(changes=None, missing=()):
-    """Ideal array of 1 pF units; changes maps (node, bank) to picofarads."""
+def stand_in(changes=None, missing=(), loads=None):
+    """Ideal array of 1 pF units, every node with 100 fF to vss and 200 fF to the substrate.
+
+    changes maps (node, bank) to picofarads of units, and loads to femtofarads to vss.
+    """
     ports = []
     lines = []
     for bank in BANKS:
@@ -23,8 +29,11 @@ def stand_in(changes=None, missing=()):
                 continue
             value = (changes or {}).get((node, bank), units)
             lines.append(f"c{node}_{bank} {node}_{bank} a_{bank} {value}p")
-        # coupling to the next bank's fixed node must not count
+        # coupling to the next bank's fixed node must not count in the match
         lines.append(f"cx_{bank} a_{bank} f_{BANKS[(BANKS.index(bank) + 1) % 8]} 50f")
+        for node in ("a", *UNITS):
+            lines.append(f"cv{node}_{bank} {node}_{bank} vss {(loads or {}).get((node, bank), 100)}f")
+            lines.append(f"cs{node}_{bank} {node}_{bank} 0 200f")
     lines.append("cvss vss 0 1p")
     return "\n".join([f".subckt ossiq_caparray {' '.join(ports)} vss", *lines, ".ends", ""])
 
@@ -77,3 +86,30 @@ def test_missing_array_voids_run(tmp_path):
     code, figures, log = run_array(tmp_path, "* no array here\n")
     assert code != 0, log
     assert "iq_error_pct" not in figures
+
+
+def run_loads(tmp_path, text):
+    code, _, log = run_array(tmp_path, text)
+    assert code == 0, log
+    (tmp_path / "run.log").write_text(log)
+    done = subprocess.run([sys.executable, str(ROOT / "tools/array_loads.py")], capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert done.returncode == 0, done.stderr
+    return {match[1]: float(match[2]) for match in map(FIGURE.match, done.stdout.splitlines()) if match}
+
+
+def test_loads_of_the_stand_in(tmp_path):
+    # each bank's output reaches the next bank's f, which leaks half of 50 fF between integrators
+    figures = run_loads(tmp_path, stand_in())
+    assert figures["a_i2n_vss_ff"] == pytest.approx(300, rel=1e-4)
+    assert figures["a_i2n_banks_ff"] == pytest.approx(50, rel=1e-4)
+    assert figures["f_q1p_banks_ff"] == pytest.approx(50, rel=1e-4)
+    assert figures["a_vss_spread_pct"] == pytest.approx(0, abs=1e-3)
+    assert figures["leak_ff"] == pytest.approx(25, rel=1e-4)
+    assert figures["coupling_ff"] == pytest.approx(50, rel=1e-4)
+
+
+@pytest.mark.parametrize("node, bank, figure", [("a", "q2n", "a_vss_spread_pct"), ("f", "i1p", "f_vss_spread_pct")])
+def test_one_heavy_node_of_the_stand_in(tmp_path, node, bank, figure):
+    figures = run_loads(tmp_path, stand_in(loads={(node, bank): 160}))
+    assert figures[figure] == pytest.approx(20, rel=1e-4)

@@ -15,6 +15,13 @@ PAIR_GROUPS = ["f", "g8", "f", "g4", "f", "g8", "f", "g2",
                "f", "g8", "f/g1", "g4", "f", "g8", "f", None]
 
 
+# track order of a channel block: the four integrators as p/n pairs, each pair's tracks side by side,
+# in a zigzag order that turns by one pair from row to row, so every two pairs meet equally often
+# over the array and the two pairs at the shields are always an I pair and its Q pair
+PAIRS = [("i1p", "i1n"), ("i2p", "i2n"), ("q1p", "q1n"), ("q2p", "q2n")]
+ZIGZAG = [0, 1, 3, 2]
+
+
 def mirror(row, col):
     return GRID - 1 - row, GRID - 1 - col
 
@@ -40,6 +47,28 @@ def placement():
             else:
                 cells[(row, col)] = cells[other] = (bank, group)
     return cells
+
+
+def block_order(turn, side):
+    # the pairs alternate p-n and n-p, so neighbouring pairs meet p to p or n to n, and side
+    # picks whether the p or the n tracks lie at the shields
+    order = []
+    for position, zig in enumerate(ZIGZAG):
+        pair = PAIRS[(zig + turn) % len(PAIRS)]
+        order += pair if (position + side) % 2 == 0 else pair[::-1]
+    return order
+
+
+def track_orders():
+    """Bank order, top to bottom, of the group tracks of each half row and the bottom-plate tracks of each row."""
+    # side is chosen so that the two half rows of one group and turn put opposite sides at the
+    # shields, and the mixed rows of f and g1 put their f tracks there
+    orders = {}
+    for row in range(1, CORE + 1):
+        orders[(row, "left")] = block_order(row % 4, (row + 2) // 4 % 2)
+        orders[(row, "right")] = block_order(row % 4, (row + 1) // 4 % 2)
+        orders[(row, "bottom")] = block_order(row % 4, row // 4 % 2)
+    return orders
 
 
 def netlist():
@@ -80,6 +109,9 @@ def site_table():
                 bank, group = site
                 bottom, top = f"a_{BANKS[bank]}", f"{group}_{BANKS[bank]}"
             lines.append(f"{row} {col} {bottom} {top}")
+    lines.append("# track row block banks, top to bottom")
+    for (row, block), banks in track_orders().items():
+        lines.append(f"track {row} {block} " + " ".join(banks))
     return "\n".join(lines) + "\n"
 
 
