@@ -570,3 +570,13 @@ Gain margin at the cold crossing with low passives
 --------------------------------------------------
 
 With the band widened for the closest-centre code, the gain at +2.5 MHz fell to 5.58 to 5.76 dB at the locked corners and to 5.16 dB at ss_cold_low_rc (ss, low resistors and capacitors, -40 C, 1.62 V), 0.16 dB inside the specification's 5 to 7 dB, where the bank switches conduct worst (see the switch section above). The stage 1 input units are now 4.66 µm long, 3% shorter than the feedback units, which raises the gain by 0.23 dB everywhere: 5.85 dB at tt, 5.99 dB at ss_hot, 5.80 dB at ff_cold, 5.38 dB at ss_cold_low_rc and 6.04 dB at ff_hot_high_rc, with codes, edges and image rejection unchanged (``signoff sim ... response --samples 0`` on each configuration). The differential input resistance falls from 7.07 kΩ to about 6.85 kΩ at tt. The switches themselves are not changed.
+
+Array wiring loaded the banks unequally
+---------------------------------------
+
+The first drawn array routed every channel with one track order and laid out the trunks by group, ``f`` of all eight banks first, so ``i1p`` and ``q2n`` always lay beside a shield or a ``vss`` trunk. Summed by node pair, the extraction gave ``a_i1p`` 399 fF and ``a_q2n`` 350 fF on the vss net against 58 fF for the other banks, and ``f_i1p`` 215 fF against 19 fF. Where one group's trunks ended and the next group's began, a trunk of i1 lay beside a trunk of q2, and at codes that switch one of them on and the other off, one integrator's output reached the other's summing node (125 fF differentially at code 10). Every unit's strap also faced the top plate of the next bank. The I/Q match bench holds every other port at vss and could not see any of it. The tracks now run in p/n pairs whose order turns from row to row, the trunks are grouped by integrator with a ``vss`` trunk after each, and odd columns are mirrored. The array's own bench now reads the whole capacitance matrix, and rows hold the spreads to vss and the coupling between integrators (Capacitor array layout, Wiring loads before and after).
+
+Margins at 85 C on the balanced array
+-------------------------------------
+
+On the balanced array the loops bench lost up to 4.3° at 85 C against the first cut (``signoff sim signoff/ossiq.toml loops --corner tt --samples 0``, and the same at ff_cold). At tt, 85 C, 1.8 V the common-mode margin fell from 47.1° to 43.5° and the differential margin from 44.4° to 41.9°, both on xa3 and xa4 at code 0, whose differential crossing rose from 141.7 to 161.3 MHz. At -40 C the margins rose by up to 0.9°. The balanced array carries less capacitance on every node once the couplings to other banks are counted (a bottom plate 1.22 pF against 1.36 to 1.38 pF, a ``g1`` node 0.14 pF against 0.38 pF). On scratch copies of the extracted netlist, 300 fF more on every bottom plate, 200 fF on every ``f`` node or 200 fF on every switched group each recovered only 0.1 to 1.5° at tt, 85 C, 1.8 V, so no one kind of node explains the loss. The amplifiers are not changed, and the margin rows stay open.
