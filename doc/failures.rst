@@ -575,3 +575,13 @@ Start-up ramps began from the operating-point guesses
 -----------------------------------------------------
 
 The startup bench says that every node starts at 0 V, because its two transients run with uic while vcm and the inputs rise with the supply. On the stand-in core with known time constants (``tests/cases/startup_core.spice``), the 1 µs ramp settled in 2.95 µs where a start from 0 V gives 3.69 µs. Under uic ngspice loads each .nodeset value as the node's initial voltage, so the 24 signal nodes seeded at 1.0 V by ``benches/harness.inc`` and the bias and amplifier nodes seeded by ``benches/opguess.inc`` start at their guesses. On the macro at tt the effect is small. ``signoff sim signoff/ossiq.toml startup --corner tt --samples 0`` gave 0.0210 µs for the 1 µs ramp, and a scratch copy of the deck with uic removed, whose transients start from the operating point with the supply at 0 V, gave 0.0218 µs, with the other three cases unchanged (0.064 µs after the release, 0 after the tap selection and the 100 µs ramp). Both transients now run without uic, so they start from the operating point with the supply at 0 V, and the stand-in's test of a start from 0 V passes.
+
+Array wiring loaded the banks unequally
+---------------------------------------
+
+The first drawn array routed every channel with one track order and laid out the trunks by group, ``f`` of all eight banks first, so ``i1p`` and ``q2n`` always lay beside a shield or a ``vss`` trunk. Summed by node pair, the extraction gave ``a_i1p`` 399 fF and ``a_q2n`` 350 fF on the vss net against 58 fF for the other banks, and ``f_i1p`` 215 fF against 19 fF. Where one group's trunks ended and the next group's began, a trunk of i1 lay beside a trunk of q2, and at codes that switch one of them on and the other off, one integrator's output reached the other's summing node (125 fF differentially at code 10). Every unit's strap also faced the top plate of the next bank. The I/Q match bench holds every other port at vss and could not see any of it. The tracks now run in p/n pairs whose order turns from row to row, the trunks are grouped by integrator with a ``vss`` trunk after each, and odd columns are mirrored. The array's own bench now reads the whole capacitance matrix, and rows hold the spreads to vss and the coupling between integrators (Capacitor array layout, Wiring loads before and after).
+
+Margins at 85 C on the balanced array
+-------------------------------------
+
+On the balanced array the loops bench lost up to 4.3° at 85 C against the first cut (``signoff sim signoff/ossiq.toml loops --corner tt --samples 0``, and the same at ff_cold). At tt, 85 C, 1.8 V the common-mode margin fell from 47.1° to 43.5° and the differential margin from 44.4° to 41.9°, both on xa3 and xa4 at code 0, whose differential crossing rose from 141.7 to 161.3 MHz. At -40 C the margins rose by up to 0.9°. The balanced array carries less capacitance on every node once the couplings to other banks are counted (a bottom plate 1.22 pF against 1.36 to 1.38 pF, a ``g1`` node 0.14 pF against 0.38 pF). On scratch copies of the extracted netlist, 300 fF more on every bottom plate, 200 fF on every ``f`` node or 200 fF on every switched group each recovered only 0.1 to 1.5° at tt, 85 C, 1.8 V, so no one kind of node explains the loss. The amplifiers are not changed, and the margin rows stay open.
