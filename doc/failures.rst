@@ -585,3 +585,36 @@ Margins at 85 C on the balanced array
 -------------------------------------
 
 On the balanced array the loops bench lost up to 4.3° at 85 C against the first cut (``signoff sim signoff/ossiq.toml loops --corner tt --samples 0``, and the same at ff_cold). At tt, 85 C, 1.8 V the common-mode margin fell from 47.1° to 43.5° and the differential margin from 44.4° to 41.9°, both on xa3 and xa4 at code 0, whose differential crossing rose from 141.7 to 161.3 MHz. At -40 C the margins rose by up to 0.9°. The balanced array carries less capacitance on every node once the couplings to other banks are counted (a bottom plate 1.22 pF against 1.36 to 1.38 pF, a ``g1`` node 0.14 pF against 0.38 pF). On scratch copies of the extracted netlist, 300 fF more on every bottom plate, 200 fF on every ``f`` node or 200 fF on every switched group each recovered only 0.1 to 1.5° at tt, 85 C, 1.8 V, so no one kind of node explains the loss. The amplifiers are not changed, and the margin rows stay open.
+
+Phase margins over the range
+----------------------------
+
+The locked corners put the slow transistors at 1.62 V only. Swept over 1.62, 1.8 and 1.98 V and -40, 27 and 85 C (``signoff sim signoff/ossiq.toml loops --samples 0 --at vdd=1.62,1.8,1.98 --at temp=-40,27,85``, schematic blocks with the first drawn array), the first-cut compensation failed inside the specified range. At ss, high RC, 85 C, 1.8 V the stage 1 amplifiers crossed at 231 MHz with 39.4° of differential margin at code 0, and xa6 had 42.3° of common-mode margin. tt at 85 C, 1.8 V gave 44.4°, and ff, low RC, -40 C, 1.62 V gave 44.8° on xa5 at code 15.
+
+Each Miller group's series switch was its zero resistor, one equal triode unit per capacitor unit, so r_z fell as 1/C_c with the code. The triode unit also rose with temperature much faster than 1/gm of the second stage. At ss, 1.8 V the stage 1 fixed group measured 0.92, 1.46 and 2.42 kΩ at -40, 27 and 85 C, so r_z·gm2 went from 2.2 to 4.6. Part of it is the zero bias replica, whose pfet sits at its own V_GS as drain voltage while the driver sees 0.8 V, so in the cold the zero units get about 50 mV more overdrive than the replica. In the heat at code 0 the zero fell far below the second pole, the loop gain stayed flat above it, and the crossing moved up to where the zero resistor's own pole took the phase. In the cold at code 15 the zero rose far above the second pole and left it uncancelled.
+
+The attempts below were measured with copies of the loops deck at fixed codes 0 and 15, on the worst points of the sweep, except where a row names the loops bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+     - Outcome
+   * - zero units 1.3 and 1.6 times wider in every amplifier
+     - xa1 at ss, high RC, 85 C, 1.8 V, code 0: 60.9° and 70.7° (from 39.7°), xa6 common mode 54.9° and 59.7°. xa5 at ff, low RC, -40 C, 1.62 V, code 15 fell to 42.1° with 1.0 µm units against 46.9° with 0.8 µm.
+     - not kept alone, because the cold end lost what the hot end gained
+   * - Miller units of the biquad's last integrator from 7.7 to 8.6 and 9.5 µm
+     - 9.5 µm with 1.0 µm zero units: 52.9° worst of codes 0 and 15 at both points (xa5)
+     - kept for the biquad
+   * - one zero resistor for the whole bank, the switched groups behind it
+     - code 15 in the cold rose to 74 to 85°, code 0 did not move, and code 15 in the heat fell to 48.9° (xa3, ss, high RC, 85 C, 1.8 V) and to 45.7° on the loops bench at ss, low RC, 85 C, 1.98 V (xa1)
+     - reverted
+   * - switched zero units half the width of the fixed group's, so r_z falls by a third from code 0 to code 15
+     - 52.0° worst of four points, where the single resistor gave 45.7°
+     - kept
+   * - on the balanced array, biquad first integrator at 8.6 µm and 1.1 µm zero units
+     - 46.6° on the loops bench at ss, low RC, 85 C, 1.98 V, code 0 (xa3), because the lighter wiring raised its crossing from 142 to 173 MHz. 9.5 µm with 1.2 µm units gave 53.6° at that point and 57.9° at ff_cold, -40 C, 1.62 V.
+     - 9.5 µm and 1.2 µm kept for all four biquad amplifiers
+
+The kept compensation is 7.7 µm Miller units with 1.45 µm zero units in stage 1, and 9.5 µm units with 1.2 µm zero units in the biquad, each with switched zero units of half width. The biquad amplifiers' unity-gain frequency fell by a factor of 1.52, so the phase-lead legs of the biquad banks went from 4.3 to 7.2 µm. The larger G/ω_t term then lowered the centre by about 1% and narrowed the band. ss_hot tuned to code 0, the end of the range, with a lower edge error of 6.3%, and the ratio of bandwidth to centre was 1.175 to 1.186 at the corners in place of 1.2. The cross-coupling units went from 4.925 to 4.83 µm, which raises every centre by 1.5%, and every other unit from 4.82 to 4.55 µm (the stage 1 input units from 4.66 to 4.40 µm), which restores the ratio.

@@ -1,7 +1,7 @@
 .subckt ossiq_cmfb outp outn vcm cmfb cm ibg vdd vss
 
 * common mode sensing
-* 40 kohm each side, 2% of the 1.7 kohm load
+* 39.4 kohm each side at tt, 4.3% of the conductance of the 1.7 kohm load
 xsensep outp cm vss sky130_fd_pr__res_high_po w=1 l=120
 xsensen outn cm vss sky130_fd_pr__res_high_po w=1 l=120
 * 0.2 pF across each sense resistor cancels the pole of the error pair gates

@@ -209,9 +209,11 @@ def test_generator_probes_every_amplifier():
     core = (ROOT / "spice/ossiq_core.spice").read_text()
     amp = (ROOT / "spice/ossiq_amp.spice").read_text()
     text = loops_core.loops_core(core, amp, "../spice")
-    assert len(re.findall(r"^xa\d .* ossiq_amp_loops( zwidth=\S+)?$", text, flags=re.M)) == 6
-    # the biquad amplifiers keep their own zero resistor width
-    assert len(re.findall(r"^xa[3-6] .* ossiq_amp_loops zwidth=0.8$", text, flags=re.M)) == 4
+    probed = re.findall(r"^(xa\d) .* ossiq_amp_loops(.*)$", text, flags=re.M)
+    assert len(probed) == 6
+    # every amplifier keeps its own compensation
+    assert probed == re.findall(r"^(xa\d) .* ossiq_amp(.*)$", core, flags=re.M)
+    assert [bool(tail) for _, tail in probed] == [False, False, True, True, True, True]
     assert not re.search(r"^x.* ossiq_amp( |$)", text, flags=re.M)
     assert re.search(r"^xopamp inp inn loopp loopn ", text, flags=re.M)
     assert "vloopp loopp outp dc 0 ac 0" in text
