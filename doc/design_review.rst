@@ -182,3 +182,83 @@ The model and the controller were worked through in the same way as the netlists
      - low
      - None. The system bench reads the core's pins 300 ns after sload, which covers the slower edges of the unbuffered netlist, and the flow's timing covers the routed one.
      - system bench (word at the core's pins); flow rows
+
+Review of the signed-off macro
+------------------------------
+
+The macro signed off on its four corners was reviewed again by reading every netlist, bench, test, fault, the model, the controller, the flow and the layout script, and by runs that the sign-off did not make: the loops and response benches swept over supply and temperature at every locked corner, more mismatch samples with another seed, every row on the schematic array, and the extracted array's capacitance summed by node pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The locked corners put the slow transistors at 1.62 V only. At ss, high RC, 85 C, 1.8 V the stage 1 amplifiers crossed at 231 MHz with 39.4° of differential margin at code 0, and xa6 had 42.3° of common-mode margin. tt at 85 C, 1.8 V gave 44.4°, ff with low RC at -40 C, 1.62 V 44.8°.
+     - high
+     - The switched Miller groups take zero-resistor units of half the fixed group's width, so r_z falls by a third over the code range in place of a half. Stage 1 keeps 7.7 µm Miller units with 1.45 µm zero units, and the biquad takes 9.5 µm units with 1.2 µm (first integrator) and 1.1 µm (second) zero units, with phase-lead legs of 7.2 µm in its banks and every resistor string re-centred (Design failures, Phase margins over the range).
+     - rows pm_diff and pm_cm, swept over 1.62 to 1.98 V and -40 to 85 C at tt, ss_hot and ff_cold and at the four crossings, and their stretch rows at 50°
+   * - V2
+     - The worse-path choice of the response bench had no test in which one path's own rejection or edges differ, so a flipped comparison passed.
+     - high
+     - Known-answer tests on the ideal stand-in with one path's cross-coupling and then its damping changed, I weaker and then Q, and a test that flips each comparison in a copy of the deck.
+     - ``tests/test_benches.py`` (weaker image rejection, larger edge errors, better path caught)
+   * - V3
+     - The start-up measurement had no known-answer test. Its test then showed that under uic the transients started from the nodeset guesses, not from 0 V.
+     - high
+     - A stand-in core with known time constants, each case slowest once, and a case that never settles. The two transients run without uic.
+     - ``tests/test_benches.py`` (start-up cases, whole window, start from zero)
+   * - V4
+     - No planted circuit fault was shown moving a figure of the model in CI.
+     - medium
+     - Row model_irr on the model's own image rejection, and a second entry of the stage 1 cross-coupling fault that fails it.
+     - row model_irr; fault stage1_cross_short_model
+   * - V5
+     - The timing check passed a SPEF that did not match the netlist.
+     - medium
+     - The annotation report has its own section, and any unannotated driver other than the clock tree's two dummy loads fails the flow rows.
+     - ``tests/test_flow_report.py`` with the cases in ``tests/cases``
+   * - V6
+     - The input short's worse path was tested with Q stronger only.
+     - low
+     - Both orders.
+     - ``tests/test_system_bench.py``
+   * - V7
+     - Every channel of the array had the same track order, so two banks lay beside a shield and neighbour tracks coupled one bank to the next.
+     - medium
+     - The track order turns from channel to channel, odd columns are mirrored and the trunks are grouped by integrator. The bottom plates and the fixed groups lie within 1% of each other in capacitance to vss (``doc/layout.rst``).
+     - rows array_plate_load, array_fixed_load, array_group_load and array_leak of ``signoff/ossiq_caparray.toml``
+   * - V8
+     - The planted layout fault was caught by array_iq only by chance.
+     - medium
+     - The open track end names lvs, and a track swap that LVS passes is planted for array_leak.
+     - faults of ``signoff/ossiq_caparray.toml``
+   * - V9
+     - The array's area, the input load and the CMFB sense ratio in the documents did not match the netlists.
+     - low
+     - Corrected from runs (``doc/layout.rst``, the datasheet, ``spice/ossiq_cmfb.spice``).
+     - the runs named beside each figure
+   * - V10
+     - Every figure rested on the extracted array, whose MIM units carry a metal 4 overlap that silicon does not have.
+     - medium
+     - Every locked row was also run once on the schematic array (``doc/schematic_array.rst``).
+     - that record
+   * - V11
+     - The bias reference's V_GS/R loop had no stability check.
+     - low
+     - A loop-gain bench on a copy of ossiq_bias with probes at the gates of mvgs and mpref.
+     - row bias_pm, swept over supply and temperature at every locked corner and crossing
+   * - V12
+     - The datasheet did not say that noise is referred through one real I input, or that IM3 is taken with two tones of 350 mVpp each.
+     - low
+     - Stated in the datasheet.
+     - the datasheet's rows
+   * - V13
+     - The stretch aim of 30 dB image rejection is missed in some samples.
+     - low
+     - None, a goal and not a repair. It is printed as row irr_stretch.
+     - row irr_stretch

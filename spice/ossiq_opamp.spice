@@ -55,7 +55,7 @@ xmzerop4 firstn gate2 topp4 vss sky130_fd_pr__nfet_01v8 w={zwidth/2} l=0.5 m=4 m
 xmzerop8 firstn gate3 topp8 vss sky130_fd_pr__nfet_01v8 w={zwidth/2} l=0.5 m=8 mult=8 ad={0.145*zwidth} as={0.145*zwidth} pd={zwidth+0.58} ps={zwidth+0.58}
 * pfet assist, one 0.42/0.25 um unit per capacitor unit, well on vdd
 * at ff, 85 C, 1.98 V the nfet units would need zg within 10 mV of vdd, which zbias cannot give, so they starve
-* (3.1 kohm for the stage 1 fixed group). firstn sits at 1.1 V there, and the pfets take the group to 1.5 kohm.
+* (2.2 kohm for the stage 1 fixed group). firstn sits at 1.1 V there, and the pfets take the group to 1.3 kohm.
 * at every other corner firstn is at 0.85 V or lower, and they move rz by 3% at most.
 xmassistpf firstn vss toppf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmassistp1 firstn codeb0 topp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
