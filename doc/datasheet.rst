@@ -39,7 +39,7 @@ Pins
      - shared by the analog blocks and the controller
    * - ``inip``, ``inin``, ``inqp``, ``inqn``
      - input
-     - I and Q inputs, differential, about 6.85 kΩ differential load at tt
+     - I and Q inputs, differential, 6.46 kΩ differential load at low frequency and 6.32 kΩ at 2.5 MHz (tt, code 5)
    * - ``outip``, ``outin``, ``outqp``, ``outqn``
      - output
      - I and Q outputs, differential
@@ -64,6 +64,8 @@ Pins
    * - ``sdo``
      - output
      - serial data out, the last stage of the shift register
+
+The input load is the differential impedance at the pins under a differential I drive, from an AC analysis of ``ossiq_core`` at tt and code 5 on the netlists of commit 52db48e (schematic blocks, extracted array), made with a copy of the response deck.
 
 Operating conditions
 --------------------
@@ -246,9 +248,50 @@ The figures below come from the sign-off run of ``.ci/run`` on a clean clone of 
      - 0
      - 0
 
-Image rejection is the ratio of the gains at +2.5 MHz and -2.5 MHz under quadrature drive, and the edges are the -3 dB points of the quadrature-driven gain against 1 MHz and 4 MHz. Noise is referred to the I input source with the Q input quiet and integrated over 1 to 4 MHz, at ss_hot only. IM3 is measured at 2.2 and 2.8 MHz for quadrature tones at 2.4 and 2.6 MHz, at 1.62 V. Power is the idle supply power at tt. Start-up settling is the time from the end of a supply ramp of 1 µs or 100 µs, or from outputs forced to 0 V, until the bias and the output common modes settle. The whole-macro row runs ``ossiq_top`` in transient with the tuned word shifted in through the serial port.
+Image rejection is the ratio of the gains at +2.5 MHz and -2.5 MHz under quadrature drive, and the edges are the -3 dB points of the quadrature-driven gain against 1 MHz and 4 MHz. Noise is referred to the I input source with the Q input quiet and integrated over 1 to 4 MHz, at ss_hot only. That real input sees half the quadrature gain in the passband, so the figure is 6 dB higher than one referred through the complex gain. IM3 is measured at 2.2 and 2.8 MHz for quadrature tones at 2.4 and 2.6 MHz of 350 mVpp differential each at the output, 700 mVpp together, at 1.62 V. Power is the idle supply power at tt. Start-up settling is the time from the end of a supply ramp of 1 µs or 100 µs, or from outputs forced to 0 V, until the bias and the output common modes settle. The whole-macro row runs ``ossiq_top`` in transient with the tuned word shifted in through the serial port.
 
 The filter was also run at the crossings of the supply and temperature ranges that the four corners leave out, with the transistors and passives paired the other way (Crossings). Without mismatch, every crossing tunes inside the code range and meets the gain, edge, image rejection and phase margin rows.
+
+Bias reference loop
+~~~~~~~~~~~~~~~~~~~
+
+The V_GS/R loop that holds the second-stage current in the cold is broken at the gates of mvgs and mpref with double injection on a copy of ``ossiq_bias`` loaded by the receiver diodes (bench bias_loop). The constant-gm core's own loop gain stays between -5.5 and -4.8 dB, with no unity crossing. The table gives the worst margin of the V_GS/R loop over 1.62, 1.8 and 1.98 V and -40, 27 and 85 C at each corner, from ``signoff sim signoff/ossiq.toml bias_loop --samples 0 --at vdd=1.62,1.8,1.98 --at temp=-40,27,85`` and the same on ``signoff/ossiq_crossings.toml`` (commit 70d0708, whose ``ossiq_bias`` is the current one, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst margin
+     - At
+     - Unity-gain frequency there
+   * - tt
+     - 56.0°
+     - 85 C, 1.98 V
+     - 3.36 MHz
+   * - ss_hot, ss_cold
+     - 58.2°
+     - 85 C, 1.98 V
+     - 2.65 MHz
+   * - ff_cold
+     - 54.7°
+     - 85 C, 1.98 V
+     - 4.27 MHz
+   * - ss_cold_nominal_rc
+     - 59.2°
+     - 85 C, 1.98 V
+     - 3.14 MHz
+   * - ss_cold_low_rc
+     - 59.9°
+     - 27 C, 1.98 V
+     - 4.19 MHz
+   * - ff_hot_low_vdd
+     - 53.2°
+     - 85 C, 1.98 V
+     - 3.54 MHz
+   * - ff_hot_high_rc
+     - 51.9°
+     - 85 C, 1.98 V
+     - 3.01 MHz
 
 Margins and open items
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -618,3 +618,46 @@ The attempts below were measured with copies of the loops deck at fixed codes 0 
      - 9.5 µm and 1.2 µm kept for all four biquad amplifiers
 
 The kept compensation is 7.7 µm Miller units with 1.45 µm zero units in stage 1, and 9.5 µm units with 1.2 µm zero units in the biquad, each with switched zero units of half width. The biquad amplifiers' unity-gain frequency fell by a factor of 1.52, so the phase-lead legs of the biquad banks went from 4.3 to 7.2 µm. The larger G/ω_t term then lowered the centre by about 1% and narrowed the band. ss_hot tuned to code 0, the end of the range, with a lower edge error of 6.3%, and the ratio of bandwidth to centre was 1.175 to 1.186 at the corners in place of 1.2. The cross-coupling units went from 4.925 to 4.83 µm, which raises every centre by 1.5%, and every other unit from 4.82 to 4.55 µm (the stage 1 input units from 4.66 to 4.40 µm), which restores the ratio.
+
+The rows that the phase lead and the strings set, before and after, without mismatch (``signoff sim signoff/ossiq.toml response noise --samples 0`` at each corner, schematic blocks with the drawn array). Before is the signed-off design on the first drawn array, after is commit 52db48e on the balanced array, so the after column also carries the array's change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - tuned code
+     - 5, 5
+     - 1, 1
+     - 1, 1
+     - 13, 13
+   * - gain (dB)
+     - 5.85, 5.87
+     - 5.99, 5.99
+     - 5.92, 5.92
+     - 5.80, 5.83
+   * - lower edge error (%)
+     - 1.96, 0.16
+     - 0.99, 2.99
+     - 4.76, 3.56
+     - 1.92, 3.72
+   * - upper edge error (%)
+     - 2.64, 1.94
+     - 2.51, 2.24
+     - 2.63, 3.10
+     - 0.95, 0.33
+   * - image rejection (dB)
+     - 30.49, 29.85
+     - 31.29, 30.57
+     - 30.59, 29.89
+     - 30.83, 30.12
+   * - noise (µV)
+     -
+     - 114.7, NOISE_AFTER
+     -
+     -
+
+The widest edge error fell from 4.76% to 3.72%. The image rejection without mismatch fell by 0.6 to 0.7 dB at every corner, with the ratio of bandwidth to centre at 1.20 to 1.23 against 1.19 to 1.21 before. That ratio accounts for about 0.3 dB in the third-order prototype, and the rest was not traced to a cause.

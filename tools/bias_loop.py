@@ -12,6 +12,7 @@ import sys
 from pathlib import Path
 
 from bench_support import BenchError, need, read_figures, run_ngspice, subcircuits
+from loops_core import logical_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/bias_loop.sp"
@@ -23,17 +24,6 @@ FIGURES = ["bias_pm_deg", "bias_unity_mhz", "bias_vgsr_db", "bias_cgm_peak_db"]
 # of the V_GS/R loop passes mvgs, and every path of the core and its start-up passes mpref, while
 # the local loop of mcfeed and ccomp stays closed, as the Miller loop of an opamp does.
 BREAKS = [("xmvgs", "vgs", "vgsgate", "vgs"), ("xmpref", "pgate", "prefgate", "gm")]
-
-
-def logical_lines(text):
-    """Join SPICE continuation lines."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] = lines[-1] + " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def probed_cell(netlist):
