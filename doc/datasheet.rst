@@ -140,7 +140,7 @@ The macro is judged at four corners of process, supply, temperature and passives
 Performance
 -----------
 
-The figures below come from the sign-off run of ``.ci/run`` on a clean clone of commit e105f28 (2026-12-23). Every figure but the model's agreement is from transistors, with every block simulated from its schematic except the biquad's capacitor array, which is drawn and extracted (capacitance only). The model row compares the real-number model with those transistors in the same run and sample. Image rejection and offset are the worst of ten fixed-seed mismatch samples at each corner and the model row the worst of four, and every row is taken at the tuned code of its corner. The operating-point rows count steps of gmin stepping, source stepping or transient operating point in the worst of ten samples, so they describe the simulation and not the circuit.
+The figures below come from the sign-off run of ``.ci/run`` on a clean clone of commit 52db48e (2026-12-23). Every figure but the model's rows is from transistors, with every block simulated from its schematic except the biquad's capacitor array, which is drawn and extracted (capacitance only). The model rows compare the real-number model with those transistors in the same run and sample. Image rejection and offset are the worst of ten fixed-seed mismatch samples at each corner and the model rows the worst of four, and every row is taken at the tuned code of its corner. The margin rows are the worst over 1.62, 1.8 and 1.98 V and -40 and 85 C with the corner's process and passives, and ss_cold repeats ss_hot under that sweep. The operating-point rows count steps of gmin stepping, source stepping or transient operating point in the worst of ten samples, so they describe the simulation and not the circuit.
 
 .. list-table::
    :header-rows: 1
@@ -152,52 +152,52 @@ The figures below come from the sign-off run of ``.ci/run`` on a clean clone of 
      - ss_cold
      - ff_cold
    * - tuned code
-     -
+     - 
      - 5
      - 1
      - 1
      - 13
    * - image rejection, worst sample
      - at least 28 dB
-     - 29.87
-     - 30.54
-     - 29.89
-     - 30.15
+     - 29.17
+     - 29.77
+     - 29.10
+     - 29.38
    * - gain at +2.5 MHz
      - 5 to 7 dB
-     - 5.85
+     - 5.87
      - 5.99
      - 5.92
-     - 5.80
+     - 5.83
    * - lower edge error
      - at most 5%
-     - 1.96
-     - 0.99
-     - 4.76
-     - 1.92
+     - 0.16
+     - 2.99
+     - 3.56
+     - 3.72
    * - upper edge error
      - at most 5%
-     - 2.64
-     - 2.51
-     - 2.63
-     - 0.95
+     - 1.94
+     - 2.24
+     - 3.10
+     - 0.33
    * - output offset, inputs shorted, worst sample
      - at most 20 mV
-     - 7.42
-     - 7.78
-     - 7.99
-     - 7.24
+     - 7.74
+     - 8.11
+     - 8.32
+     - 7.54
    * - noise, I input, 1 to 4 MHz
      - at most 120 µV
      -
-     - 114.7
+     - 110.3
      -
      -
    * - IM3, 700 mVpp output
      - at most -35 dBc
      -
-     - -59.2
-     - -56.1
+     - -57.9
+     - -55.0
      -
    * - supply power
      - at most 10 mW
@@ -205,36 +205,48 @@ The figures below come from the sign-off run of ``.ci/run`` on a clean clone of 
      -
      -
      -
-   * - differential phase margin, worst opamp, codes 0, 15 and tuned
+   * - differential phase margin, worst opamp, codes 0, 15 and tuned, 1.62 to 1.98 V, -40 and 85 C
      - at least 45°
-     - 55.5
-     - 47.0
-     - 56.7
-     - 48.1
+     - 55.7
+     - 57.0
+     - see ss_hot
+     - 50.8
    * - common-mode phase margin, same
      - at least 45°
-     - 55.2
-     - 50.7
-     - 59.2
-     - 46.3
+     - 60.0
+     - 64.9
+     - see ss_hot
+     - 53.8
+   * - bias reference loop margin, same sweep (own row)
+     - at least 45°
+     - 56.0
+     - 58.2
+     - see ss_hot
+     - 54.7
    * - start-up settling
      - at most 20 µs
+     - 0.05
      - 0.06
-     - 0.06
-     - 0.08
-     - 0.07
+     - 0.11
+     - 0.05
    * - whole macro in transient, code loaded serially, image rejection
      - at least 28 dB
-     - 30.49
-     - 31.29
-     - 30.59
-     - 30.83
+     - 29.85
+     - 30.57
+     - 29.89
+     - 30.12
    * - model against transistors, image rejection, worst sample (model)
      - at most 2 dB
-     - 0.26
-     - 0.20
-     - 0.21
-     - 0.19
+     - 0.12
+     - 0.11
+     - 0.14
+     - 0.13
+   * - model's own image rejection, worst sample (model, own row)
+     - at least 28 dB
+     - 29.35
+     - 30.08
+     - 29.36
+     - 29.60
    * - operating-point fallback steps, code search, worst sample
      - 0
      - 0

@@ -619,7 +619,7 @@ The attempts below were measured with copies of the loops deck at fixed codes 0 
 
 The kept compensation is 7.7 µm Miller units with 1.45 µm zero units in stage 1, and 9.5 µm units with 1.2 µm zero units in the biquad, each with switched zero units of half width. The biquad amplifiers' unity-gain frequency fell by a factor of 1.52, so the phase-lead legs of the biquad banks went from 4.3 to 7.2 µm. The larger G/ω_t term then lowered the centre by about 1% and narrowed the band. ss_hot tuned to code 0, the end of the range, with a lower edge error of 6.3%, and the ratio of bandwidth to centre was 1.175 to 1.186 at the corners in place of 1.2. The cross-coupling units went from 4.925 to 4.83 µm, which raises every centre by 1.5%, and every other unit from 4.82 to 4.55 µm (the stage 1 input units from 4.66 to 4.40 µm), which restores the ratio.
 
-The rows that the phase lead and the strings set, before and after, without mismatch (``signoff sim signoff/ossiq.toml response noise --samples 0`` at each corner, schematic blocks with the drawn array). Before is the signed-off design on the first drawn array, after is commit 52db48e on the balanced array, so the after column also carries the array's change.
+The rows that the phase lead and the strings set, before and after, without mismatch (``signoff sim signoff/ossiq.toml response noise --samples 0`` at each corner, schematic blocks with the drawn array, and the noise row of the clean-clone sign-off run). Before is the signed-off design on the first drawn array, after is commit 52db48e on the balanced array, so the after column also carries the array's change. Each cell gives before, then after.
 
 .. list-table::
    :header-rows: 1
@@ -656,7 +656,7 @@ The rows that the phase lead and the strings set, before and after, without mism
      - 30.83, 30.12
    * - noise (µV)
      -
-     - 114.7, NOISE_AFTER
+     - 114.7, 110.3
      -
      -
 

@@ -125,16 +125,16 @@ Each row keeps its own corners, samples and sweep. Rows with mismatch samples gi
      - 0.048
    * - function_tt (dB)
      - at least 28
-     - not measured
+     - 29.93
      -
      -
      -
    * - function (dB)
      - at least 28
-     - not measured
-     - not measured
-     - not measured
-     - not measured
+     - 29.93
+     - 30.13
+     - 30.23
+     - 30.06
    * - model, worst sample (dB)
      - at most 2
      - 0.13
@@ -173,7 +173,9 @@ Rows that miss
 
 On the schematic array edge_low misses its limit at two locked corners, with 5.19% at tt and 7.43% at ff_cold. The upper edge stays within 2.3% at both. The stretch rows irr_stretch (29.23 dB at tt, sample 9) and pm_diff_stretch (46.0° at ss_hot) miss their aims of 30 dB and 50°.
 
-function_tt and function have no figure. The system bench lists ossiq_ctrl among its blocks, and ``--schematic`` looks for every block's schematic under ``spice/``. The configuration gives the controller only its netlist (``build/ossiq_ctrl.spice``), so each of the four runs stopped with "schematic of ossiq_ctrl: there is no file spice/ossiq_ctrl.spice" before it wrote a deck.
+function_tt and function had no figure in that run. The system bench lists ossiq_ctrl among its blocks, and ``--schematic`` looks for every block's schematic, which the configuration did not give for the controller, so each of the four runs stopped before it wrote a deck. The controller's entry in ``signoff/ossiq.toml`` now names its synthesised netlist as its schematic too, and the system bench was run again on the schematic array (``signoff sim signoff/ossiq.toml system --schematic --samples 0``, commit 6c802bc with that entry added). It gives 29.93, 30.13, 30.23 and 30.06 dB at tt, ss_hot, ss_cold and ff_cold, with every tap, the input short and every bit of both serial words correct, so both rows are met on the schematic array.
+
+The lower edge misses because the band is wider on the schematic array than on the drawn one. At ff_cold the centre at code 14 lies 0.7% under 2.5 MHz, but the edges at 0.926 and 4.039 MHz give a ratio of bandwidth to centre of 1.25, against 1.23 on the drawn array and 1.20 for the prototype. The extraction's metal 4 overlap adds about 4.5% to every unit of the biquad's array and to none of the stage 1 banks, so the two sections' poles no longer line up in the same way. A schematic array with units 4.5% larger (18.72 µm in place of 18.315 µm, ``signoff sim signoff/ossiq.toml response --schematic --samples 0`` on a scratch copy) tuned ss_cold and ff_cold to the drawn array's codes 1 and 13, with lower edge errors of 3.30% and 4.23% against 3.56% and 3.72% on the drawn array, and tt to code 6 with 5.35%. The resistor strings were set on the drawn array, which the locked rows judge, so they widen the band for an overlap that silicon does not have. No one choice of the strings meets the lower edge on both arrays: the drawn array's ss_cold tunes 3.2% above 2.5 MHz and needs a ratio of at least 1.19, while the schematic array's ff_cold needs at most 1.235 and sits at 1.25 with the same strings that give 1.23 on the drawn array. The miss is listed in ``signoff/pending``.
 
 Crossings
 ---------
