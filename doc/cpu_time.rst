@@ -1,79 +1,67 @@
 Run time
 ========
 
-The figures below come from the run of ``.ci/run`` on a clean clone of commit e105f28 on 2026-12-23, on an 8-core machine, with every ngspice run on one thread. A run's time is taken from its folder, from the deck's creation to its last output, so it is the wall time of one single-threaded run while up to seven others ran beside it, and an upper bound on its CPU time. The whole ``.ci/run`` took 763 s of wall time. Of that, the tests took 49 s, the row checks of ``signoff/ossiq.toml`` 308 s and its three faults 284 s, the checks of ``signoff/ossiq_caparray.toml`` about 88 s (DRC 55 s) and the row checks of ``signoff/ossiq_crossings.toml`` 51 s. Earlier runs on clean clones took 731 s (commit 5663b10), 666 s (174718e) and 585 s (c158c05), before the model, the controller's benches and their faults were added. The next run, on commit fddd71a, which moves the system and model benches' shared reading code into one module and changes no figure, took 945 s of wall time with the same verdicts and figures. The run of commit c489ef8, which also shares the benches' ngspice runner, took 1015 s, again with the same verdicts and figures.
+Two sets of figures are kept. The clean-clone run of ``.ci/run`` on commit 52db48e (2026-12-23, an 8-core machine, every ngspice run on one thread) took 3805 s of wall time and ended with SIGNOFF PASS on all three configurations. Other simulations shared the machine during most of it (load average 7 to 11), so its times are not CPU times: the tests took 206 s, the rows of ``signoff/ossiq.toml`` 2102 s, its four faults 1126 s, ``signoff/ossiq_caparray.toml`` about 3 minutes and ``signoff/ossiq_crossings.toml`` 213 s.
 
-.. list-table:: signoff/ossiq.toml
+The CPU time of one run of each bench was therefore measured again on the same commit's netlists with the machine otherwise idle, four benches at a time, each as ``signoff sim CONFIG BENCH --corner C --samples 0`` (one supply and temperature for the swept benches). A run's time is taken from its folder, from the deck's creation to its last output, which leaves out the extraction of the drawn array that each ``signoff sim`` makes first (about 11 s of CPU, ``signoff extract``) and that a sign-off run makes once. The same response deck took 25.1 s of user time under plain ngspice, and so did the deck of the design before this commit's compensation and strings, so the netlist changes did not slow it. On this machine the decks ran 1.4 to 2 times longer than the figures recorded for commit e105f28.
+
+.. list-table:: one run of each bench, commit 52db48e
    :header-rows: 1
 
    * - Bench
      - Corner
-     - Runs
-     - Mean time a run (s)
-     - Longest run (s)
+     - Time a run (s)
+     - Runs in a whole sign-off
    * - response
-     - tt, ss_hot, ss_cold, ff_cold
-     - 11 each
-     - 13.4, 13.2, 13.6, 11.6
-     - 14.2, 14.3, 14.6, 12.5
+     - tt
+     - 24.6
+     - 44, and 40 for the stage 1 cross-coupling fault, and 4 at the crossings
    * - offset
-     - tt, ss_hot, ss_cold, ff_cold
-     - 10 each
-     - 16.4, 15.9, 16.0, 13.3
-     - 16.9, 17.2, 16.7, 13.8
+     - tt
+     - 23.8
+     - 40
    * - noise
      - ss_hot
+     - 16.6
      - 1
-     - 8.9
-     - 8.9
    * - im3
-     - ss_hot, ss_cold
-     - 1 each
-     - 48.5, 46.8
-     - 48.5, 46.8
+     - ss_hot
+     - 128.5
+     - 2
    * - power
      - tt
+     - 30.3
      - 1
-     - 10.7
-     - 10.7
    * - loops
-     - tt, ss_hot, ss_cold, ff_cold
-     - 1 each
-     - 35.4, 37.7, 38.0, 35.2
-     - 35.4, 37.7, 38.0, 35.2
+     - tt, 85 C, 1.8 V
+     - 66.4
+     - 18
+   * - loops (crossings)
+     - ss_cold_low_rc, 85 C, 1.98 V
+     - 58.0
+     - 24
    * - startup
-     - tt, ss_hot, ss_cold, ff_cold
-     - 1 each
-     - 22.5, 22.9, 19.9, 25.6
-     - 22.5, 22.9, 19.9, 25.6
+     - tt
+     - 74.4
+     - 4, and 4 for the bias start-up fault
    * - system
-     - tt, ss_hot, ss_cold, ff_cold
-     - 1 each
-     - 57.4, 51.6, 112.2, 108.0
-     - 57.4, 51.6, 112.2, 108.0
+     - tt
+     - 141.2
+     - 4
    * - model
-     - tt, ss_hot, ss_cold, ff_cold
-     - 4 each
-     - 8.9, 9.6, 10.5, 8.7
-     - 9.0, 9.8, 10.7, 9.0
-   * - ctrl_bench, ctrl_reset
-     - no corner
-     - 1 each
-     - 1.7, 0.3
-     - 1.7, 0.3
+     - tt
+     - 21.9
+     - 16, and 16 for the model's own row under the stage 1 fault
+   * - bias_loop
+     - tt, 85 C, 1.8 V
+     - 1.0
+     - 18, and 24 at the crossings
    * - flow
      - no corner
+     - 65 to 186
      - 1
-     - 65.4
-     - 65.4
 
-These runs add up to 34.7 minutes. The planted faults rerun their rows: the stage 1 cross-coupling fault reruns irr at the four corners with ten samples each, 40 response runs or about 9 CPU minutes, the bias start-up fault the startup bench at the four corners, about 1.5 minutes, and the logic fault the controller's bench. ``signoff/ossiq_crossings.toml`` runs response (10 to 11 s) and loops (37 to 46 s) at four crossings, 3.4 minutes in all, and ``signoff/ossiq_caparray.toml`` about 1.5 minutes, most of it DRC on one thread. A whole sign-off of the three configurations is therefore about 50 CPU minutes, about 25 minutes of wall time on a 2-core machine.
-
-The bias_loop bench came after that run. Its row runs it 24 times in ``signoff/ossiq.toml`` (four corners, three supplies, two temperatures) and four times in ``signoff/ossiq_crossings.toml``, at about 1.6 s of CPU a run, of which ngspice takes about 1.2 s. The 36 runs of ``signoff sim signoff/ossiq.toml bias_loop --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at vdd=1.62,1.8,1.98 --at temp=-40,27,85 -j 1`` on commit 70d0708 took 58 s of user and system time.
-
-Every bench stays under 60 s a run at tt, the system bench closest with 57 s. The system bench takes about 110 s at ss_cold and ff_cold, for the reasons given below, and the flow, which has no corner, 65 s. The response runs of ff_cold sample 7, which took 100 s when every operating point of its code search fell back to gmin stepping, now take 12 s (Design failures, Operating points at ff_cold and at the test taps).
-
-The code search halves the code range and visits four or five codes in place of sixteen, which took a response run at tt from about 38 s to 12 s. The im3 transient settles for 4 µs in place of 10 µs, which gave the same -56.21 dBc at ss_cold and cut a run from 64 s to 44 s of CPU (``signoff sim``, no mismatch sample). An earlier change ran the system transient for 22 periods of the tone in place of 30 and seeded the top level with the core's guesses, which took that transient from 213 s to 90 s at tt.
+Counted as runs times these times, with the system bench taken at 175 s a run at the other corners (its runs at ss_cold and ff_cold took about twice as long as at tt in every earlier record), the rows of ``signoff/ossiq.toml`` come to about 84 CPU minutes, its faults to about 27, ``signoff/ossiq_crossings.toml`` to about 25 and ``signoff/ossiq_caparray.toml`` to about 3, DRC on one thread most of it. The whole sign-off is therefore about 140 CPU minutes, under the 150 allowed, and about 75 minutes of wall time on a 2-core machine. The largest additions of this commit are the swept margin rows, 18 loops runs at the locked corners in place of 4 and 24 at the crossings in place of 4, about 37 CPU minutes, and the model's own row under the planted circuit fault, about 6.
 
 System bench
 ------------

@@ -35,7 +35,7 @@ The locked corners pair slow transistors with high passives and fast transistors
 Whole filter
 ------------
 
-Figures from ``signoff run signoff/ossiq_crossings.toml`` in the run of ``.ci/run`` on a clean clone of commit e105f28 (2026-12-23), on the drawn array, no mismatch samples.
+Figures from ``signoff run signoff/ossiq_crossings.toml`` in the run of ``.ci/run`` on a clean clone of commit 52db48e (2026-12-23), on the drawn array, no mismatch samples. The response rows are taken at each crossing's own supply and temperature. The margin rows are the worst over 1.62, 1.8 and 1.98 V and -40 and 85 C with the crossing's transistors and passives, as the locked margin rows are at the four corners.
 
 .. list-table::
    :header-rows: 1
@@ -46,32 +46,37 @@ Figures from ``signoff run signoff/ossiq_crossings.toml`` in the run of ``.ci/ru
      - Lower, upper edge error (%)
      - Image rejection (dB)
      - Differential, common-mode margin
+     - Bias reference margin
    * - ss_cold_nominal_rc
      - 6
-     - 5.61
-     - 2.68, 0.86
-     - 30.66
-     - 53.4°, 53.4°
+     - 5.69
+     - 3.98, 0.80
+     - 30.05
+     - 54.7°, 61.1°
+     - 59.2°
    * - ss_cold_low_rc
      - 12
-     - 5.38
-     - 0.78, 1.32
-     - 30.09
-     - 50.7°, 48.2°
+     - 5.41
+     - 3.12, 1.99
+     - 29.41
+     - 51.8°, 54.4°
+     - 60.1°
    * - ff_hot_low_vdd
      - 5
-     - 5.88
-     - 0.30, 0.77
-     - 31.00
-     - 54.4°, 57.6°
+     - 5.93
+     - 1.50, 1.54
+     - 30.39
+     - 54.0°, 58.3°
+     - 53.2°
    * - ff_hot_high_rc
      - 1
-     - 6.04
-     - 1.26, 2.64
-     - 31.36
-     - 57.2°, 62.0°
+     - 6.05
+     - 2.98, 2.29
+     - 30.65
+     - 57.0°, 62.2°
+     - 51.9°
 
-Every crossing tunes at least one code inside both ends of the range. At ff_hot_high_rc the high resistors and capacitors take the code down to 1, and the worst margins are on the biquad amplifiers, xa5's differential loop at code 15 and xa6's common-mode loop at code 0. Before commit c1709dd this crossing gave 26.8° on the stage 1 amplifiers' differential loop at code 0, crossing at 280 MHz, and 24.3° on xa4's common-mode loop at code 0, crossing at 140 MHz. The Miller zero resistors had lost their gate drive there, because their gates could not rise close enough to the 1.98 V supply. Each opamp now has a pfet beside every zero resistor unit for that case (Design failures, Zero resistors starved at ff, 85 C, 1.98 V). At ss_cold_low_rc the gain is the lowest of all cases, 5.38 dB, because the bank switches conduct poorly there (Design failures, Switches near threshold at ss, -40 C, 1.62 V). The stage 1 input units, 3% shorter than its feedback units, hold it 0.38 dB inside its range (Design failures, Gain margin at the cold crossing with low passives).
+Every crossing tunes at least one code inside both ends of the range, and every margin holds the stretch aim of 50° over the sweep. The worst differential and common-mode margins lie at ss_cold_low_rc, 85 C, 1.98 V, where the low capacitors raise every amplifier's unity-gain frequency and the hot, slow triode zero resistors are at their largest. The first compensation gave 45.7° there (Design failures, Phase margins over the range). At ff_hot_high_rc the high resistors and capacitors take the code down to 1. Before commit c1709dd this crossing gave 26.8° on the stage 1 amplifiers' differential loop at code 0, crossing at 280 MHz, and 24.3° on xa4's common-mode loop at code 0, crossing at 140 MHz. The Miller zero resistors had lost their gate drive there, because their gates could not rise close enough to the 1.98 V supply. Each opamp now has a pfet beside every zero resistor unit for that case (Design failures, Zero resistors starved at ff, 85 C, 1.98 V). At ss_cold_low_rc the gain is the lowest of all cases, 5.41 dB, because the bank switches conduct poorly there (Design failures, Switches near threshold at ss, -40 C, 1.62 V). The stage 1 input units, 3% shorter than its feedback units, hold it 0.41 dB inside its range (Design failures, Gain margin at the cold crossing with low passives).
 
 Blocks
 ------

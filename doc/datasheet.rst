@@ -308,9 +308,11 @@ The V_GS/R loop that holds the second-stage current in the cold is broken at the
 Margins and open items
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Every row of the specification is met at every corner in the table's run. The specification's stretch aim of 30 dB image rejection is missed in one mismatch sample at tt (29.87 dB) and one at ss_cold (29.89 dB). Three figures meet their rows with little margin. The lower edge at ss_cold is 4.76% against 5%, because the code step at the slow end of the range is 6% of the capacitance and the centre there lies close to half a step from 2.5 MHz. At ss, -40 C, 1.62 V with low resistors and capacitors, a crossing and not one of the four corners, the gain is 5.38 dB against its lower limit of 5 dB, because the bank switches conduct poorly there (Design failures, Gain margin at the cold crossing with low passives). The common-mode margin at ff_cold is 46.3° against 45°.
+Every row of the specification is met at every corner in the table's run, and both margins hold at least 50° over the whole supply and temperature range at every corner and crossing. The specification's stretch aim of 30 dB image rejection is missed in 31 of the 40 samples, by 0.9 dB at worst (29.10 dB at ss_cold). The lower edge is the row closest to its limit, 3.72% at ff_cold and 3.56% at ss_cold against 5%, because the code step at the slow end of the range is 6% of the capacitance and the centre there can lie close to half a step from 2.5 MHz. At ss, -40 C, 1.62 V with low resistors and capacitors, a crossing and not one of the four corners, the gain is 5.41 dB against its lower limit of 5 dB, because the bank switches conduct poorly there (Design failures, Gain margin at the cold crossing with low passives).
 
-The project's own open items are the bank switches' resistance in the cold (2.9 kΩ a unit at ss, -40 C, 1.62 V), the noise aim of 105 µV (114.7 µV), the opamp's DC gain against the plan's 55 dB (44.6 to 47.6 dB), the MIM overlap that the extraction counts (about 30 fF a unit), and the model's code search at tt, which picks code 6 where the transistors pick code 5 (Filter model).
+On the schematic array, which leaves out the metal 4 overlap that the extraction counts inside every MIM unit, the lower edge misses its limit at tt (5.19%), at ff_cold (7.43%) and at three crossings, because the resistor strings were set on the drawn array that the locked rows judge (Schematic array).
+
+The project's own open items are the lower edge on the schematic array, the bank switches' resistance in the cold (2.9 kΩ a unit at ss, -40 C, 1.62 V), the noise aim of 105 µV (110.3 µV), the opamp's DC gain against the plan's 55 dB (44.6 to 47.6 dB), the MIM overlap that the extraction counts (about 30 fF a unit), the stretch aims of image rejection on both arrays and of the margins on the schematic array, the model's code search at tt, which was not run again on the current netlists, and the opamp's layout (Filter model, ``signoff/pending``).
 
 Plots
 ~~~~~
