@@ -312,12 +312,12 @@ Every row of the specification is met at every corner in the table's run, and bo
 
 On the schematic array, which leaves out the metal 4 overlap that the extraction counts inside every MIM unit, the lower edge misses its limit at tt (5.19%), at ff_cold (7.43%) and at three crossings, because the resistor strings were set on the drawn array that the locked rows judge (Schematic array).
 
-The project's own open items are the lower edge on the schematic array, the bank switches' resistance in the cold (2.9 kΩ a unit at ss, -40 C, 1.62 V), the noise aim of 105 µV (110.3 µV), the opamp's DC gain against the plan's 55 dB (44.6 to 47.6 dB), the MIM overlap that the extraction counts (about 30 fF a unit), the stretch aims of image rejection on both arrays and of the margins on the schematic array, the model's code search at tt, which was not run again on the current netlists, and the opamp's layout (Filter model, ``signoff/pending``).
+The project's own open items are the lower edge on the schematic array, the bank switches' resistance in the cold (2.9 kΩ a unit at ss, -40 C, 1.62 V), the noise aim of 105 µV (110.3 µV), the opamp's DC gain against the plan's 55 dB (44.6 to 47.6 dB), the MIM overlap that the extraction counts (about 30 fF a unit), the stretch aims of image rejection on both arrays and of the margins on the schematic array, and the opamp's layout (``signoff/pending``).
 
 Plots
 ~~~~~
 
-The plots below are simulated without mismatch, so the image response shows the filter's own rejection and the table's worst samples lie below it. ``make datasheet-plots`` draws them from the current netlists with the extracted array, at the tuned code of each corner, and puts the date of the run in each title. They were drawn from the netlists of commit 0b64dcb, whose circuits and benches are those of the table's run.
+The plots below are simulated without mismatch, so the image response shows the filter's own rejection and the table's worst samples lie below it. ``make datasheet-plots`` draws them from the current netlists with the extracted array, at the tuned code of each corner, and puts the date of the run in each title. They were drawn from the circuits and benches of the table's run, commit 52db48e.
 
 .. image:: ossiq_response.png
    :width: 640

@@ -176,7 +176,7 @@ The model and the controller were worked through in the same way as the netlists
      - The tester's code search run in the model picks code 6 at tt where the transistors pick code 5. Their centres lie 60 and 62 kHz from 2.5 MHz, and the model's centre is 0.2% off, which tips the near tie.
      - low
      - None. Both codes meet every row at tt, and the search agrees at ss_hot, ss_cold and ff_cold.
-     - ``make model-search`` (``doc/model.rst``); listed in ``signoff/pending``
+     - ``make model-search`` (``doc/model.rst``), which picks the transistors' code at every corner on the current resistor strings
    * - S1
      - The stock flow buffers the code lines for their gate loads (a buf_8 on code_n), while ossiq_top takes the Yosys netlist, whose latch outputs drive those gates directly, so the routed controller and the one simulated with the core are not the same netlist.
      - low

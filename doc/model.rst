@@ -407,7 +407,7 @@ Code search in the model
 
 ``make model-search`` runs the tester's code search on the model at each corner. For every code, Icarus (``model/ossiq_impulse_tb.sv``) applies a one-step pulse to the I input and, once that response has died away, to the Q input. The quadrature response on the code search's grid (40 points a decade from 0.2 to 12 MHz) follows from the two pulse responses, and the centre is the mean of the edges 3 dB under the largest gain between 0.5 and 6 MHz, as in the code search. The code with the centre closest to 2.5 MHz is taken, the lower code on a tie. The search took 51 s of CPU after the parameter runs.
 
-.. list-table:: Tuned code, transistors against the model
+.. list-table:: Tuned code, transistors against the model (``make model-search``, commit 4bd5653)
    :header-rows: 1
 
    * - Corner
@@ -417,23 +417,23 @@ Code search in the model
      - Transistors' centre at that code (MHz)
    * - tt
      - 5
-     - 6
-     - 2.443
-     - 2.438
+     - 5
+     - 2.554
+     - 2.538
    * - ss_hot
      - 1
      - 1
-     - 2.430
-     - 2.445
+     - 2.432
+     - 2.440
    * - ss_cold
      - 1
      - 1
-     - 2.554
-     - 2.575
+     - 2.556
+     - 2.580
    * - ff_cold
      - 13
      - 13
-     - 2.492
-     - 2.471
+     - 2.499
+     - 2.474
 
-The model picks the transistors' code at three corners. At tt the transistors' codes 5 and 6 centre at 2.560 and 2.438 MHz, 60 and 62 kHz from 2.5 MHz. The model centres them at 2.566 and 2.443 MHz, and that 0.2% shift is enough to turn the near tie to code 6. At the codes that the transistors' search visited, the model's centres lie within 0.3% at tt, 0.8% at the slow corners and 1.0% at ff_cold. The error is as large at the measured code as at the others, so it comes from the fit more than from the code scale.
+The model picks the transistors' code at every corner. On the netlists before the margin redesign it picked code 6 at tt where the transistors picked code 5, because their centres at those codes lay 60 and 62 kHz from 2.5 MHz and the model was 0.2% off. With the current resistor strings the transistors' centres at codes 5 and 6 lie 38 and 73 kHz from 2.5 MHz, so no corner is a near tie. At the codes that the transistors' search visited, the model's centres lie within 0.7% at tt, 0.7% at ss_hot, 0.9% at ss_cold and 1.4% at ff_cold.

@@ -47,7 +47,7 @@ The figures below come from the sign-off run of `.ci/run` on a clean clone of co
 
 The stretch aim of 30 dB image rejection is missed in 31 of the 40 samples, by 0.9 dB at worst (ss_cold), while the stretch margins of 50° are met. The compensation that holds the margins over the whole supply and temperature range (`doc/failures.rst`, Phase margins over the range) lowered the image rejection without mismatch by 0.6 to 0.7 dB against the first signed-off design. The controller's rows come from the same run: its self-checking bench around the model finds no failure in 1556 checks, no output is unknown after reset in the RTL or the cell netlist, and the routed controller has no violation, with setup and hold slack of 3.08 and 0.69 ns at the slow Liberty corner and 3.83 and 0.21 ns at the fast one, 5% derate, sclk at 50 MHz, and every driver but the clock tree's two dummy loads annotated with wires. The four planted circuit and logic faults (a dead bias start-up, one unit missing from a stage 1 cross-coupling string, entered twice because it must fail both irr and the model's own row model_irr, and a shift register that resets to zero) are caught by startup, irr, model_irr and the controller's bench, so the verdict of `signoff/ossiq.toml` is `SIGNOFF PASS`.
 
-At the crossings of the specification's ranges (`doc/crossings.rst`) every case tunes inside the code range and meets gain, edges and image rejection, and both margins and the bias reference's margin hold over the same supply and temperature sweep as the locked rows (`signoff/ossiq_crossings.toml`, `SIGNOFF PASS`, worst differential margin 51.8° at ss, low RC, 85 C, 1.98 V). The drawn array (`doc/layout.rst`) has its own configuration, `signoff/ossiq_caparray.toml`, which passes DRC, LVS, the I/Q capacitance match (array_iq, at most 0.5%) and its own rows on the wiring loads (every bank's bottom plate and fixed group within 20% of the others in capacitance to vss, and the coupling from one integrator into another's summing nodes), and catches both planted layout faults. Every locked row was also run once on the schematic array (`doc/schematic_array.rst`). `signoff/pending` lists what stays open beyond the locked rows: the bank switches' resistance in the cold, the noise aim of 105 µV, the plan's opamp DC gain, the MIM overlap that Magic's extraction counts, the model's code search at tt, which was not run again, and the opamp, which is not drawn yet. The datasheet is `doc/datasheet.rst`.
+At the crossings of the specification's ranges (`doc/crossings.rst`) every case tunes inside the code range and meets gain, edges and image rejection, and both margins and the bias reference's margin hold over the same supply and temperature sweep as the locked rows (`signoff/ossiq_crossings.toml`, `SIGNOFF PASS`, worst differential margin 51.8° at ss, low RC, 85 C, 1.98 V). The drawn array (`doc/layout.rst`) has its own configuration, `signoff/ossiq_caparray.toml`, which passes DRC, LVS, the I/Q capacitance match (array_iq, at most 0.5%) and its own rows on the wiring loads (every bank's bottom plate and fixed group within 20% of the others in capacitance to vss, and the coupling from one integrator into another's summing nodes), and catches both planted layout faults. Every locked row was also run once on the schematic array (`doc/schematic_array.rst`). `signoff/pending` lists what stays open beyond the locked rows: the bank switches' resistance in the cold, the noise aim of 105 µV, the plan's opamp DC gain, the MIM overlap that Magic's extraction counts, and the opamp, which is not drawn yet. The model's code search (`make model-search`) now picks the transistors' code at every corner. The datasheet is `doc/datasheet.rst`.
 
 ## Ports of ossiq_top
 
