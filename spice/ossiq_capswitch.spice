@@ -1,16 +1,16 @@
-.subckt ossiq_capswitch b f g1 g2 g4 g8 code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss lead=4.3
+.subckt ossiq_capswitch b f g1 g2 g4 g8 code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss phaselead=4.3
 
 * phase lead, six 633 ohm legs in parallel give about 105 ohm
 * one resistor for the whole bank keeps r_c*c equal to the tuned rc and so to 1/wt at every
 * corner, where shares sized per group would follow the untuned rc spread (+31% to -27%)
-* lead=4.3 um: near 1/wt of the stage 1 amplifiers, set with the resistor strings from the passband at the
+* phaselead=4.3 um: near 1/wt of the stage 1 amplifiers, set with the resistor strings from the passband at the
 * four corners. The biquad's amplifiers have larger miller units and a lower wt, so their banks take longer legs.
-xrlead1 f b vss sky130_fd_pr__res_high_po w=2.85 l={lead}
-xrlead2 f b vss sky130_fd_pr__res_high_po w=2.85 l={lead}
-xrlead3 f b vss sky130_fd_pr__res_high_po w=2.85 l={lead}
-xrlead4 f b vss sky130_fd_pr__res_high_po w=2.85 l={lead}
-xrlead5 f b vss sky130_fd_pr__res_high_po w=2.85 l={lead}
-xrlead6 f b vss sky130_fd_pr__res_high_po w=2.85 l={lead}
+xrlead1 f b vss sky130_fd_pr__res_high_po w=2.85 l={phaselead}
+xrlead2 f b vss sky130_fd_pr__res_high_po w=2.85 l={phaselead}
+xrlead3 f b vss sky130_fd_pr__res_high_po w=2.85 l={phaselead}
+xrlead4 f b vss sky130_fd_pr__res_high_po w=2.85 l={phaselead}
+xrlead5 f b vss sky130_fd_pr__res_high_po w=2.85 l={phaselead}
+xrlead6 f b vss sky130_fd_pr__res_high_po w=2.85 l={phaselead}
 
 * one switch per group, n units wide, so r_on*c is equal for every group
 * pfet w=20 a unit: carries the leg at ss, its well sits on f so its body bias is zero

@@ -37,14 +37,14 @@ xarr b1ip fi1p g1i1p g2i1p g4i1p g8i1p b1in fi1n g1i1n g2i1n g4i1n g8i1n
 + b1qp fq1p g1q1p g2q1p g4q1p g8q1p b1qn fq1n g1q1n g2q1n g4q1n g8q1n
 + outip fi2p g1i2p g2i2p g4i2p g8i2p outin fi2n g1i2n g2i2n g4i2n g8i2n
 + outqp fq2p g1q2p g2q2p g4q2p g8q2p outqn fq2n g1q2n g2q2n g4q2n g8q2n vss ossiq_caparray
-xswi1p b1vgip fi1p g1i1p g2i1p g4i1p g8i1p code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_capswitch lead=7.2
-xswi1n b1vgin fi1n g1i1n g2i1n g4i1n g8i1n code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_capswitch lead=7.2
-xswq1p b1vgqp fq1p g1q1p g2q1p g4q1p g8q1p code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_capswitch lead=7.2
-xswq1n b1vgqn fq1n g1q1n g2q1n g4q1n g8q1n code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_capswitch lead=7.2
-xswi2p b2vgip fi2p g1i2p g2i2p g4i2p g8i2p code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_capswitch lead=7.2
-xswi2n b2vgin fi2n g1i2n g2i2n g4i2n g8i2n code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_capswitch lead=7.2
-xswq2p b2vgqp fq2p g1q2p g2q2p g4q2p g8q2p code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_capswitch lead=7.2
-xswq2n b2vgqn fq2n g1q2n g2q2n g4q2n g8q2n code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_capswitch lead=7.2
+xswi1p b1vgip fi1p g1i1p g2i1p g4i1p g8i1p code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_capswitch phaselead=7.2
+xswi1n b1vgin fi1n g1i1n g2i1n g4i1n g8i1n code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_capswitch phaselead=7.2
+xswq1p b1vgqp fq1p g1q1p g2q1p g4q1p g8q1p code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_capswitch phaselead=7.2
+xswq1n b1vgqn fq1n g1q1n g2q1n g4q1n g8q1n code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_capswitch phaselead=7.2
+xswi2p b2vgip fi2p g1i2p g2i2p g4i2p g8i2p code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_capswitch phaselead=7.2
+xswi2n b2vgin fi2n g1i2n g2i2n g4i2n g8i2n code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_capswitch phaselead=7.2
+xswq2p b2vgqp fq2p g1q2p g2q2p g4q2p g8q2p code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_capswitch phaselead=7.2
+xswq2n b2vgqn fq2n g1q2n g2q2n g4q2n g8q2n code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_capswitch phaselead=7.2
 
 * bias
 xbias vdd vss ig1a ig1b ic1a ic1b ig2a ig2b ic2a ic2b ig3a ig3b ic3a ic3b
