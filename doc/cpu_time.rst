@@ -1,7 +1,7 @@
 Run time
 ========
 
-Two sets of figures are kept. The clean-clone run of ``.ci/run`` on commit 52db48e (2026-12-23, an 8-core machine, every ngspice run on one thread) took 3805 s of wall time and ended with SIGNOFF PASS on all three configurations. Other simulations shared the machine during most of it (load average 7 to 11), so its times are not CPU times: the tests took 206 s, the rows of ``signoff/ossiq.toml`` 2102 s, its four faults 1126 s, ``signoff/ossiq_caparray.toml`` about 3 minutes and ``signoff/ossiq_crossings.toml`` 213 s.
+Two sets of figures are kept. The clean-clone run of ``.ci/run`` on commit 52db48e (2026-12-23, an 8-core machine, every ngspice run on one thread) took 3805 s of wall time and ended with SIGNOFF PASS on all three configurations. Other simulations shared the machine during most of it (load average 7 to 11), so its times are not CPU times: the tests took 206 s, the rows of ``signoff/ossiq.toml`` 2102 s, its four faults 1126 s, ``signoff/ossiq_caparray.toml`` about 3 minutes and ``signoff/ossiq_crossings.toml`` 213 s. The run of commit 6290ae6, which changes comments, the name of the switch's leg-length parameter, the controller's entry and a helper import, had the machine to itself and took 2148 s of wall time: the tests 154 s, the rows of ``signoff/ossiq.toml`` 839 s, its faults 685 s and the rows of ``signoff/ossiq_crossings.toml`` 286 s, with the same verdicts and the same figures in every row.
 
 The CPU time of one run of each bench was therefore measured again on the same commit's netlists with the machine otherwise idle, four benches at a time, each as ``signoff sim CONFIG BENCH --corner C --samples 0`` (one supply and temperature for the swept benches). A run's time is taken from its folder, from the deck's creation to its last output, which leaves out the extraction of the drawn array that each ``signoff sim`` makes first (about 11 s of CPU, ``signoff extract``) and that a sign-off run makes once. The same response deck took 25.1 s of user time under plain ngspice, and so did the deck of the design before this commit's compensation and strings, so the netlist changes did not slow it. On this machine the decks ran 1.4 to 2 times longer than the figures recorded for commit e105f28.
 
