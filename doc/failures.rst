@@ -591,7 +591,7 @@ Phase margins over the range
 
 The locked corners put the slow transistors at 1.62 V only. Swept over 1.62, 1.8 and 1.98 V and -40, 27 and 85 C (``signoff sim signoff/ossiq.toml loops --samples 0 --at vdd=1.62,1.8,1.98 --at temp=-40,27,85``, schematic blocks with the first drawn array), the first-cut compensation failed inside the specified range. At ss, high RC, 85 C, 1.8 V the stage 1 amplifiers crossed at 231 MHz with 39.4° of differential margin at code 0, and xa6 had 42.3° of common-mode margin. tt at 85 C, 1.8 V gave 44.4°, and ff, low RC, -40 C, 1.62 V gave 44.8° on xa5 at code 15.
 
-Each Miller group's series switch was its zero resistor, one equal triode unit per capacitor unit, so r_z fell as 1/C_c with the code. The triode unit also rose with temperature much faster than 1/gm of the second stage. At ss, 1.8 V the stage 1 fixed group measured 0.92, 1.46 and 2.42 kΩ at -40, 27 and 85 C, so r_z·gm2 went from 2.2 to 4.6. Part of it is the zero bias replica, whose pfet sits at its own V_GS as drain voltage while the driver sees 0.8 V, so in the cold the zero units get about 50 mV more overdrive than the replica. In the heat at code 0 the zero fell far below the second pole, the loop gain stayed flat above it, and the crossing moved up to where the zero resistor's own pole took the phase. In the cold at code 15 the zero rose far above the second pole and left it uncancelled.
+Each Miller group's series switch was its zero resistor, one equal triode unit per capacitor unit, so r_z fell as 1/C_c with the code. The triode unit also rose with temperature much faster than 1/gm of the second stage. At ss, 1.8 V the stage 1 fixed group measured 0.92, 1.46 and 2.42 kΩ at -40, 27 and 85 C, so r_z·gm2 went from 2.2 to 4.6. Part of it is the zero bias replica: in the cold its node sat 50 mV above the first-stage node it copies (0.673 against 0.624 V at ss, -40 C, 1.8 V), so the zero units got that much more overdrive than the replica. The replica pfet runs at its own V_GS as drain voltage while the driver sees about 0.8 V, which is consistent with that offset but was not isolated. In the heat at code 0 the zero fell far below the second pole, the loop gain stayed flat above it, and the crossing moved up to 231 MHz. A hand estimate puts the pole of the zero resistor with the first-stage node near that frequency, which would account for the lost phase; it was not measured on its own. In the cold at code 15 the zero rose far above the second pole and left it uncancelled.
 
 The attempts below were measured with copies of the loops deck at fixed codes 0 and 15, on the worst points of the sweep, except where a row names the loops bench.
 

@@ -2,7 +2,7 @@
 * unit 2.85 um wide: kit drawn width keeps head mismatch low
 * cross-coupling units 4.83 um long (about 693 ohm at tt) set the centre. Every other unit is
 * 4.55 um, 5.8% shorter, which widens the band by what the amplifiers take from it, so the
-* ratio of bandwidth to centre is 0.6 within 1% at the corners.
+* ratio of bandwidth to centre is 0.6 within 2.2% at the locked corners on the drawn array.
 
 * int1 input, 10 units
 xr1_ip_1 inip r1_ip_1 vss sky130_fd_pr__res_high_po w=2.85 l=4.55

@@ -2,7 +2,7 @@
 * unit 2.85 um wide: kit drawn width keeps head mismatch low
 * cross-coupling units 4.83 um long (about 693 ohm at tt) set the centre. The feedback units are
 * 4.55 um, 5.8% shorter, which widens the band by what the amplifiers take from it, so the
-* ratio of bandwidth to centre is 0.6 within 1% at the corners.
+* ratio of bandwidth to centre is 0.6 within 2.2% at the locked corners on the drawn array.
 
 * input, 5 units of 4.40 um, 3% shorter than the feedback units: +0.23 dB of gain, which the
 * switches and amplifiers take back (5.8 to 6.0 dB at the locked corners)
