@@ -25,12 +25,13 @@ xbq s1ip s1in s1qp s1qn b1vgip b1vgin b1vgqp b1vgqn b1ip b1in b1qp b1qn
 + b2vgip b2vgin b2vgqp b2vgqn outip outin outqp outqn vss ossiq_biquad
 
 * biquad amplifiers
-* 9.5 um miller units put their crossing inside the margins at codes 0 and 15 over the whole range,
-* which lowers their wt by 1.5, so their banks below take phase-lead legs of 7.2 um in place of 4.3 um
-xa3 b1vgin b1vgip b1ip b1in vcm ig3a ig3b ic3a ic3b code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_amp zwidth=1.2 cunit=9.5
-xa4 b1vgqn b1vgqp b1qp b1qn vcm ig4a ig4b ic4a ic4b code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_amp zwidth=1.2 cunit=9.5
-xa5 b2vgin b2vgip outip outin vcm ig5a ig5b ic5a ic5b code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_amp zwidth=1.1 cunit=9.5
-xa6 b2vgqn b2vgqp outqp outqn vcm ig6a ig6b ic6a ic6b code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_amp zwidth=1.1 cunit=9.5
+* all four share one compensation (ossiq_opamp_bq). Its 9.5 um miller units put their crossing inside
+* the margins at codes 0 and 15 over the whole range, which lowers their wt by 1.5, so their banks below
+* take phase-lead legs of 7.2 um in place of 4.3 um
+xa3 b1vgin b1vgip b1ip b1in vcm ig3a ig3b ic3a ic3b code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_amp_bq
+xa4 b1vgqn b1vgqp b1qp b1qn vcm ig4a ig4b ic4a ic4b code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_amp_bq
+xa5 b2vgin b2vgip outip outin vcm ig5a ig5b ic5a ic5b code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_amp_bq
+xa6 b2vgqn b2vgqp outqp outqn vcm ig6a ig6b ic6a ic6b code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_amp_bq
 
 * biquad capacitor array and its switches
 xarr b1ip fi1p g1i1p g2i1p g4i1p g8i1p b1in fi1n g1i1n g2i1n g4i1n g8i1n

@@ -1,4 +1,4 @@
-.subckt ossiq_opamp inp inn outp outn cmfb cm zg ibg ibc code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss zwidth=1.45 cunit=7.7
+.subckt ossiq_opamp inp inn outp outn cmfb cm zg ibg ibc code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss
 
 * bias receivers
 * 2/1 um unit at 5 uA, long so the tail ratio holds at low drain voltage
@@ -43,16 +43,16 @@ xmgatep3 gate3 codeb3 zg vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xmgaten3 gate3 codeb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * miller bank at outp
-* each group's series switch is its zero resistor, a zwidth/0.5 um triode unit for every fixed capacitor
-* unit and one of half that width for every switched unit, so rz falls by a third from code 0 to code 15.
+* each group's series switch is its zero resistor, a 1.45/0.5 um triode unit for every fixed capacitor
+* unit and one of 0.725/0.5 um for every switched unit, so rz falls by a third from code 0 to code 15.
 * Equal units halved it, and a fixed rz kept it, and either way the zero sat far from the second pole at
 * one end of the code range in the cold or in the heat (Design failures, Phase margins over the range).
-* zwidth is set per amplifier by its load, 1.45 um for stage 1, 1.2 um for the biquad first integrator and 1.1 um for the second (ossiq_core).
-xmzeropf firstn zg toppf vss sky130_fd_pr__nfet_01v8 w={zwidth} l=0.5 m=16 mult=16 ad={0.29*zwidth} as={0.29*zwidth} pd={2*zwidth+0.58} ps={2*zwidth+0.58}
-xmzerop1 firstn gate0 topp1 vss sky130_fd_pr__nfet_01v8 w={zwidth/2} l=0.5 ad={0.145*zwidth} as={0.145*zwidth} pd={zwidth+0.58} ps={zwidth+0.58}
-xmzerop2 firstn gate1 topp2 vss sky130_fd_pr__nfet_01v8 w={zwidth/2} l=0.5 m=2 mult=2 ad={0.145*zwidth} as={0.145*zwidth} pd={zwidth+0.58} ps={zwidth+0.58}
-xmzerop4 firstn gate2 topp4 vss sky130_fd_pr__nfet_01v8 w={zwidth/2} l=0.5 m=4 mult=4 ad={0.145*zwidth} as={0.145*zwidth} pd={zwidth+0.58} ps={zwidth+0.58}
-xmzerop8 firstn gate3 topp8 vss sky130_fd_pr__nfet_01v8 w={zwidth/2} l=0.5 m=8 mult=8 ad={0.145*zwidth} as={0.145*zwidth} pd={zwidth+0.58} ps={zwidth+0.58}
+* The unit width follows the load. These are the stage 1 sizes, and the biquad amplifiers use ossiq_opamp_bq.
+xmzeropf firstn zg toppf vss sky130_fd_pr__nfet_01v8 w=1.45 l=0.5 m=16 mult=16 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+xmzerop1 firstn gate0 topp1 vss sky130_fd_pr__nfet_01v8 w=0.725 l=0.5 ad=0.21025 as=0.21025 pd=2.03 ps=2.03
+xmzerop2 firstn gate1 topp2 vss sky130_fd_pr__nfet_01v8 w=0.725 l=0.5 m=2 mult=2 ad=0.21025 as=0.21025 pd=2.03 ps=2.03
+xmzerop4 firstn gate2 topp4 vss sky130_fd_pr__nfet_01v8 w=0.725 l=0.5 m=4 mult=4 ad=0.21025 as=0.21025 pd=2.03 ps=2.03
+xmzerop8 firstn gate3 topp8 vss sky130_fd_pr__nfet_01v8 w=0.725 l=0.5 m=8 mult=8 ad=0.21025 as=0.21025 pd=2.03 ps=2.03
 * pfet assist, one 0.42/0.25 um unit per capacitor unit, well on vdd
 * at ff, 85 C, 1.98 V the nfet units would need zg within 10 mV of vdd, which zbias cannot give, so they starve
 * (2.2 kohm for the stage 1 fixed group). firstn sits at 1.1 V there, and the pfets take the group to 1.3 kohm.
@@ -62,83 +62,83 @@ xmassistp1 firstn codeb0 topp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12
 xmassistp2 firstn codeb1 topp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmassistp4 firstn codeb2 topp4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmassistp8 firstn codeb3 topp8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* cunit square, 124 fF at 7.7 um, gm/c near 175 MHz at code 6 with that unit
-xcmillpf_0 toppf outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillpf_1 toppf outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillpf_2 toppf outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillpf_3 toppf outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillpf_4 toppf outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillpf_5 toppf outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillpf_6 toppf outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillpf_7 toppf outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillpf_8 toppf outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillpf_9 toppf outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillpf_10 toppf outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillpf_11 toppf outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillpf_12 toppf outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillpf_13 toppf outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillpf_14 toppf outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillpf_15 toppf outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillp1_0 topp1 outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillp2_0 topp2 outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillp2_1 topp2 outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillp4_0 topp4 outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillp4_1 topp4 outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillp4_2 topp4 outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillp4_3 topp4 outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillp8_0 topp8 outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillp8_1 topp8 outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillp8_2 topp8 outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillp8_3 topp8 outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillp8_4 topp8 outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillp8_5 topp8 outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillp8_6 topp8 outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillp8_7 topp8 outp sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
+* 7.7 um square, 124 fF, gm/c near 175 MHz at code 6
+xcmillpf_0 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_1 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_2 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_3 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_4 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_5 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_6 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_7 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_8 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_9 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_10 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_11 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_12 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_13 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_14 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillpf_15 toppf outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp1_0 topp1 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp2_0 topp2 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp2_1 topp2 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp4_0 topp4 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp4_1 topp4 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp4_2 topp4 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp4_3 topp4 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp8_0 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp8_1 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp8_2 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp8_3 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp8_4 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp8_5 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp8_6 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillp8_7 topp8 outp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 
 * miller bank at outn, as at outp
-xmzeronf firstp zg topnf vss sky130_fd_pr__nfet_01v8 w={zwidth} l=0.5 m=16 mult=16 ad={0.29*zwidth} as={0.29*zwidth} pd={2*zwidth+0.58} ps={2*zwidth+0.58}
-xmzeron1 firstp gate0 topn1 vss sky130_fd_pr__nfet_01v8 w={zwidth/2} l=0.5 ad={0.145*zwidth} as={0.145*zwidth} pd={zwidth+0.58} ps={zwidth+0.58}
-xmzeron2 firstp gate1 topn2 vss sky130_fd_pr__nfet_01v8 w={zwidth/2} l=0.5 m=2 mult=2 ad={0.145*zwidth} as={0.145*zwidth} pd={zwidth+0.58} ps={zwidth+0.58}
-xmzeron4 firstp gate2 topn4 vss sky130_fd_pr__nfet_01v8 w={zwidth/2} l=0.5 m=4 mult=4 ad={0.145*zwidth} as={0.145*zwidth} pd={zwidth+0.58} ps={zwidth+0.58}
-xmzeron8 firstp gate3 topn8 vss sky130_fd_pr__nfet_01v8 w={zwidth/2} l=0.5 m=8 mult=8 ad={0.145*zwidth} as={0.145*zwidth} pd={zwidth+0.58} ps={zwidth+0.58}
+xmzeronf firstp zg topnf vss sky130_fd_pr__nfet_01v8 w=1.45 l=0.5 m=16 mult=16 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+xmzeron1 firstp gate0 topn1 vss sky130_fd_pr__nfet_01v8 w=0.725 l=0.5 ad=0.21025 as=0.21025 pd=2.03 ps=2.03
+xmzeron2 firstp gate1 topn2 vss sky130_fd_pr__nfet_01v8 w=0.725 l=0.5 m=2 mult=2 ad=0.21025 as=0.21025 pd=2.03 ps=2.03
+xmzeron4 firstp gate2 topn4 vss sky130_fd_pr__nfet_01v8 w=0.725 l=0.5 m=4 mult=4 ad=0.21025 as=0.21025 pd=2.03 ps=2.03
+xmzeron8 firstp gate3 topn8 vss sky130_fd_pr__nfet_01v8 w=0.725 l=0.5 m=8 mult=8 ad=0.21025 as=0.21025 pd=2.03 ps=2.03
 * pfet assist, as at outp
 xmassistnf firstp vss topnf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmassistn1 firstp codeb0 topn1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmassistn2 firstp codeb1 topn2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmassistn4 firstp codeb2 topn4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmassistn8 firstp codeb3 topn8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* cunit square, as at outp
-xcmillnf_0 topnf outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillnf_1 topnf outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillnf_2 topnf outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillnf_3 topnf outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillnf_4 topnf outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillnf_5 topnf outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillnf_6 topnf outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillnf_7 topnf outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillnf_8 topnf outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillnf_9 topnf outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillnf_10 topnf outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillnf_11 topnf outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillnf_12 topnf outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillnf_13 topnf outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillnf_14 topnf outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmillnf_15 topnf outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmilln1_0 topn1 outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmilln2_0 topn2 outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmilln2_1 topn2 outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmilln4_0 topn4 outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmilln4_1 topn4 outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmilln4_2 topn4 outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmilln4_3 topn4 outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmilln8_0 topn8 outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmilln8_1 topn8 outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmilln8_2 topn8 outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmilln8_3 topn8 outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmilln8_4 topn8 outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmilln8_5 topn8 outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmilln8_6 topn8 outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xcmilln8_7 topn8 outn sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
+* 7.7 um square, as at outp
+xcmillnf_0 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_1 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_2 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_3 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_4 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_5 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_6 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_7 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_8 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_9 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_10 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_11 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_12 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_13 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_14 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmillnf_15 topnf outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln1_0 topn1 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln2_0 topn2 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln2_1 topn2 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln4_0 topn4 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln4_1 topn4 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln4_2 topn4 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln4_3 topn4 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln8_0 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln8_1 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln8_2 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln8_3 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln8_4 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln8_5 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln8_6 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcmilln8_7 topn8 outn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 
 * off miller group holds
 * weak pull-downs give an off group a defined level without loading the output

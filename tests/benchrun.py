@@ -1,3 +1,4 @@
+import math
 import re
 import subprocess
 
@@ -20,3 +21,17 @@ def run_deck(work, deck, timeout):
             except ValueError:
                 pass
     return done.returncode, figures, done.stdout + done.stderr
+
+
+def two_pole_margin(gain, pole1, pole2):
+    """Phase margin of gain/((1+s/p1)(1+s/p2)), by bisection on the unity crossing."""
+    def magnitude(f):
+        return gain / math.hypot(1, f / pole1) / math.hypot(1, f / pole2)
+    low, high = pole1, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if magnitude(middle) > 1:
+            low = middle
+        else:
+            high = middle
+    return 180 - math.degrees(math.atan(low / pole1) + math.atan(low / pole2))

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 import pytest
-from benchrun import run_deck
+from benchrun import run_deck, two_pole_margin
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
@@ -54,20 +54,6 @@ iloopp 0 loopp dc 0 ac 0
 iloopn 0 loopn dc 0 ac 0
 .ends
 """
-
-
-def two_pole_margin(gain, pole1, pole2):
-    """Phase margin of gain/((1+s/p1)(1+s/p2)), by bisection on the unity crossing."""
-    def magnitude(f):
-        return gain / math.hypot(1, f / pole1) / math.hypot(1, f / pole2)
-    low, high = pole1, 1e12
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if magnitude(middle) > 1:
-            low = middle
-        else:
-            high = middle
-    return 180 - math.degrees(math.atan(low / pole1) + math.atan(low / pole2))
 
 
 def integrator_margin(gain, pole1, pole2, capacitance, g_own, g_total):
@@ -209,31 +195,48 @@ def test_generator_probes_every_amplifier():
     core = (ROOT / "spice/ossiq_core.spice").read_text()
     amp = (ROOT / "spice/ossiq_amp.spice").read_text()
     text = loops_core.loops_core(core, amp, "../spice")
-    probed = re.findall(r"^(xa\d) .* ossiq_amp_loops(.*)$", text, flags=re.M)
-    assert len(probed) == 6
+    probed = re.findall(r"^(xa\d) .* (\S+)_loops$", text, flags=re.M)
     # every amplifier keeps its own compensation
-    assert probed == re.findall(r"^(xa\d) .* ossiq_amp(.*)$", core, flags=re.M)
-    assert [bool(tail) for _, tail in probed] == [False, False, True, True, True, True]
-    assert not re.search(r"^x.* ossiq_amp( |$)", text, flags=re.M)
-    assert re.search(r"^xopamp inp inn loopp loopn ", text, flags=re.M)
-    assert "vloopp loopp outp dc 0 ac 0" in text
-    assert "iloopn 0 loopn dc 0 ac 0" in text
+    assert probed == re.findall(r"^(xa\d) .* (ossiq_amp\S*)$", core, flags=re.M)
+    assert [cell for _, cell in probed] == ["ossiq_amp"] * 2 + ["ossiq_amp_bq"] * 4
+    assert not re.search(r"^x.* ossiq_amp(_bq)?( |$)", text, flags=re.M)
+    assert re.search(r"^\.subckt ossiq_amp_loops ", text, flags=re.M)
+    assert re.search(r"^\.subckt ossiq_amp_bq_loops ", text, flags=re.M)
+    assert re.search(r"^xopamp inp inn loopp loopn .* ossiq_opamp$", text, flags=re.M)
+    assert re.search(r"^xopamp inp inn loopp loopn .* ossiq_opamp_bq$", text, flags=re.M)
+    assert text.count("vloopp loopp outp dc 0 ac 0") == 2
+    assert text.count("iloopn 0 loopn dc 0 ac 0") == 2
     assert ".include ../spice/ossiq_capbank.spice" in text
     # the product netlist is left as it was
     assert "loopp" not in amp and "loopp" not in core
 
 
+def without_subckt(text, name):
+    text, count = re.subn(rf"^\.subckt {name} .*?^\.ends.*?$", "", text, flags=re.M | re.S)
+    assert count == 1
+    return text
+
+
 def test_generator_rejects_wrong_inputs():
     core = (ROOT / "spice/ossiq_core.spice").read_text()
     amp = (ROOT / "spice/ossiq_amp.spice").read_text()
-    with pytest.raises(loops_core.LoopsError):
-        loops_core.loops_core(core, amp.replace("ossiq_opamp", "other_opamp"), "../spice")
+    wrong_amps = [
+        amp.replace("ossiq_opamp", "other_opamp"),
+        amp.replace(" ossiq_opamp_bq\n", " ossiq_opamp\n"),
+        amp.replace(" ossiq_opamp\n", " ossiq_opamp_bq\n"),
+        without_subckt(amp, "ossiq_amp"),
+        without_subckt(amp, "ossiq_amp_bq"),
+        amp.replace("ossiq_amp inp inn outp outn", "ossiq_amp inp inn outn outp", 1),
+        amp.replace("ossiq_amp_bq inp inn outp outn", "ossiq_amp_bq inp inn outn outp", 1),
+    ]
+    for wrong in wrong_amps:
+        assert wrong != amp
+        with pytest.raises(loops_core.LoopsError):
+            loops_core.loops_core(core, wrong, "../spice")
     with pytest.raises(loops_core.LoopsError):
         loops_core.loops_core(core.replace(".include ossiq_amp.spice", ""), amp, "../spice")
     with pytest.raises(loops_core.LoopsError):
         loops_core.loops_core(re.sub(r"^xa6 .*$", "", core, flags=re.M), amp, "../spice")
-    with pytest.raises(loops_core.LoopsError):
-        loops_core.loops_core(core, amp.replace("outp outn vcm", "outn outp vcm", 1), "../spice")
 
 
 def test_generator_command(tmp_path):

@@ -11,9 +11,9 @@ import re
 import sys
 from pathlib import Path
 
-AMP = "ossiq_amp"
-PROBED = "ossiq_amp_loops"
-OPAMP = "ossiq_opamp"
+AMP_FILE = "ossiq_amp.spice"
+# wrapper and the opamp inside it
+WRAPPERS = {"ossiq_amp": "ossiq_opamp", "ossiq_amp_bq": "ossiq_opamp_bq"}
 AMPLIFIERS = 6
 
 PROBES = """* loop break probes, idle until the bench sets an ac magnitude
@@ -45,30 +45,36 @@ def cell_of(tokens):
     return names[-1] if names else None
 
 
-def probed_amp(amp_text):
-    """Return the ossiq_amp subcircuit renamed, with its opamp outputs behind probes."""
+def probed_name(amp):
+    return f"{amp}_loops"
+
+
+def probed_amp(amp_text, amp, opamp):
+    """Return one amplifier subcircuit renamed, with its opamp outputs behind probes."""
     lines = logical_lines(amp_text)
-    start = [i for i, line in enumerate(lines) if re.match(rf"\.subckt\s+{AMP}\s", line, re.I)]
+    start = [i for i, line in enumerate(lines) if re.match(rf"\.subckt\s+{amp}\s", line, re.I)]
     if len(start) != 1:
-        raise LoopsError(f"expected one .subckt {AMP}, found {len(start)}")
+        raise LoopsError(f"expected one .subckt {amp}, found {len(start)}")
     end = next((i for i in range(start[0], len(lines))
                 if re.match(r"\.ends\b", lines[i], re.I)), None)
     if end is None:
-        raise LoopsError(f"{AMP} has no .ends")
+        raise LoopsError(f"{amp} has no .ends")
     body = lines[start[0]:end + 1]
 
     header = body[0].split()
     if header[4:6] != ["outp", "outn"]:
-        raise LoopsError(f"{AMP} ports 3 and 4 are {header[4:6]}, not outp outn")
-    body[0] = body[0].replace(AMP, PROBED, 1)
+        raise LoopsError(f"{amp} ports 3 and 4 are {header[4:6]}, not outp outn")
+    header[1] = probed_name(amp)
+    body[0] = " ".join(header)
+    body[-1] = f".ends {probed_name(amp)}"
 
     opamps = [i for i, line in enumerate(body)
-              if line.lower().startswith("x") and cell_of(line.split()) == OPAMP]
+              if line.lower().startswith("x") and cell_of(line.split()) == opamp]
     if len(opamps) != 1:
-        raise LoopsError(f"expected one {OPAMP} in {AMP}, found {len(opamps)}")
+        raise LoopsError(f"expected one {opamp} in {amp}, found {len(opamps)}")
     tokens = body[opamps[0]].split()
     if tokens[3:5] != ["outp", "outn"]:
-        raise LoopsError(f"{OPAMP} outputs are {tokens[3:5]}, not outp outn")
+        raise LoopsError(f"{opamp} outputs are {tokens[3:5]}, not outp outn")
     tokens[3:5] = ["loopp", "loopn"]
     body[opamps[0]] = " ".join(tokens)
 
@@ -78,7 +84,7 @@ def probed_amp(amp_text):
 
 def loops_core(core_text, amp_text, spice_dir):
     """Return the core text with probed amplifiers and includes pointing at spice_dir."""
-    amp = probed_amp(amp_text)
+    amp = "\n".join(probed_amp(amp_text, name, opamp) for name, opamp in WRAPPERS.items())
     out = []
     included = False
     instances = 0
@@ -86,22 +92,23 @@ def loops_core(core_text, amp_text, spice_dir):
         match = re.match(r"\.include\s+(\S+)", line, re.I)
         if match:
             name = match.group(1).strip("\"'")
-            if Path(name).name == f"{AMP}.spice":
+            if Path(name).name == AMP_FILE:
                 out.append(amp.rstrip("\n"))
                 included = True
             else:
                 out.append(f".include {spice_dir}/{Path(name).name}")
             continue
         tokens = line.split()
-        if line.lower().startswith("x") and cell_of(tokens) == AMP:
-            tokens[tokens.index(AMP, 1)] = PROBED
+        cell = cell_of(tokens)
+        if line.lower().startswith("x") and cell in WRAPPERS:
+            tokens[tokens.index(cell, 1)] = probed_name(cell)
             line = " ".join(tokens)
             instances += 1
         out.append(line)
     if not included:
-        raise LoopsError(f"the core does not include {AMP}.spice")
+        raise LoopsError(f"the core does not include {AMP_FILE}")
     if instances != AMPLIFIERS:
-        raise LoopsError(f"expected {AMPLIFIERS} {AMP} instances in the core, found {instances}")
+        raise LoopsError(f"expected {AMPLIFIERS} amplifier instances in the core, found {instances}")
     return "\n".join(out) + "\n"
 
 
