@@ -4,7 +4,7 @@ MAGIC ?= magic
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: ctrl loops layout
+all: ctrl loops layout pex
 
 ctrl: build/ossiq_ctrl.spice
 
@@ -30,7 +30,9 @@ build/ossiq_core_loops.spice: tools/loops_core.py spice/ossiq_core.spice spice/o
 	mkdir -p build
 	$(PYTHON) tools/loops_core.py --core spice/ossiq_core.spice --amp spice/ossiq_amp.spice --out $@
 
-layout: build/gds/ossiq_caparray.gds
+OPAMPS = ossiq_opamp ossiq_opamp_bq
+
+layout: build/gds/ossiq_caparray.gds $(OPAMPS:%=build/gds/%.gds)
 
 build/layout/ossiq_caparray.sites: tools/caparray_gen.py
 	mkdir -p build/layout
@@ -44,10 +46,35 @@ build/gds/ossiq_caparray.gds: layout/ossiq_caparray.tcl build/layout/ossiq_capar
 		< /dev/null > build/layout/ossiq_caparray.log 2>&1
 	test -s $@
 
-plots: doc/ossiq_caparray.png
+# one script draws both compensations
+build/gds/ossiq_opamp.gds build/gds/ossiq_opamp_bq.gds &: layout/ossiq_opamp.tcl
+	mkdir -p build/gds build/layout
+	rm -f $(OPAMPS:%=build/gds/%.gds)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ossiq_opamp.tcl \
+		< /dev/null > build/layout/ossiq_opamp.log 2>&1
+	for cell in $(OPAMPS); do test -s build/gds/$$cell.gds || exit 1; done
+
+# the opamps are simulated from Magic's extraction with their fingers merged (tools/merge_fingers.py)
+pex: $(OPAMPS:%=build/pex/%.spice)
+
+# signoff extract refuses a configuration whose extracted netlist is missing, so Magic's own
+# extraction runs on a copy without those keys
+build/opamp_extract.toml: signoff/ossiq_opamp.toml
+	mkdir -p build
+	grep -v '^extracted = ' signoff/ossiq_opamp.toml > $@
+	signoff validate $@
+
+build/pex/%.spice: build/gds/%.gds spice/%.spice tools/merge_fingers.py build/opamp_extract.toml
+	signoff extract build/opamp_extract.toml $*
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
+
+plots: doc/ossiq_caparray.png doc/ossiq_opamp.png
 
 doc/ossiq_caparray.png: build/gds/ossiq_caparray.gds tools/gds_png.py
 	$(KLAYOUT_PYTHON) tools/gds_png.py build/gds/ossiq_caparray.gds $@
+
+doc/ossiq_opamp.png: build/gds/ossiq_opamp.gds tools/gds_png.py
+	$(KLAYOUT_PYTHON) tools/gds_png.py --layers all build/gds/ossiq_opamp.gds $@
 
 CROSSINGS = ss_cold_nominal_rc ss_cold_low_rc ff_hot_low_vdd ff_hot_high_rc
 BLOCK_BENCHES = bias_ref atest_inshort atest_select amp_open amp_start
@@ -116,4 +143,4 @@ ctrl-reset: ctrl
 flow:
 	bash flow/run.sh
 
-.PHONY: all ctrl loops layout plots datasheet-plots test unit crossings model-params model-sweep model-search ctrl-bench ctrl-reset flow clean
+.PHONY: all ctrl loops layout pex plots datasheet-plots test unit crossings model-params model-sweep model-search ctrl-bench ctrl-reset flow clean

@@ -1,5 +1,10 @@
 amp_pm: loop margins of the I path stage 1 amplifier in its network, codes 0 and 15
+* the amplifier's surroundings are the bench's fixture and stay schematics
 .include ../spice/ossiq_capbank.spice
+.include ../spice/ossiq_capswitch.spice
+.include ../spice/ossiq_stage1.spice
+.include ../spice/ossiq_cmfb.spice
+.include ../spice/ossiq_zbias.spice
 .param code=0
 
 * supplies, bias currents and code

@@ -57,35 +57,38 @@ xmux atest s1ip s1in s1qp s1qn b1ip b1in b1qp b1qn outip outin outqp outqn vcm v
 
 * estimated wire loads
 * routes between blocks are taken as 0.1 fF/um of metal 2 to 4 over field; lengths follow the floorplan
-* of the plan: amplifiers in a row beside the capacitor array, bias and mux at one end
+* of the plan: amplifiers in a row beside the capacitor array, bias and mux at one end.
+* The drawn amplifiers carry the part of each route to their pins that lies inside them, their pin
+* trunks of 99 um (inputs), 224 um (outputs), 137 um (ibg), 161 um (ibc) and 204 um (codeb, six
+* amplifiers), so that part is taken off these estimates
 cwin1 inip vss 60f
 cwin2 inin vss 60f
 cwin3 inqp vss 60f
 cwin4 inqn vss 60f
-cwvg1 s1vgip vss 30f
-cwvg2 s1vgin vss 30f
-cwvg3 s1vgqp vss 30f
-cwvg4 s1vgqn vss 30f
-cwvg5 b1vgip vss 30f
-cwvg6 b1vgin vss 30f
-cwvg7 b1vgqp vss 30f
-cwvg8 b1vgqn vss 30f
-cwvg9 b2vgip vss 30f
-cwvg10 b2vgin vss 30f
-cwvg11 b2vgqp vss 30f
-cwvg12 b2vgqn vss 30f
-cwo1 s1ip vss 50f
-cwo2 s1in vss 50f
-cwo3 s1qp vss 50f
-cwo4 s1qn vss 50f
-cwo5 b1ip vss 50f
-cwo6 b1in vss 50f
-cwo7 b1qp vss 50f
-cwo8 b1qn vss 50f
-cwo9 outip vss 80f
-cwo10 outin vss 80f
-cwo11 outqp vss 80f
-cwo12 outqn vss 80f
+cwvg1 s1vgip vss 20f
+cwvg2 s1vgin vss 20f
+cwvg3 s1vgqp vss 20f
+cwvg4 s1vgqn vss 20f
+cwvg5 b1vgip vss 20f
+cwvg6 b1vgin vss 20f
+cwvg7 b1vgqp vss 20f
+cwvg8 b1vgqn vss 20f
+cwvg9 b2vgip vss 20f
+cwvg10 b2vgin vss 20f
+cwvg11 b2vgqp vss 20f
+cwvg12 b2vgqn vss 20f
+cwo1 s1ip vss 28f
+cwo2 s1in vss 28f
+cwo3 s1qp vss 28f
+cwo4 s1qn vss 28f
+cwo5 b1ip vss 28f
+cwo6 b1in vss 28f
+cwo7 b1qp vss 28f
+cwo8 b1qn vss 28f
+cwo9 outip vss 58f
+cwo10 outin vss 58f
+cwo11 outqp vss 58f
+cwo12 outqn vss 58f
 cwvcm vcm vss 100f
 cwtap vtap vss 20f
 cwat atest vss 40f
@@ -93,37 +96,37 @@ cwc0 code0 vss 150f
 cwc1 code1 vss 150f
 cwc2 code2 vss 150f
 cwc3 code3 vss 150f
-cwcb0 codeb0 vss 150f
-cwcb1 codeb1 vss 150f
-cwcb2 codeb2 vss 150f
-cwcb3 codeb3 vss 150f
+cwcb0 codeb0 vss 28f
+cwcb1 codeb1 vss 28f
+cwcb2 codeb2 vss 28f
+cwcb3 codeb3 vss 28f
 cwsh short vss 20f
 cws0 sel0 vss 20f
 cws1 sel1 vss 20f
 cws2 sel2 vss 20f
 cws3 sel3 vss 20f
-cwb1 ig1a vss 20f
+cwb1 ig1a vss 6f
 cwb2 ig1b vss 20f
-cwb3 ic1a vss 20f
+cwb3 ic1a vss 4f
 cwb4 ic1b vss 20f
-cwb5 ig2a vss 20f
+cwb5 ig2a vss 6f
 cwb6 ig2b vss 20f
-cwb7 ic2a vss 20f
+cwb7 ic2a vss 4f
 cwb8 ic2b vss 20f
-cwb9 ig3a vss 30f
+cwb9 ig3a vss 16f
 cwb10 ig3b vss 30f
-cwb11 ic3a vss 30f
+cwb11 ic3a vss 14f
 cwb12 ic3b vss 30f
-cwb13 ig4a vss 30f
+cwb13 ig4a vss 16f
 cwb14 ig4b vss 30f
-cwb15 ic4a vss 30f
+cwb15 ic4a vss 14f
 cwb16 ic4b vss 30f
-cwb17 ig5a vss 40f
+cwb17 ig5a vss 26f
 cwb18 ig5b vss 40f
-cwb19 ic5a vss 40f
+cwb19 ic5a vss 24f
 cwb20 ic5b vss 40f
-cwb21 ig6a vss 40f
+cwb21 ig6a vss 26f
 cwb22 ig6b vss 40f
-cwb23 ic6a vss 40f
+cwb23 ic6a vss 24f
 cwb24 ic6b vss 40f
 .ends
