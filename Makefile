@@ -19,6 +19,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/ossiq.toml
 	signoff run signoff/ossiq_caparray.toml
+	signoff run signoff/ossiq_opamp.toml
 	signoff run signoff/ossiq_crossings.toml
 
 unit: all

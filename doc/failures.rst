@@ -661,3 +661,13 @@ The rows that the phase lead and the strings set, before and after, without mism
      -
 
 The widest edge error fell from 4.76% to 3.72%. The image rejection without mismatch fell by 0.6 to 0.7 dB at every corner, with the ratio of bandwidth to centre at 1.20 to 1.23 against 1.19 to 1.21 before. That ratio accounts for about 0.3 dB in the third-order prototype, and the rest was not traced to a cause.
+
+Every run slowed by the extracted opamps
+----------------------------------------
+
+Magic writes each finger of a drawn transistor as its own instance, so the first extraction of the two opamp cells held 476 kit MOS instances each against 51 in the schematic, about 2,900 over the six amplifiers. A response run at tt took 4 min 10 s of wall time against 49 s with the same cells merged, with the same figures to five digits (``signoff sim signoff/ossiq.toml response --corner tt --samples 0``), because ngspice's load time grows faster than the number of kit instances (tool notes). The whole sign-off would have gone far beyond 150 CPU minutes. ``make pex`` now merges the parallel fingers of Magic's extraction into one instance with m=N mult=N, keeping every capacitance, and the configurations simulate that netlist (Opamp layout, Extraction and merged fingers).
+
+Full-width tracks on the drawn opamp
+------------------------------------
+
+The first cut of the opamp ran every metal 2 track over the whole width of its column, whichever side the net's devices lay on. The extraction gave 122 and 134 fF on the inputs and 231 and 268 fF on the first-stage nodes, and the amplifier's margin at ff_cold, -40 C, 1.62 V fell to 45.3° against 47.8° on the schematic (``signoff sim signoff/ossiq_opamp.toml amp --corner ff_cold``). On the macro the loops bench gave 48.9° on xa1 at code 0 there, below the 50° stretch aim. Each track now runs from its net's trunk over its own stubs only, which gave 109.5 and 117.7 fF on the inputs, 169.9 and 194.6 fF on the first-stage nodes, 46.6° on the amplifier and 50.1° on the macro at the same point.

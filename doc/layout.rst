@@ -348,3 +348,147 @@ Neighbouring tracks
 -------------------
 
 At a 1 um pitch the extraction gave 670 fF between ``a_i1n`` and ``a_i1p`` and 440 fF between ``f_i1n`` and ``f_i1p``, which cost the biquad amplifiers 8° of differential margin at ff_cold and added about 3 µV of noise at ss_hot. The 2 um pitch brought these to 386 fF and 277 fF, and a vss shield between every two tracks, also tried, moved the coupling onto the outputs as capacitance to vss and cost more common-mode margin than it saved (Design failures, Margins and noise lost on the extracted array).
+
+Opamp layout
+============
+
+The six amplifiers are two drawn cells, ``ossiq_opamp`` for stage 1 (1.45 um zero-resistor units, 7.7 um Miller units) and ``ossiq_opamp_bq`` for the four biquad amplifiers (1.2 um and 9.5 um). ``layout/ossiq_opamp.tcl`` draws both in one Magic run (``make layout``) from the kit's transistor and MIM generators, and flattens each before it writes ``build/gds/CELL.gds``. The CMFB and the zero-resistor bias stay schematics.
+
+.. image:: ossiq_opamp.png
+   :width: 320
+
+Floorplan
+---------
+
+The stage 1 cell is 98.5 by 227.7 um (22,429 um²) and the biquad cell 105.7 by 227.3 um (24,028 um²). A column of transistors 46 um wide runs up the middle, and the two Miller banks stand at its sides, the outp bank on the left and the outn bank on the right. From the foot of the column upwards:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rows
+     - Devices
+     - Well
+   * - 2
+     - zero-resistor assist pfets, one per Miller unit
+     - own n well with its tap ring
+   * - 4
+     - off-group holds, fixed zero-resistor units, switched zero-resistor units
+     - substrate
+   * - 3
+     - output sinks with ibc's diode in the middle row
+     - substrate
+   * - 3
+     - tail with ibg's diode in the middle row
+     - substrate
+   * - 4
+     - input pair
+     - substrate
+   * - 1
+     - start-up clamps, detector and the zero-resistor gate pull-downs
+     - substrate
+   * - 2
+     - first-stage loads, then the output drivers with the gate pull-ups and the detector load between them
+     - n well with its tap ring
+
+Every row is one or more generated devices on a common diffusion edge. Each row has a tap strip under it, tracks on metal 2 for its source and drain nets below the devices, and tracks for its gate nets above. Metal 1 stubs join each strip and gate contact to its own track, and vertical trunks on metal 3 join the tracks of one net from row to row. A track runs only from its net's trunk over its own stubs, except the supplies, which run the whole width. The p-side nets (firstn, outp and the outp bank's groups) have their trunks left of the axis and the n-side nets the same slots on the right. The pins are labelled on metal 3 at the top edge, and the code lines, which the amplifier does not use, are bare pins there.
+
+Each bank is two columns of 16 MIM units with 1.4 um between rows, which keeps every MIM 1.34 um from the metal 3 of its neighbour (capm.11). The inner column holds the 16 fixed units, and the outer column g8, g4, g2, g1 and one dummy from the foot up. The left bank is the mirror image of the right, with every strap facing outwards. Each group's top plates are joined by a metal 4 bar over their centres. The lines of g4, g2 and g1 run down the gap on the plate side of the outer column, and the straps of every column, the bottom plates on the output, are joined by a bar along them. Every bar drops to a channel of metal 2 tracks under the cell, one per group and one for the output on each side, and from there the trunks rise to the zero resistors, which lie at the foot of the column beside the banks. The dummy unit has both plates on the output.
+
+Matching
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Arrangement
+     - Reason
+   * - input pair
+     - four rows of twelve two-finger units, ABBA in the outer rows and BAAB in the inner ones, every unit sharing its drain strip, a dummy at each end of every row
+     - the pair's offset and its noise dominate the macro's offset and noise; the common centroid cancels linear gradients in both directions and the dummies give the end units the same neighbours as the rest
+   * - first-stage loads
+     - one row of 18 units alternating between firstn and firstp, with dummies
+     - a gradient along the row reaches both loads alike, and the mirror image of each unit about the axis is a unit of the other side
+   * - output sinks
+     - three rows of 14 units alternating between outp and outn, ibc's diode in the middle of the middle row
+     - the sink ratio sets the second stage's current; the diode lies at the centroid of both sinks
+   * - tail
+     - three rows of 12 units, ibg's diode in the middle of the middle row
+     - the tail is a 72 to 1 copy of ibg's diode, which lies at the centroid of the array
+   * - output drivers
+     - ten single-finger devices each, mirrored about the axis
+     - their gates are the first-stage outputs, so the halves see the same wiring
+   * - zero resistors and assists
+     - one row of fixed units and one of switched units per side, mirrored about the axis, at the foot of the column beside the banks
+     - the top-plate nets stay short, and each group's units see the same neighbours on both sides
+   * - Miller banks
+     - two columns each, mirror images about the axis
+     - the outputs and the top-plate groups of both sides are drawn as mirror images, so their loads match
+
+The pair's rows and the nfet rows share a substrate tap ring of strips under every row and down both sides of the column, and each n well has its own tap ring. The pfet rows of the loads and drivers therefore sit in a ring of their own.
+
+Extraction and merged fingers
+-----------------------------
+
+Parasitics are extracted as capacitance only. Magic writes every finger of a drawn transistor as its own instance, 476 kit MOS instances a cell against 51 in the schematic. With the six amplifiers extracted that way a response run at tt took 4 min 10 s of wall time against 49 s (``signoff sim signoff/ossiq.toml response --corner tt --samples 0``, the same figures to five digits), because ngspice's load time grows faster than the number of kit instances. ``make pex`` therefore runs ``signoff extract`` on a copy of ``signoff/ossiq_opamp.toml`` without its ``extracted`` keys and merges the fingers that share model, terminals, width and length into one instance with m=N mult=N (``tools/merge_fingers.py``). Junction areas are averaged, and dummies with every terminal on one net are dropped, as LVS drops them. Every configuration simulates these netlists (``extracted`` in the cell entries). The kit scales each instance's mismatch by its total area, as in the schematic. The capacitances are kept as extracted.
+
+The switched zero-resistor units of stage 1 are 0.725 um in the schematic, and the generator draws them 0.73 um, within LVS's 1%. The extracted netlist carries the drawn width.
+
+The cells' own wiring, summed over every extracted capacitance that touches a pin or node (``build/extracted/CELL.spice``, from ``make pex`` on commit 6020037):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - stage 1 (fF)
+     - biquad (fF)
+   * - inp, inn
+     - 109.5, 117.7
+     - 109.5, 117.7
+   * - outp, outn
+     - 351.3, 352.7
+     - 460.9, 462.4
+   * - firstn, firstp
+     - 169.9, 194.6
+     - 169.0, 193.7
+   * - toppf, topnf
+     - 134.1, 141.9
+     - 180.2, 188.0
+   * - tail
+     - 188.4
+     - 188.4
+
+Most of the output's load is the substrate capacitance of the 32 bottom plates. The n side carries 8 to 25 fF more on its first-stage and top-plate nodes, because the source and drain tracks of the pair and the zero resistors lie in the order firstn, firstp, so firstp's track runs beside the full-width vss track. Magic counts the metal 4 over metal 3 overlap inside each Miller unit as it does in the array (Extraction above), 101.7 fF between toppf and outp for the 16 fixed units of stage 1 (146.7 fF in the biquad cell), about 5% of the Miller capacitance that silicon will not have.
+
+The core's estimated wire loads on the amplifier pins are reduced by the part of each route that now lies inside the drawn cells, 0.1 fF/um over the pin trunks (99 um for the inputs, 224 um for the outputs, 137 um for ibg, 161 um for ibc and 204 um for each codeb line in six amplifiers). The virtual grounds go from 30 to 20 fF, the stage 1 and first-integrator outputs from 50 to 28 fF, the filter outputs from 80 to 58 fF, the codeb lines from 150 to 28 fF, and the bias lines to the opamps by 14 fF (ibg) and 16 fF (ibc).
+
+Results
+-------
+
+``signoff run signoff/ossiq_opamp.toml`` on the tree of commit 6020037: DRC clean in Magic and KLayout, LVS match for both cells, and the planted fault caught. The amp bench (``benches/amp_pm.sp``) holds the stage 1 amplifier with its own CMFB and zero bias in the stage 1 network and its banks, which the deck includes as schematics, and prints the worse of the differential and common-mode margins at codes 0 and 15. The schematic column is ``signoff sim signoff/ossiq_opamp.toml amp --corner CORNER --schematic`` with the same sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - amp_pm, extracted (deg)
+     - where
+     - schematic (deg)
+   * - tt
+     - 49.2
+     - -40 C, 1.62 V
+     - 50.7
+   * - ss_hot
+     - 52.5
+     - -40 C, 1.62 V
+     - 54.1
+   * - ff_cold
+     - 46.6
+     - -40 C, 1.62 V
+     - 47.8
+
+The worst point is the differential margin at code 0 in every case. The bench's Q path is held at the common mode and the biquad's input resistors are left off, so it reads 3 to 6° below the loops bench's xa1 in the cold. No bench of this configuration runs the biquad cell, whose margins are the loops bench's (README, Results).
+
+A first cut ran every track over the whole width of the column. Its extraction gave 122 to 134 fF on the inputs and 231 to 268 fF on the first-stage nodes, and amp_pm at ff_cold, -40 C, 1.62 V was 45.3°. Tracks cut back to their own stubs gave 46.6°, and the loops bench's worst differential margin on the macro rose from 48.9° to 50.1° (``signoff sim signoff/ossiq.toml loops --corner ff_cold --samples 0``, -40 C, 1.62 V, before the wire estimates were reduced).
+
+``tests/faults/opamp_pair_cross.patch`` puts the gates of the first unit of the pair's bottom row on inn while its drain strip stays on firstn. LVS reports it, and its entry in ``signoff/ossiq_opamp.toml`` names ``lvs``.

@@ -49,6 +49,18 @@ The stretch aim of 30 dB image rejection is missed in 31 of the 40 samples, by 0
 
 At the crossings of the specification's ranges (`doc/crossings.rst`) every case tunes inside the code range and meets gain, edges and image rejection, and both margins and the bias reference's margin hold over the same supply and temperature sweep as the locked rows (`signoff/ossiq_crossings.toml`, `SIGNOFF PASS`, worst differential margin 51.8° at ss, low RC, 85 C, 1.98 V). The drawn array (`doc/layout.rst`) has its own configuration, `signoff/ossiq_caparray.toml`, which passes DRC, LVS, the I/Q capacitance match (array_iq, at most 0.5%) and its own rows on the wiring loads (every bank's bottom plate and fixed group within 20% of the others in capacitance to vss, and the coupling from one integrator into another's summing nodes), and catches both planted layout faults. Every locked row was also run once on the schematic array (`doc/schematic_array.rst`). `signoff/pending` lists what stays open beyond the locked rows: the bank switches' resistance in the cold, the noise aim of 105 µV, the plan's opamp DC gain, the MIM overlap that Magic's extraction counts, and the opamp, which is not drawn yet. The model's code search (`make model-search`) now picks the transistors' code at every corner. The datasheet is `doc/datasheet.rst`.
 
+## Views
+
+Every row is judged on the views below. A drawn block is extracted as capacitance only, and the others are simulated from their hand-written schematics with junction areas and the estimated wire loads of `spice/ossiq_core.spice` and `spice/ossiq_top.spice`.
+
+| Block | View in sign-off | Own configuration |
+|---|---|---|
+| ossiq_opamp (stage 1), ossiq_opamp_bq (biquad) | drawn (`layout/ossiq_opamp.tcl`), extracted, fingers merged (`make pex`) | `signoff/ossiq_opamp.toml` |
+| ossiq_caparray | drawn (`layout/ossiq_caparray.tcl`), extracted | `signoff/ossiq_caparray.toml` |
+| ossiq_cmfb, ossiq_zbias | schematic | |
+| ossiq_bias, ossiq_capswitch, ossiq_capbank, ossiq_stage1, ossiq_biquad, ossiq_inshort, ossiq_atest | schematic | |
+| ossiq_ctrl | synthesised cell netlist (`build/ossiq_ctrl.spice`) | |
+
 ## Ports of ossiq_top
 
 | Port | Direction | Description |
@@ -75,12 +87,13 @@ Run the tests and the whole sign-off:
 
     make test
 
-`make test` runs three configurations: `signoff/ossiq.toml` (the locked rows, among them the model's agreement and the controller's bench, reset test and flow), `signoff/ossiq_caparray.toml` (the drawn array alone) and `signoff/ossiq_crossings.toml` (the whole filter at four crossings of the specification's ranges). `make unit` runs the measurement tests alone.
+`make test` runs four configurations: `signoff/ossiq.toml` (the locked rows, among them the model's agreement and the controller's bench, reset test and flow), `signoff/ossiq_caparray.toml` (the drawn array alone), `signoff/ossiq_opamp.toml` (the drawn opamps, with the stage 1 amplifier's margins in its network) and `signoff/ossiq_crossings.toml` (the whole filter at four crossings of the specification's ranges). `make unit` runs the measurement tests alone.
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the biquad's capacitor array in Magic |
-| `make plots` | writes the picture of the drawn array |
+| `make layout` | draws the biquad's capacitor array and the two opamp cells in Magic |
+| `make pex` | extracts the opamp cells and merges their parallel fingers for simulation |
+| `make plots` | writes the pictures of the drawn array and the stage 1 opamp |
 | `make datasheet-plots` | simulates and draws the datasheet's curves (needs matplotlib, which it installs in a venv under build/) |
 | `make crossings` | adds the block decks at the crossings |
 | `make model-params`, `make model-sweep`, `make model-search` | the model's parameters at every corner, image rejection over all codes and 1,000 mismatch draws, and the tester's code search in the model |
@@ -93,7 +106,7 @@ The block-level decks `bias_ref`, `atest_select` and `atest_inshort` run through
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block |
-| layout/ | the Magic script that draws the biquad's capacitor array |
+| layout/ | the Magic scripts that draw the biquad's capacitor array and the opamps |
 | rtl/ | the test controller in SystemVerilog |
 | model/ | the real-number model of the filter and its testbenches |
 | tb/ | the controller's self-checking bench and reset test |
@@ -102,4 +115,4 @@ The block-level decks `bias_ref`, `atest_select` and `atest_inshort` run through
 | tools/ | the controller's synthesis and netlist conversion, the system and model benches, the parameter fit, the capacitor array generator, the operating-point log count, report readers and plots |
 | tests/ | tests of the measurements and tools, their cases and the planted faults |
 | signoff/ | the sign-off configurations, the copies of the locked limits and the pending list |
-| doc/ | datasheet, design review, design failures, run times, the model, the controller, the array layout and the crossings |
+| doc/ | datasheet, design review, design failures, run times, the model, the controller, the layouts and the crossings |
