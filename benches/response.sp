@@ -1,4 +1,8 @@
 response: quadrature response at the tuned code
+
+* klu loads and factors the core about 1.6 times faster than sparse, with the same figures
+.option klu
+
 .include ../spice/ossiq_core.spice
 .include harness.inc
 

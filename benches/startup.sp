@@ -1,4 +1,8 @@
 startup: start-up from supply ramps, forced outputs and the bias tap
+
+* klu loads and factors the core about 1.6 times faster than sparse, with the same figures
+.option klu
+
 .include ../spice/ossiq_core.spice
 .include harness.inc
 

@@ -155,49 +155,49 @@ The figures below come from the sign-off run of ``.ci/run`` on a clean clone of 
      - 
      - 5
      - 1
-     - 1
+     - 2
      - 13
    * - image rejection, worst sample
      - at least 28 dB
-     - 29.17
-     - 29.77
-     - 29.10
-     - 29.38
+     - 29.42
+     - 30.07
+     - 29.36
+     - 29.63
    * - gain at +2.5 MHz
      - 5 to 7 dB
-     - 5.87
-     - 5.99
-     - 5.92
-     - 5.83
+     - 5.95
+     - 6.08
+     - 6.10
+     - 5.90
    * - lower edge error
      - at most 5%
-     - 0.16
-     - 2.99
-     - 3.56
-     - 3.72
+     - 1.82
+     - 1.01
+     - 1.19
+     - 2.22
    * - upper edge error
      - at most 5%
-     - 1.94
-     - 2.24
-     - 3.10
-     - 0.33
+     - 1.92
+     - 2.27
+     - 3.77
+     - 0.30
    * - output offset, inputs shorted, worst sample
      - at most 20 mV
-     - 7.74
-     - 8.11
-     - 8.32
-     - 7.54
+     - 5.61
+     - 5.86
+     - 6.10
+     - 5.51
    * - noise, I input, 1 to 4 MHz
      - at most 120 µV
      -
-     - 110.3
+     - 110.1
      -
      -
    * - IM3, 700 mVpp output
      - at most -35 dBc
      -
-     - -57.9
-     - -55.0
+     - -57.4
+     - -54.1
      -
    * - supply power
      - at most 10 mW
@@ -207,16 +207,16 @@ The figures below come from the sign-off run of ``.ci/run`` on a clean clone of 
      -
    * - differential phase margin, worst opamp, codes 0, 15 and tuned, 1.62 to 1.98 V, -40 and 85 C
      - at least 45°
-     - 55.7
-     - 57.0
+     - 54.6
+     - 57.7
      - see ss_hot
-     - 50.8
+     - 50.1
    * - common-mode phase margin, same
      - at least 45°
-     - 60.0
-     - 64.9
+     - 57.2
+     - 62.7
      - see ss_hot
-     - 53.8
+     - 51.6
    * - bias reference loop margin, same sweep (own row)
      - at least 45°
      - 56.0
@@ -225,28 +225,28 @@ The figures below come from the sign-off run of ``.ci/run`` on a clean clone of 
      - 54.7
    * - start-up settling
      - at most 20 µs
-     - 0.05
-     - 0.06
-     - 0.11
-     - 0.05
+     - 0.07
+     - 0.07
+     - 0.10
+     - 0.08
    * - whole macro in transient, code loaded serially, image rejection
      - at least 28 dB
-     - 29.85
-     - 30.57
-     - 29.89
-     - 30.12
+     - 29.97
+     - 30.70
+     - 30.94
+     - 30.23
    * - model against transistors, image rejection, worst sample (model)
      - at most 2 dB
-     - 0.12
      - 0.11
-     - 0.14
-     - 0.13
+     - 0.11
+     - 0.12
+     - 0.12
    * - model's own image rejection, worst sample (model, own row)
      - at least 28 dB
-     - 29.35
-     - 30.08
-     - 29.36
-     - 29.60
+     - 29.55
+     - 30.25
+     - 29.76
+     - 29.82
    * - operating-point fallback steps, code search, worst sample
      - 0
      - 0

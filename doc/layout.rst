@@ -491,4 +491,85 @@ The worst point is the differential margin at code 0 in every case. The bench's 
 
 A first cut ran every track over the whole width of the column. Its extraction gave 122 to 134 fF on the inputs and 231 to 268 fF on the first-stage nodes, and amp_pm at ff_cold, -40 C, 1.62 V was 45.3°. Tracks cut back to their own stubs gave 46.6°, and the loops bench's worst differential margin on the macro rose from 48.9° to 50.1° (``signoff sim signoff/ossiq.toml loops --corner ff_cold --samples 0``, -40 C, 1.62 V, before the wire estimates were reduced).
 
+Rows before and after
+---------------------
+
+Before is the clean-clone sign-off of commit 52db48e (schematic opamps with the first wire estimates, biquad amplifiers at 1.1 and 1.2 um zero units), and after is ``signoff run signoff/ossiq.toml`` on commit 6020037, which draws the opamps, gives xa5 and xa6 the biquad cell's 1.2 um units and takes the drawn part off the wire estimates. Each cell gives before, then after. Margins are the worst over the supply and temperature sweep, and image rejection and offset the worst of ten samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - tuned code
+     - 5, 5
+     - 1, 1
+     - 1, 2
+     - 13, 13
+   * - image rejection (dB)
+     - 29.17, 29.42
+     - 29.77, 30.07
+     - 29.10, 29.36
+     - 29.38, 29.63
+   * - gain (dB)
+     - 5.87, 5.95
+     - 5.99, 6.08
+     - 5.92, 6.10
+     - 5.83, 5.90
+   * - lower edge error (%)
+     - 0.16, 1.82
+     - 2.99, 1.01
+     - 3.56, 1.19
+     - 3.72, 2.22
+   * - upper edge error (%)
+     - 1.94, 1.92
+     - 2.24, 2.27
+     - 3.10, 3.77
+     - 0.33, 0.30
+   * - offset (mV)
+     - 7.74, 5.61
+     - 8.11, 5.86
+     - 8.32, 6.10
+     - 7.54, 5.51
+   * - noise (µV)
+     -
+     - 110.3, 110.1
+     -
+     -
+   * - IM3 (dBc)
+     -
+     - -57.9, -57.4
+     - -55.0, -54.1
+     -
+   * - power (mW)
+     - 9.36, 9.36
+     -
+     -
+     -
+   * - differential margin (deg)
+     - 55.7, 54.6
+     - 57.0, 57.7
+     -
+     - 50.8, 50.1
+   * - common-mode margin (deg)
+     - 60.0, 57.2
+     - 64.9, 62.7
+     -
+     - 53.8, 51.6
+   * - start-up (µs)
+     - 0.05, 0.07
+     - 0.06, 0.07
+     - 0.11, 0.10
+     - 0.05, 0.08
+   * - whole macro, image rejection (dB)
+     - 29.85, 29.97
+     - 30.57, 30.70
+     - 29.89, 30.94
+     - 30.12, 30.23
+
+The 1.2 um units of xa5 and xa6 alone, on schematic opamps, gave 50.1° and 51.9° at ff_cold, -40 C, 1.62 V, both on xa5 at code 0 (``signoff sim signoff/ossiq.toml loops --corner ff_cold --samples 0`` with the sweep), and moved gain, edges and image rejection by at most 0.3% and 0.01 dB. The rest of the change comes from the drawn cells and the smaller estimates together, which were not run apart. The centre and both edges rose: the lower edge error fell at ss_hot, ss_cold and ff_cold and rose at tt, where the band was already centred, ss_cold now tunes to code 2, and gain and image rejection rose by 0.1 to 0.2 dB and 0.25 to 0.3 dB. The worst differential margin stays on the stage 1 amplifiers and xa5 at code 0 in the cold, and the common-mode margin on xa5. The offset samples cannot be compared one for one, because the extracted cells list their devices in another order than the schematic, and the cause of the lower worst case was not traced.
+
 ``tests/faults/opamp_pair_cross.patch`` puts the gates of the first unit of the pair's bottom row on inn while its drain strip stays on firstn. LVS reports it, and its entry in ``signoff/ossiq_opamp.toml`` names ``lvs``.
