@@ -1,11 +1,11 @@
 Run time
 ========
 
-Two sets of figures are kept. The clean-clone run of ``.ci/run`` on commit 52db48e (2026-12-23, an 8-core machine, every ngspice run on one thread) took 3805 s of wall time and ended with SIGNOFF PASS on all three configurations. Other simulations shared the machine during most of it (load average 7 to 11), so its times are not CPU times: the tests took 206 s, the rows of ``signoff/ossiq.toml`` 2102 s, its four faults 1126 s, ``signoff/ossiq_caparray.toml`` about 3 minutes and ``signoff/ossiq_crossings.toml`` 213 s. The run of commit 6290ae6, which changes comments, the name of the switch's leg-length parameter, the controller's entry and a helper import, had the machine to itself and took 2148 s of wall time: the tests 154 s, the rows of ``signoff/ossiq.toml`` 839 s, its faults 685 s and the rows of ``signoff/ossiq_crossings.toml`` 286 s, with the same verdicts and the same figures in every row.
+The clean-clone run of ``.ci/run`` on commit 7cf17d7 (2026-12-23, an 8-core machine with nothing else running, every ngspice run on one thread) took 1970 s of wall time and 161.3 CPU minutes, user and system time of ``.ci/run`` and every process that it waited for (``/usr/bin/time -v``), and ended with SIGNOFF PASS on all four configurations. That total includes the build, the tests and the apt and pip steps.
 
-The CPU time of one run of each bench was therefore measured again on the same commit's netlists with the machine otherwise idle, four benches at a time, each as ``signoff sim CONFIG BENCH --corner C --samples 0`` (one supply and temperature for the swept benches). A run's time is taken from its folder, from the deck's creation to its last output, which leaves out the extraction of the drawn array that each ``signoff sim`` makes first (about 11 s of CPU, ``signoff extract``) and that a sign-off run makes once. The same response deck took 25.1 s of user time under plain ngspice, and so did the deck of the design before this commit's compensation and strings, so the netlist changes did not slow it. On this machine the decks ran 1.4 to 2 times longer than the figures recorded for commit e105f28.
+The CPU time of one run of each bench was measured on the netlists of commit 7cf17d7, three or four benches at a time on the otherwise idle machine, each as ``signoff sim CONFIG BENCH --corner C --samples 0`` (one supply and temperature for the swept benches). A run's time is taken from its folder, from the deck's creation to its last output, which leaves out the extraction of the drawn array and the two opamp cells that each ``signoff sim`` makes first. That extraction takes about 26 s of CPU, and a sign-off run makes it once for each configuration and each fault that simulates. The response, offset, start-up, IM3 and power decks use KLU since commit 7cf17d7. On the same netlists and under the same load, KLU took the response deck from 34.9 to 21.1 s, the offset deck from 38.4 to 24.5 s, the start-up deck from 74.7 to 53.1 s, the IM3 deck from 155.9 to 124.9 s and the power deck from 37.0 to 22.1 s, with the same figures to the printed digits (the start-up time moved from 0.071253 to 0.071291 µs).
 
-.. list-table:: one run of each bench, commit 52db48e
+.. list-table:: one run of each bench, commit 7cf17d7
    :header-rows: 1
 
    * - Bench
@@ -14,54 +14,60 @@ The CPU time of one run of each bench was therefore measured again on the same c
      - Runs in a whole sign-off
    * - response
      - tt
-     - 24.6
+     - 21.1
      - 44, and 40 for the stage 1 cross-coupling fault, and 4 at the crossings
    * - offset
      - tt
-     - 23.8
+     - 24.5
      - 40
    * - noise
      - ss_hot
-     - 16.6
+     - 25.1
      - 1
    * - im3
      - ss_hot
-     - 128.5
+     - 124.9
      - 2
    * - power
      - tt
-     - 30.3
+     - 22.1
      - 1
    * - loops
      - tt, 85 C, 1.8 V
-     - 66.4
+     - 70.5
      - 18
    * - loops (crossings)
      - ss_cold_low_rc, 85 C, 1.98 V
-     - 58.0
+     - 78.3
      - 24
    * - startup
      - tt
-     - 74.4
+     - 53.1
      - 4, and 4 for the bias start-up fault
    * - system
      - tt
-     - 141.2
+     - 158.8
      - 4
    * - model
      - tt
-     - 21.9
+     - 18.5
      - 16, and 16 for the model's own row under the stage 1 fault
    * - bias_loop
      - tt, 85 C, 1.8 V
-     - 1.0
+     - 1.4
      - 18, and 24 at the crossings
+   * - amp (``signoff/ossiq_opamp.toml``)
+     - tt, 85 C, 1.8 V
+     - 3.5
+     - 18
    * - flow
      - no corner
-     - 65 to 186
+     - about 160
      - 1
 
-Counted as runs times these times, with the system bench taken at 175 s a run at the other corners (its runs at ss_cold and ff_cold took about twice as long as at tt in every earlier record), the rows of ``signoff/ossiq.toml`` come to about 84 CPU minutes, its faults to about 27, ``signoff/ossiq_crossings.toml`` to about 25 and ``signoff/ossiq_caparray.toml`` to about 3, DRC on one thread most of it. The whole sign-off is therefore about 140 CPU minutes, under the 150 allowed, and about 75 minutes of wall time on a 2-core machine. The largest additions of this commit are the swept margin rows, 18 loops runs at the locked corners in place of 4 and 24 at the crossings in place of 4, about 37 CPU minutes, and the model's own row under the planted circuit fault, about 6.
+Counted as runs times these times, with the system bench taken at 250 s a run at the other corners (its runs in the sign-off of 6020037, eight decks at a time, took 243 to 349 s), the rows of ``signoff/ossiq.toml`` come to about 85 CPU minutes, its faults to about 24, ``signoff/ossiq_crossings.toml`` to about 34, ``signoff/ossiq_caparray.toml`` to about 3 and ``signoff/ossiq_opamp.toml`` to about 3 (``/usr/bin/time`` of its whole run, DRC, LVS and the fault's rebuild included), about 149 CPU minutes. The clean-clone run measured 161.3 CPU minutes for the whole of ``.ci/run``, of which the build and the tests take about 5 (the tests 168 s of wall time on one process), so the sign-off itself is about 156 CPU minutes, over the 150 allowed (``signoff/pending``, cpu_budget). The model bench's deck with KLU took 33.9 s of CPU in place of 47.1 s at ss_cold with the same figures (``signoff sim signoff/ossiq.toml model --corner ss_cold --samples 0``, extraction included), about 7 CPU minutes over its 32 runs, and is not in this commit because it could not be run through ``.ci/run`` again.
+
+The extracted opamps made the decks 10 to 20% slower than the schematic ones under the same load (offset 28.1 against 32.9 s, IM3 142.5 against 160.9 s, system 283 against 322 s, three to nine runs at a time), and each configuration's extraction grew from about 11 s to about 26 s. Magic's extraction as written, with one instance per finger, made a response run about five times slower (Design failures, Every run slowed by the extracted opamps). Lumping the coupling capacitances under 1 fF of the extracted cells to vss was tried and not kept: it left the offset deck as it was (55.7 against 52.4 s with extraction) and took the system bench from 322 to 277 s.
 
 System bench
 ------------

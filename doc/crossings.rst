@@ -35,7 +35,7 @@ The locked corners pair slow transistors with high passives and fast transistors
 Whole filter
 ------------
 
-Figures from ``signoff run signoff/ossiq_crossings.toml`` in the run of ``.ci/run`` on a clean clone of commit 52db48e (2026-12-23), on the drawn array, no mismatch samples. The response rows are taken at each crossing's own supply and temperature. The margin rows are the worst over 1.62, 1.8 and 1.98 V and -40 and 85 C with the crossing's transistors and passives, as the locked margin rows are at the four corners.
+Figures from ``signoff run signoff/ossiq_crossings.toml`` on commit 7cf17d7 (2026-12-23), with the opamps and the array drawn and extracted, no mismatch samples. ``.ci/run`` on a clean clone of 7cf17d7 gave the same figures to the digits given here. The response rows are taken at each crossing's own supply and temperature. The margin rows are the worst over 1.62, 1.8 and 1.98 V and -40 and 85 C with the crossing's transistors and passives, as the locked margin rows are at the four corners.
 
 .. list-table::
    :header-rows: 1
@@ -49,34 +49,34 @@ Figures from ``signoff run signoff/ossiq_crossings.toml`` in the run of ``.ci/ru
      - Bias reference margin
    * - ss_cold_nominal_rc
      - 6
-     - 5.69
-     - 3.98, 0.80
-     - 30.05
-     - 54.7°, 61.1°
+     - 5.77
+     - 2.30, 0.77
+     - 30.17
+     - 54.8°, 58.8°
      - 59.2°
    * - ss_cold_low_rc
      - 12
-     - 5.41
-     - 3.12, 1.99
-     - 29.41
-     - 51.8°, 54.4°
+     - 5.48
+     - 1.72, 2.07
+     - 29.52
+     - 50.0°, 54.5°
      - 60.1°
    * - ff_hot_low_vdd
      - 5
-     - 5.93
-     - 1.50, 1.54
-     - 30.39
-     - 54.0°, 58.3°
+     - 6.02
+     - 0.68, 1.63
+     - 30.53
+     - 52.8°, 55.8°
      - 53.2°
    * - ff_hot_high_rc
      - 1
-     - 6.05
-     - 2.98, 2.29
-     - 30.65
-     - 57.0°, 62.2°
+     - 6.14
+     - 1.00, 2.31
+     - 30.78
+     - 55.5°, 59.4°
      - 51.9°
 
-Every crossing tunes at least one code inside both ends of the range, and every margin holds the stretch aim of 50° over the sweep. The worst differential and common-mode margins lie at ss_cold_low_rc, 85 C, 1.98 V, where the low capacitors raise every amplifier's unity-gain frequency and the hot, slow triode zero resistors are at their largest. The first compensation gave 45.7° there (Design failures, Phase margins over the range). At ff_hot_high_rc the high resistors and capacitors take the code down to 1. Before commit c1709dd this crossing gave 26.8° on the stage 1 amplifiers' differential loop at code 0, crossing at 280 MHz, and 24.3° on xa4's common-mode loop at code 0, crossing at 140 MHz. The Miller zero resistors had lost their gate drive there, because their gates could not rise close enough to the 1.98 V supply. Each opamp now has a pfet beside every zero resistor unit for that case (Design failures, Zero resistors starved at ff, 85 C, 1.98 V). At ss_cold_low_rc the gain is the lowest of all cases, 5.41 dB, because the bank switches conduct poorly there (Design failures, Switches near threshold at ss, -40 C, 1.62 V). The stage 1 input units, 3% shorter than its feedback units, hold it 0.41 dB inside its range (Design failures, Gain margin at the cold crossing with low passives).
+Every crossing tunes at least one code inside both ends of the range, and every margin holds the stretch aim of 50° over the sweep. The worst differential margin lies at ss_cold_low_rc, 85 C, 1.98 V, where the low capacitors raise every amplifier's unity-gain frequency and the hot, slow triode zero resistors are at their largest, and the worst common-mode margin at the same crossing, -40 C, 1.8 V. With schematic opamps (commit 52db48e) they were 51.8° and 54.4°. The first compensation gave 45.7° there (Design failures, Phase margins over the range). At ff_hot_high_rc the high resistors and capacitors take the code down to 1. Before commit c1709dd this crossing gave 26.8° on the stage 1 amplifiers' differential loop at code 0, crossing at 280 MHz, and 24.3° on xa4's common-mode loop at code 0, crossing at 140 MHz. The Miller zero resistors had lost their gate drive there, because their gates could not rise close enough to the 1.98 V supply. Each opamp now has a pfet beside every zero resistor unit for that case (Design failures, Zero resistors starved at ff, 85 C, 1.98 V). At ss_cold_low_rc the gain is the lowest of all cases, 5.48 dB (5.41 dB with schematic opamps), because the bank switches conduct poorly there (Design failures, Switches near threshold at ss, -40 C, 1.62 V). The stage 1 input units, 3% shorter than its feedback units, hold it inside its range (Design failures, Gain margin at the cold crossing with low passives).
 
 Blocks
 ------

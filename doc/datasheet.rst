@@ -23,7 +23,7 @@ Every time constant is a ratio of poly resistor units and MIM capacitor units. O
         rst_n sclk sdi sload                                   sdo
      (x: I/Q cross-coupling resistors)
 
-The filter output is the second integrator of the biquad. The biquad's eight capacitor banks are one common-centroid MIM array, which is drawn and extracted (Capacitor array layout). The controller is synthesised from SystemVerilog onto sky130_fd_sc_hd cells.
+The filter output is the second integrator of the biquad. The six opamps are drawn as two cells, one for stage 1 and one for the biquad, and the biquad's eight capacitor banks are one common-centroid MIM array. Both are drawn and extracted (Capacitor array layout, Opamp layout), and the other blocks are simulated from their schematics. The controller is synthesised from SystemVerilog onto sky130_fd_sc_hd cells.
 
 Pins
 ----
@@ -140,7 +140,7 @@ The macro is judged at four corners of process, supply, temperature and passives
 Performance
 -----------
 
-The figures below come from the sign-off run of ``.ci/run`` on a clean clone of commit 52db48e (2026-12-23). Every figure but the model's rows is from transistors, with every block simulated from its schematic except the biquad's capacitor array, which is drawn and extracted (capacitance only). The model rows compare the real-number model with those transistors in the same run and sample. Image rejection and offset are the worst of ten fixed-seed mismatch samples at each corner and the model rows the worst of four, and every row is taken at the tuned code of its corner. The margin rows are the worst over 1.62, 1.8 and 1.98 V and -40 and 85 C with the corner's process and passives, and ss_cold repeats ss_hot under that sweep. The operating-point rows count steps of gmin stepping, source stepping or transient operating point in the worst of ten samples, so they describe the simulation and not the circuit.
+The figures below come from ``signoff run signoff/ossiq.toml`` on commit 6020037 (2026-12-23), and ``.ci/run`` on a clean clone of 7cf17d7 gave the same figures to the digits given here. Every figure but the model's rows is from transistors, with the six opamps and the biquad's capacitor array drawn and extracted (capacitance only) and every other block simulated from its schematic. The model rows compare the real-number model with those transistors in the same run and sample. Image rejection and offset are the worst of ten fixed-seed mismatch samples at each corner and the model rows the worst of four, and every row is taken at the tuned code of its corner. The margin rows are the worst over 1.62, 1.8 and 1.98 V and -40 and 85 C with the corner's process and passives, and ss_cold repeats ss_hot under that sweep. The operating-point rows count steps of gmin stepping, source stepping or transient operating point in the worst of ten samples, so they describe the simulation and not the circuit.
 
 .. list-table::
    :header-rows: 1
@@ -308,16 +308,16 @@ The V_GS/R loop that holds the second-stage current in the cold is broken at the
 Margins and open items
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Every row of the specification is met at every corner in the table's run, and both margins hold at least 50° over the whole supply and temperature range at every corner and crossing. The specification's stretch aim of 30 dB image rejection is missed in 31 of the 40 samples, by 0.9 dB at worst (29.10 dB at ss_cold). The lower edge is the row closest to its limit, 3.72% at ff_cold and 3.56% at ss_cold against 5%, because the code step at the slow end of the range is 6% of the capacitance and the centre there can lie close to half a step from 2.5 MHz. At ss, -40 C, 1.62 V with low resistors and capacitors, a crossing and not one of the four corners, the gain is 5.41 dB against its lower limit of 5 dB, because the bank switches conduct poorly there (Design failures, Gain margin at the cold crossing with low passives).
+Every row of the specification is met at every corner in the table's run, and both margins hold at least 50° over the whole supply and temperature range at every corner and crossing. The specification's stretch aim of 30 dB image rejection is missed in 17 of the 40 samples, by 0.64 dB at worst (29.36 dB at ss_cold). The band edges are the rows closest to their limits, the upper edge 3.77% at ss_cold and the lower edge 2.22% at ff_cold against 5%, because the code step at the slow end of the range is 6% of the capacitance and the centre there can lie close to half a step from 2.5 MHz. At ss, -40 C, 1.62 V with low resistors and capacitors, a crossing and not one of the four corners, the gain is 5.48 dB against its lower limit of 5 dB, because the bank switches conduct poorly there (Design failures, Gain margin at the cold crossing with low passives).
 
-On the schematic array, which leaves out the metal 4 overlap that the extraction counts inside every MIM unit, the lower edge misses its limit at tt (5.19%), at ff_cold (7.43%) and at three crossings, because the resistor strings were set on the drawn array that the locked rows judge (Schematic array).
+On the schematic array with schematic opamps, recorded before the opamps were drawn, which leaves out the metal 4 overlap that the extraction counts inside every MIM unit, the lower edge misses its limit at tt (5.19%), at ff_cold (7.43%) and at three crossings, because the resistor strings were set on the drawn array that the locked rows judge (Schematic array).
 
-The project's own open items are the lower edge on the schematic array, the bank switches' resistance in the cold (2.9 kΩ a unit at ss, -40 C, 1.62 V), the noise aim of 105 µV (110.3 µV), the opamp's DC gain against the plan's 55 dB (44.6 to 47.6 dB), the MIM overlap that the extraction counts (about 30 fF a unit), the stretch aims of image rejection on both arrays and of the margins on the schematic array, and the opamp's layout (``signoff/pending``).
+The project's own open items are the lower edge on the schematic array, the bank switches' resistance in the cold (2.9 kΩ a unit at ss, -40 C, 1.62 V), the noise aim of 105 µV (110.1 µV), the opamp's DC gain against the plan's 55 dB (44.6 to 47.6 dB), the MIM overlap that the extraction counts (about 30 fF an array unit and about 5% of every Miller unit), and the stretch aims of image rejection on both arrays and of the margins on the schematic array (``signoff/pending``).
 
 Plots
 ~~~~~
 
-The plots below are simulated without mismatch, so the image response shows the filter's own rejection and the table's worst samples lie below it. ``make datasheet-plots`` draws them from the current netlists with the extracted array, at the tuned code of each corner, and puts the date of the run in each title. They were drawn from the circuits and benches of the table's run, commit 52db48e.
+The plots below are simulated without mismatch, so the image response shows the filter's own rejection and the table's worst samples lie below it. ``make datasheet-plots`` draws them from the current netlists with the extracted array, at the tuned code of each corner, and puts the date of the run in each title. They were drawn from the circuits and benches of commit 52db48e, with schematic opamps, and were not drawn again for the drawn opamps. The table's tuned codes differ from them at ss_cold only (code 2 against 1).
 
 .. image:: ossiq_response.png
    :width: 640

@@ -3,6 +3,8 @@ Schematic array
 
 The sign-off simulates the biquad's capacitor array from its drawn and extracted layout. Magic's sky130A rules count the metal 4 over metal 3 overlap inside every MIM unit (about 30 fF a unit), which the top plate shields on silicon, so the schematic array is the closer proxy for silicon and every locked row is also recorded on it (Capacitor array layout, Extraction). The code range must keep at least one code at both ends on both arrays, and a corner that tunes to code 0 or 15 on either array fails that aim.
 
+The record below was made with the opamps still simulated from their schematics, before they were drawn (Opamp layout), and has not been repeated since.
+
 Runs
 ----
 

@@ -22,7 +22,7 @@ Ossiq is a low-IF complex bandpass filter macro for the receiver of a 2.4 GHz IE
 
 ## Results
 
-The figures below come from `signoff run signoff/ossiq.toml` on commit 6020037 (2026-12-23), with the six opamps and the biquad's capacitor array drawn and extracted (capacitance only) and every other block from its schematic (Views, below). `.ci/run` on a clean clone of CI_COMMIT gave the same figures. Image rejection, offset and the model's rows are the worst of their fixed-seed mismatch samples at each corner (ten, ten and four), and the operating-point rows count steps of gmin stepping, source stepping or transient operating point in the worst of ten samples. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, resistors and capacitors high), ss_cold (ss, 1.62 V, -40 C, high) and ff_cold (ff, 1.98 V, -40 C, low). The margin rows sweep 1.62, 1.8 and 1.98 V and -40 and 85 C at each corner's process and passives, where ss_cold repeats ss_hot. Every row is taken at the tuned code, the code whose centre frequency lies closest to 2.5 MHz.
+The figures below come from `signoff run signoff/ossiq.toml` on commit 6020037 (2026-12-23), with the six opamps and the biquad's capacitor array drawn and extracted (capacitance only) and every other block from its schematic (Views, below). `.ci/run` on a clean clone of 7cf17d7 gave the same figures to the digits given here. Image rejection, offset and the model's rows are the worst of their fixed-seed mismatch samples at each corner (ten, ten and four), and the operating-point rows count steps of gmin stepping, source stepping or transient operating point in the worst of ten samples. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, resistors and capacitors high), ss_cold (ss, 1.62 V, -40 C, high) and ff_cold (ff, 1.98 V, -40 C, low). The margin rows sweep 1.62, 1.8 and 1.98 V and -40 and 85 C at each corner's process and passives, where ss_cold repeats ss_hot. Every row is taken at the tuned code, the code whose centre frequency lies closest to 2.5 MHz.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The figures below come from `signoff run signoff/ossiq.toml` on commit 6020037 (
 
 The stretch aim of 30 dB image rejection is missed in 17 of the 40 samples, by 0.64 dB at worst (ss_cold), while the stretch margins of 50° are met (50.1° and 51.6°, both at ff_cold, -40 C, 1.62 V). How each row moved when the opamps were drawn is in `doc/layout.rst` (Opamp layout, Rows before and after). The controller's rows come from the same run: its self-checking bench around the model finds no failure in 1556 checks, no output is unknown after reset in the RTL or the cell netlist, and the routed controller has no violation, with setup and hold slack of 3.08 and 0.69 ns at the slow Liberty corner and 3.83 and 0.21 ns at the fast one, 5% derate, sclk at 50 MHz, and every driver but the clock tree's two dummy loads annotated with wires. The four planted circuit and logic faults of `signoff/ossiq.toml` (a dead bias start-up, one unit missing from a stage 1 cross-coupling string, entered twice because it must fail both irr and the model's own row model_irr, and a shift register that resets to zero) are caught by startup, irr, model_irr and the controller's bench, so the verdict of `signoff/ossiq.toml` is `SIGNOFF PASS`.
 
-At the crossings of the specification's ranges (`doc/crossings.rst`) every case tunes inside the code range and meets gain, edges and image rejection, and both margins and the bias reference's margin hold over the same supply and temperature sweep as the locked rows (`signoff/ossiq_crossings.toml`, `SIGNOFF PASS`, worst differential margin 51.8° at ss, low RC, 85 C, 1.98 V). The drawn array (`doc/layout.rst`) has its own configuration, `signoff/ossiq_caparray.toml`, which passes DRC, LVS, the I/Q capacitance match (array_iq, at most 0.5%) and its own rows on the wiring loads (every bank's bottom plate and fixed group within 20% of the others in capacitance to vss, and the coupling from one integrator into another's summing nodes), and catches both planted layout faults. The drawn opamps have their own configuration, `signoff/ossiq_opamp.toml`, which passes DRC, LVS and the stage 1 amplifier's margin in its network (amp_pm, 46.6° worst at ff_cold, -40 C, 1.62 V on the extracted cell), and catches its planted layout fault. Every locked row was also run once on the schematic array before the opamps were drawn (`doc/schematic_array.rst`). `signoff/pending` lists what stays open beyond the locked rows: the bank switches' resistance in the cold, the noise aim of 105 µV, the plan's opamp DC gain, the MIM overlap that Magic's extraction counts, and the stretch aims on the schematic array. The model's code search (`make model-search`) now picks the transistors' code at every corner. The datasheet is `doc/datasheet.rst`.
+At the crossings of the specification's ranges (`doc/crossings.rst`) every case tunes inside the code range and meets gain, edges and image rejection, and both margins and the bias reference's margin hold over the same supply and temperature sweep as the locked rows (`signoff/ossiq_crossings.toml`, `SIGNOFF PASS`, worst differential margin 50.0° at ss, low RC, 85 C, 1.98 V). The drawn array (`doc/layout.rst`) has its own configuration, `signoff/ossiq_caparray.toml`, which passes DRC, LVS, the I/Q capacitance match (array_iq, at most 0.5%) and its own rows on the wiring loads (every bank's bottom plate and fixed group within 20% of the others in capacitance to vss, and the coupling from one integrator into another's summing nodes), and catches both planted layout faults. The drawn opamps have their own configuration, `signoff/ossiq_opamp.toml`, which passes DRC, LVS and the stage 1 amplifier's margin in its network (amp_pm, 46.6° worst at ff_cold, -40 C, 1.62 V on the extracted cell), and catches its planted layout fault. Every locked row was also run once on the schematic array before the opamps were drawn (`doc/schematic_array.rst`). `signoff/pending` lists what stays open beyond the locked rows: the bank switches' resistance in the cold, the noise aim of 105 µV, the plan's opamp DC gain, the MIM overlap that Magic's extraction counts, and the stretch aims on the schematic array. The model's code search (`make model-search`) now picks the transistors' code at every corner. The datasheet is `doc/datasheet.rst`.
 
 ## Views
 
