@@ -55,7 +55,8 @@ xs1cqn outqn vgqn code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss os
 vholdqp outqp vcm 0
 vholdqn outqn vcm 0
 
-* wire loads of the I path, as estimated in ossiq_core
+* wire loads of the I path, the estimates of ossiq_core before the drawn cells took their own part
+* (now 20 fF and 28 fF there), kept as the heavier load
 cwvgp vgip vss 30f
 cwvgn vgin vss 30f
 cwop outp vss 50f
