@@ -34,7 +34,9 @@ def probe_deck(header, netlist, levels):
     saved = ["vdd", "vcm"] + [node for pair in PROBES.values() for node in pair]
     lines = ["model: in-place ac of every integrator at the tuned code",
              f".include {header}", f".include {netlist}", f".include {levels}",
-             f".include {BENCHES / 'harness.inc'}", "",
+             f".include {BENCHES / 'harness.inc'}",
+             "* klu loads and factors this matrix in about 70% of the time, same figures",
+             ".option klu", "",
              ".control", "save " + " ".join(saved),
              f".include {BENCHES / 'tune.inc'}",
              f".include {BENCHES / 'cmcheck.inc'}",
