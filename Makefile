@@ -4,6 +4,9 @@ MAGIC ?= magic
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+# four runs at a time cost about a quarter less CPU a run than eight on a shared 8-core machine
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+
 all: ctrl loops layout pex
 
 ctrl: build/ossiq_ctrl.spice
@@ -17,10 +20,10 @@ build/ossiq_ctrl.spice: build/ossiq_ctrl.json tools/ctrl_spice.py
 
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/ossiq.toml
-	signoff run signoff/ossiq_caparray.toml
-	signoff run signoff/ossiq_opamp.toml
-	signoff run signoff/ossiq_crossings.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/ossiq.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/ossiq_caparray.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/ossiq_opamp.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/ossiq_crossings.toml
 
 unit: all
 	$(PYTHON) -m pytest -q tests
@@ -89,8 +92,8 @@ crossings: all
 	    grep "^$$bench $$corner:" build/crossings/$$bench.$$corner.log; \
 	  done; \
 	done
-	signoff run signoff/ossiq_caparray.toml
-	signoff run signoff/ossiq_crossings.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/ossiq_caparray.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/ossiq_crossings.toml
 
 # model records: parameters from the model bench at each corner, then the runs on them
 MODEL_CORNERS = tt ss_hot ss_cold ff_cold
