@@ -5,6 +5,29 @@ The clean-clone run of ``.ci/run`` on commit 7cf17d7 (2026-12-23, an 8-core mach
 
 The CPU time of one run of each bench was measured on the netlists of commit 7cf17d7, three or four benches at a time on the otherwise idle machine, each as ``signoff sim CONFIG BENCH --corner C --samples 0`` (one supply and temperature for the swept benches). A run's time is taken from its folder, from the deck's creation to its last output, which leaves out the extraction of the drawn array and the two opamp cells that each ``signoff sim`` makes first. That extraction takes about 26 s of CPU, and a sign-off run makes it once for each configuration and each fault that simulates. The response, offset, start-up, IM3 and power decks use KLU since commit 7cf17d7. On the same netlists and under the same load, KLU took the response deck from 34.9 to 21.1 s, the offset deck from 38.4 to 24.5 s, the start-up deck from 74.7 to 53.1 s, the IM3 deck from 155.9 to 124.9 s and the power deck from 37.0 to 22.1 s, with the same figures to the printed digits (the start-up time moved from 0.071253 to 0.071291 µs).
 
+Runs at a time
+--------------
+
+The CPU time of a run depends on how many runs share the machine. The response deck of ``signoff sim signoff/ossiq.toml response --corner tt --samples 0`` (commit 5c49160), run again by hand from its folder with the kit's ``set ngbehavior=hsa`` and one OpenMP thread as signoff runs it, took these user and system times on the 8-core machine:
+
+.. list-table:: one response deck at tt, several copies at once
+   :header-rows: 1
+
+   * - Copies at once
+     - CPU a copy (s)
+   * - 1
+     - 10.3
+   * - 2
+     - 12.3 and 12.4
+   * - 4
+     - 13.2 to 16.6
+   * - 8
+     - 17.4 to 20.2
+
+Eight runs at a time, the default of ``signoff run`` on this machine, therefore cost close to twice the CPU of one run alone. Since commit f53d5bd the Makefile's test target runs each configuration with ``signoff run -j 4`` (or fewer on a smaller machine), which takes about a quarter off the CPU of each run at the price of a longer wall time. The counts below were taken before that change, three or four benches at a time.
+
+The model bench's probe deck uses KLU since commit 5c49160. At tt it gave the same code, the same image rejection of the model (29.55 dB worst of four samples) and a model error of 0.04 to 0.11 dB over the four samples.
+
 .. list-table:: one run of each bench, commit 7cf17d7
    :header-rows: 1
 
@@ -65,7 +88,7 @@ The CPU time of one run of each bench was measured on the netlists of commit 7cf
      - about 160
      - 1
 
-Counted as runs times these times, with the system bench taken at 250 s a run at the other corners (its runs in the sign-off of 6020037, eight decks at a time, took 243 to 349 s), the rows of ``signoff/ossiq.toml`` come to about 85 CPU minutes, its faults to about 24, ``signoff/ossiq_crossings.toml`` to about 34, ``signoff/ossiq_caparray.toml`` to about 3 and ``signoff/ossiq_opamp.toml`` to about 3 (``/usr/bin/time`` of its whole run, DRC, LVS and the fault's rebuild included), about 149 CPU minutes. The clean-clone run measured 161.3 CPU minutes for the whole of ``.ci/run``, of which the build and the tests take about 5 (the tests 168 s of wall time on one process), so the sign-off itself is about 156 CPU minutes, over the 150 allowed (``signoff/pending``, cpu_budget). The model bench's deck with KLU took 33.9 s of CPU in place of 47.1 s at ss_cold with the same figures (``signoff sim signoff/ossiq.toml model --corner ss_cold --samples 0``, extraction included), about 7 CPU minutes over its 32 runs, and is not in this commit because it could not be run through ``.ci/run`` again.
+Counted as runs times these times, with the system bench taken at 250 s a run at the other corners (its runs in the sign-off of 6020037, eight decks at a time, took 243 to 349 s), the rows of ``signoff/ossiq.toml`` come to about 85 CPU minutes, its faults to about 24, ``signoff/ossiq_crossings.toml`` to about 34, ``signoff/ossiq_caparray.toml`` to about 3 and ``signoff/ossiq_opamp.toml`` to about 3 (``/usr/bin/time`` of its whole run, DRC, LVS and the fault's rebuild included), about 149 CPU minutes. The clean-clone run measured 161.3 CPU minutes for the whole of ``.ci/run``, of which the build and the tests take about 5 (the tests 168 s of wall time on one process), so the sign-off itself is about 156 CPU minutes, over the 150 allowed (``signoff/pending``, cpu_budget). The model bench's deck with KLU took 33.9 s of CPU in place of 47.1 s at ss_cold with the same figures (``signoff sim signoff/ossiq.toml model --corner ss_cold --samples 0``, extraction included), about 7 CPU minutes over its 32 runs, and went in with commit 5c49160.
 
 The extracted opamps made the decks 10 to 20% slower than the schematic ones under the same load (offset 28.1 against 32.9 s, IM3 142.5 against 160.9 s, system 283 against 322 s, three to nine runs at a time), and each configuration's extraction grew from about 11 s to about 26 s. Magic's extraction as written, with one instance per finger, made a response run about five times slower (Design failures, Every run slowed by the extracted opamps). Lumping the coupling capacitances under 1 fF of the extracted cells to vss was tried and not kept: it left the offset deck as it was (55.7 against 52.4 s with extraction) and took the system bench from 322 to 277 s.
 
