@@ -671,3 +671,23 @@ Full-width tracks on the drawn opamp
 ------------------------------------
 
 The first cut of the opamp ran every metal 2 track over the whole width of its column, whichever side the net's devices lay on. The extraction gave 122 and 134 fF on the inputs and 231 and 268 fF on the first-stage nodes, and the amplifier's margin at ff_cold, -40 C, 1.62 V fell to 45.3° against 47.8° on the schematic (``signoff sim signoff/ossiq_opamp.toml amp --corner ff_cold``). On the macro the loops bench gave 48.9° on xa1 at code 0 there, below the 50° stretch aim. Each track now runs from its net's trunk over its own stubs only, which gave 109.5 and 117.7 fF on the inputs, 169.9 and 194.6 fF on the first-stage nodes, 46.6° on the amplifier and 50.1° on the macro at the same point.
+
+Replica integrator could not reach its input level
+--------------------------------------------------
+
+The first replica held its integrator's input at 7/8 of the supply with an nmos pair over a pmos mirror. The pmos diode needs about 1.15 V at 1 µA (w/l 1 at l 2 µm), so the pair left saturation and the input settled 0.3 V below its reference, and the period came out 2.4 µs in place of 1 µs. The integrator now works at 1/8 of the supply with a pmos pair, the bank is reset to vss, and the current comes in through a pmos mirror.
+
+Replica dumped several packets a period
+---------------------------------------
+
+With the reset pulse repeating every two delays while the comparator output stayed high, the slow rise of vo after a packet let two or three pulses through, each before vg had settled, and the periods scattered between 1.05 and 1.40 µs. The pulse is now followed by a hold-off of about 400 ns from the slow discharge of its own node, so a trip gets one packet. A first version of the hold-off charged the same node through the slow resistor and sat at the inverter threshold, which gave no hold-off at all.
+
+Replica period followed the integrator's lag
+--------------------------------------------
+
+The packet is the bank's charge at vg when the dump switch opens, so any error of vg against vx moves the period by its share of vx (225 mV at 1.8 V). With 1.8 µA in the integrator's pair and 1.4 pF of Miller capacitance, vg sat 15 mV above vx while vo ramped, 6.6% of the period, and the loop took code 0 in place of code 1 at ss_hot, where the pair's transconductance is lowest. The pair now runs at 28 µA with 0.7 pF, which brings the lag to about 2 mV at tt.
+
+Replica leaked with ren low
+---------------------------
+
+The first replica drew 0.41 µA with ren low at ff, 85 °C, 1.98 V, almost all of it through the off stacks of its l = 0.15 µm logic, about 60 nA a gate. Every logic and enable device is now l = 0.5 µm, which leaves 0.3 nA at the same corner. The dump, reset and trial switches keep l = 0.15 µm and see no voltage with ren low.

@@ -60,6 +60,7 @@ Every row is judged on the views below. A drawn block is extracted as capacitanc
 | ossiq_cmfb, ossiq_zbias | schematic | |
 | ossiq_bias, ossiq_capswitch, ossiq_capbank, ossiq_stage1, ossiq_biquad, ossiq_inshort, ossiq_atest | schematic | |
 | ossiq_ctrl | synthesised cell netlist (`build/ossiq_ctrl.spice`) | |
+| ossiq_replica (tuning replica, not yet in ossiq_top) | schematic | |
 
 ## Ports of ossiq_top
 
@@ -112,7 +113,7 @@ The block-level decks `bias_ref`, `atest_select` and `atest_inshort` run through
 | tb/ | the controller's self-checking bench and reset test |
 | flow/ | the controller's OpenROAD flow and its sign-off timing |
 | benches/ | ngspice decks, one a bench of the specification, their shared includes and the datasheet's plot decks |
-| tools/ | the controller's synthesis and netlist conversion, the system and model benches, the parameter fit, the capacitor array generator, the operating-point log count, report readers and plots |
+| tools/ | the controller's synthesis and netlist conversion, the system, model and tuning benches, the parameter fit, the capacitor array generator, the operating-point log count, report readers and plots |
 | tests/ | tests of the measurements and tools, their cases and the planted faults |
 | signoff/ | the sign-off configurations, the copies of the locked limits and the pending list |
-| doc/ | datasheet, design review, design failures, run times, the model, the controller, the layouts and the crossings |
+| doc/ | datasheet, design review, design failures, run times, the model, the controller, the tuning replica, the layouts and the crossings |
