@@ -35,7 +35,7 @@ A trip of the comparator (an inverter on the integrator's output) starts a reset
      - supply
      -
 
-With ren low the divider, the bias and both amplifiers are off, the integrator's nodes and the bank are held at vss and rclk is held low. A quick deck of the replica alone (not a bench of the sign-off) drew 0.3 nA with ren low at ff, 85 °C, 1.98 V.
+With ren low the divider, the bias and both amplifiers are off, the integrator's nodes and the bank are held at vss and rclk is held low. A quick deck of the replica alone (not a bench of the sign-off) drew 0.3 nA with ren low at ff, 85 °C, 1.98 V. The same deck at tt and code 6 gave periods of 1019.3, 1016.6 and 1014.6 ns at 1.62, 1.8 and 1.98 V, 0.47% over the whole supply range.
 
 The replica holds 47 MIM units (the 31 of the bank, 12 of the integrating capacitor, two reference decoupling units and the Miller and stretch capacitors), 103 units of 2.85 by 4.83 µm and 28 long units of 0.69 by 392 µm for the divider, the bias and the two delays. At the array's pitch of 21.5 µm a MIM unit, the estimate is about 0.05 mm², about half of it the long units. It is not drawn.
 
