@@ -36,7 +36,7 @@ clp outp 0 2p
 cln outn 0 2p
 
 .nodeset v(outp)=1.0 v(outn)=1.0 v(inp)=1.0 v(inn)=1.0
-xdut inp inn outp outn vcm ibg1 ibg2 ibc1 ibc2 code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_amp
+xdut inp inn outp outn vcm ibg1 ibg2 ibc1 ibc2 code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vss vdd vdd vss ossiq_amp
 
 .control
 op

@@ -35,8 +35,8 @@ rsqp sqp inqp 50
 rsqn sqn inqn 50
 
 * amplifier under test, with its own cmfb and zero bias behind the break
-xop vgin vgip loopp loopn cmfb cm zg ibg1 ibc1 code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_opamp
-xcmfb outp outn vcm cmfb cm ibg2 vdd vss ossiq_cmfb
+xop vgin vgip loopp loopn cmfb cm zg ibg1 ibc1 code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vss vdd vss ossiq_opamp
+xcmfb outp outn vcm cmfb cm ibg2 vss vdd vdd vss ossiq_cmfb
 xzbias zg ibc2 vdd vss ossiq_zbias
 
 * loop break, idle until loop_margin.inc sets an ac magnitude

@@ -33,7 +33,7 @@ cln outn 0 2p
 
 * outputs held at 0 V for the operating point, then released
 .ic v(outp)=0 v(outn)=0
-xdut vgn vgp outp outn vcm ibg1 ibg2 ibc1 ibc2 code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_amp
+xdut vgn vgp outp outn vcm ibg1 ibg2 ibc1 ibc2 code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vss vdd vdd vss ossiq_amp
 
 .control
 tran 10n 20u

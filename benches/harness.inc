@@ -48,6 +48,7 @@ vsel0 sel0 0 dc 0
 vsel1 sel1 0 dc 0
 vsel2 sel2 0 dc 0
 vsel3 sel3 0 dc 0
+vpd pd 0 dc 0
 
 * operating point guess
 * every amplifier also has a stable state with its outputs near 0 V, so newton is started
@@ -61,4 +62,4 @@ vsel3 sel3 0 dc 0
 .include opguess.inc
 
 xdut vdd vss inip inin inqp inqn outip outin outqp outqn vcm atest
-+ code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 short sel0 sel1 sel2 sel3 ossiq_core
++ code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 short sel0 sel1 sel2 sel3 pd ossiq_core

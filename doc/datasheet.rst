@@ -64,6 +64,9 @@ Pins
    * - ``sdo``
      - output
      - serial data out, the last stage of the shift register
+   * - ``pd``
+     - input
+     - power-down from the radio's sequencer, active high, full swing; the code is kept (Power-down)
 
 The input load is the differential impedance at the pins under a differential I drive, from an AC analysis of ``ossiq_core`` at tt and code 5 on the netlists of commit 52db48e (schematic blocks, extracted array), made with a copy of the response deck.
 

@@ -671,3 +671,18 @@ Full-width tracks on the drawn opamp
 ------------------------------------
 
 The first cut of the opamp ran every metal 2 track over the whole width of its column, whichever side the net's devices lay on. The extraction gave 122 and 134 fF on the inputs and 231 and 268 fF on the first-stage nodes, and the amplifier's margin at ff_cold, -40 C, 1.62 V fell to 45.3° against 47.8° on the schematic (``signoff sim signoff/ossiq_opamp.toml amp --corner ff_cold``). On the macro the loops bench gave 48.9° on xa1 at code 0 there, below the 50° stretch aim. Each track now runs from its net's trunk over its own stubs only, which gave 109.5 and 117.7 fF on the inputs, 169.9 and 194.6 fF on the first-stage nodes, 46.6° on the amplifier and 50.1° on the macro at the same point.
+
+Standby current through the CMFB reference diode
+------------------------------------------------
+
+The first power-down opened only the CMFB diode on ``cmfb`` before pulling that node low. The standby bench then read 24.5 µA at tt. The reference diode still fed the error pair's tail through ``mref``, whose gate sits at ``vcm``, and ``msense`` passed that current on into the ``cmfb`` hold, because the sensed common mode had fallen below ``vcm``. Both diodes of the error amplifier are now opened by a switch in their drains, which also keeps the two loads matched in normal operation.
+
+Outputs held at vss drew current from the inputs
+------------------------------------------------
+
+In the same first cut the four filter outputs were pulled to vss. With the inputs resting at 1.0 V the resistor network then carried 226 µA from the input pins into the holds at tt. The outputs are now held at ``vcm`` by transmission gates, so the network carries no current while the inputs sit at the common mode.
+
+Short pfets leaked 1.5 µA at ff, 85 C
+-------------------------------------
+
+With the bias branches off, standby at ff, 85 C, 1.98 V was still 1.51 µA. A pfet of 0.15 um length leaks about 57 nA a micron there with its gate on its source and 1.98 V across it, against 2 pA for 0.25 um (operating point of one device, ``sky130_fd_pr__pfet_01v8``). The input short's 16 um driver pfet gave 0.69 µA of it with the short off, and the two 1 um pfets of the CMFB's new drain switches 0.68 µA over the six amplifiers. Both, and every other pfet that the power-down added, are now 0.25 um long, and standby fell to 0.17 µA.

@@ -360,7 +360,7 @@ The six amplifiers are two drawn cells, ``ossiq_opamp`` for stage 1 (1.45 um zer
 Floorplan
 ---------
 
-The stage 1 cell is 98.5 by 227.7 um (22,429 um²) and the biquad cell 105.7 by 227.3 um (24,028 um²). A column of transistors 46 um wide runs up the middle, and the two Miller banks stand at its sides, the outp bank on the left and the outn bank on the right. From the foot of the column upwards:
+The stage 1 cell is 98.5 by 228.5 um (22,507 um²) and the biquad cell 105.7 by 228.1 um (24,113 um²). The power-down pin ``pd`` added 0.8 um of height, one gate track in each of two rows (Power-down). A column of transistors 46 um wide runs up the middle, and the two Miller banks stand at its sides, the outp bank on the left and the outn bank on the right. From the foot of the column upwards:
 
 .. list-table::
    :header-rows: 1
@@ -384,7 +384,7 @@ The stage 1 cell is 98.5 by 227.7 um (22,429 um²) and the biquad cell 105.7 by 
      - input pair
      - substrate
    * - 1
-     - start-up clamps, detector and the zero-resistor gate pull-downs
+     - start-up clamps, detector, its power-down hold and the zero-resistor gate pull-downs
      - substrate
    * - 2
      - first-stage loads, then the output drivers with the gate pull-ups and the detector load between them
@@ -430,7 +430,7 @@ The pair's rows and the nfet rows share a substrate tap ring of strips under eve
 Extraction and merged fingers
 -----------------------------
 
-Parasitics are extracted as capacitance only. Magic writes every finger of a drawn transistor as its own instance, 476 kit MOS instances a cell against 51 in the schematic. With the six amplifiers extracted that way a response run at tt took 4 min 10 s of wall time against 49 s (``signoff sim signoff/ossiq.toml response --corner tt --samples 0``, the same figures to five digits), because ngspice's load time grows faster than the number of kit instances. ``make pex`` therefore runs ``signoff extract`` on a copy of ``signoff/ossiq_opamp.toml`` without its ``extracted`` keys and merges the fingers that share model, terminals, width and length into one instance with m=N mult=N (``tools/merge_fingers.py``). Junction areas are averaged, and dummies with every terminal on one net are dropped, as LVS drops them. Every configuration simulates these netlists (``extracted`` in the cell entries). The kit scales each instance's mismatch by its total area, as in the schematic. The capacitances are kept as extracted.
+Parasitics are extracted as capacitance only. Magic writes every finger of a drawn transistor as its own instance, 477 kit MOS instances a cell against 52 in the schematic. With the six amplifiers extracted that way a response run at tt took 4 min 10 s of wall time against 49 s (``signoff sim signoff/ossiq.toml response --corner tt --samples 0``, the same figures to five digits), because ngspice's load time grows faster than the number of kit instances. ``make pex`` therefore runs ``signoff extract`` on a copy of ``signoff/ossiq_opamp.toml`` without its ``extracted`` keys and merges the fingers that share model, terminals, width and length into one instance with m=N mult=N (``tools/merge_fingers.py``). Junction areas are averaged, and dummies with every terminal on one net are dropped, as LVS drops them. Every configuration simulates these netlists (``extracted`` in the cell entries). The kit scales each instance's mismatch by its total area, as in the schematic. The capacitances are kept as extracted.
 
 The switched zero-resistor units of stage 1 are 0.725 um in the schematic, and the generator draws them 0.73 um, within LVS's 1%. The extracted netlist carries the drawn width.
 

@@ -224,7 +224,7 @@ proc mirror {strips} {
 
 # trunk slots from the axis outwards; the n side mirrors the p side
 set left_trunks {inp tail ibg cmfb zg gate0 gate1 codeb0 codeb1 vss firstn outp toppf topp1 topp2 topp4 topp8 vdd vss}
-set right_trunks {inn cm ibc detect vdd gate2 gate3 codeb2 codeb3 vss firstp outn topnf topn1 topn2 topn4 topn8 vdd vss}
+set right_trunks {inn cm ibc detect vdd gate2 gate3 codeb2 codeb3 vss firstp outn topnf topn1 topn2 topn4 topn8 vdd vss pd}
 set trunk_pitch 1.0
 
 proc trunk_x {net side} {
@@ -276,14 +276,15 @@ proc nmos_bands {y} {
             [list nfet 8 1 [units tail $order] [unit_gates $inputs]] $dummy]]
     }
 
-    # start-up clamps, detector and zero-resistor gate pull-downs
+    # start-up clamps, detector, its power-down hold and zero-resistor gate pull-downs
     set strips {vss firstn firstp detect gate0 gate1 gate2 gate3}
-    set gates {detect cm codeb0 codeb1 codeb2 codeb3}
+    set gates {detect cm pd codeb0 codeb1 codeb2 codeb3}
     set y [band p $y $strips $gates [list \
         {nfet 4 0.5 {firstn vss} {detect}} \
         {nfet 0.42 0.15 {gate0 vss} {codeb0}} \
         {nfet 0.42 0.15 {gate1 vss} {codeb1}} \
         {nfet 1 1 {detect vss} {cm}} \
+        {nfet 0.42 0.15 {vss detect} {pd}} \
         {nfet 0.42 0.15 {vss gate2} {codeb2}} \
         {nfet 0.42 0.15 {vss gate3} {codeb3}} \
         {nfet 4 0.5 {vss firstp} {detect}}]]
@@ -362,10 +363,10 @@ proc pmos_bands {y} {
     }
     set middle [list \
         {pfet 0.84 0.15 {gate0 zg} {codeb0}} {pfet 0.84 0.15 {gate1 zg} {codeb1}} \
-        {pfet 0.42 8 {detect vdd} {vss}} \
+        {pfet 0.42 8 {detect vdd} {pd}} \
         {pfet 0.84 0.15 {zg gate2} {codeb2}} {pfet 0.84 0.15 {zg gate3} {codeb3}}]
     set y [band n $y {vdd outp outn zg gate0 gate1 gate2 gate3 detect} \
-        {firstn firstp codeb0 codeb1 codeb2 codeb3 vss} [concat $left $middle $right]]
+        {firstn firstp codeb0 codeb1 codeb2 codeb3 pd} [concat $left $middle $right]]
     return $y
 }
 
@@ -510,7 +511,7 @@ proc draw {name zwidth cunit} {
     well $pmos_bottom $pmos_top
 
     # trunks over the height of their tracks, ports up to the top edge
-    set ports {inp inn outp outn cmfb cm zg ibg ibc codeb0 codeb1 codeb2 codeb3 vdd vss}
+    set ports {inp inn outp outn cmfb cm zg ibg ibc codeb0 codeb1 codeb2 codeb3 pd vdd vss}
     foreach side {-1 1} names [list $left_trunks $right_trunks] {
         set slot 0
         foreach net $names {

@@ -1,4 +1,4 @@
-.subckt ossiq_cmfb outp outn vcm cmfb cm ibg vdd vss
+.subckt ossiq_cmfb outp outn vcm cmfb cm ibg pd pdb vdd vss
 
 * common mode sensing
 * 39.4 kohm each side at tt, 4.3% of the conductance of the 1.7 kohm load
@@ -18,7 +18,20 @@ xmsense cmfb cm tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=3
 * matched to msense
 xmref refd vcm tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * two load units, 1:9 into the first stage loads
-xmdiode cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.35 m=2 mult=2 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmdiode diode cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.35 m=2 mult=2 ad=0.406 as=0.406 pd=3.38 ps=3.38
 * matched to mdiode
-xmrefload refd refd vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.35 m=2 mult=2 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmrefload refdiode refd vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.35 m=2 mult=2 ad=0.406 as=0.406 pd=3.38 ps=3.38
+
+* power-down
+* both diodes are opened before cmfb is pulled low, so the first-stage loads turn fully on and no
+* current flows from either diode through the error pair into the hold. A switch in the drain leaves
+* each diode's gm, and so the cmfb node's pole, as it was.
+* 1/0.15 um nfet, and a 1/0.25 um pfet, because at ff, 85 C a 0.15 um pfet leaks about 57 nA a micron
+xmopenn diode pdb cmfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmopenp diode pd cmfb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* matched to mopenn and mopenp
+xmopenrefn refdiode pdb refd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmopenrefp refdiode pd refd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum size, only leakage to hold
+xmhold cmfb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ossiq_cmfb

@@ -4,7 +4,7 @@
 .include ossiq_amp.spice
 
 .subckt ossiq_core vdd vss inip inin inqp inqn outip outin outqp outqn vcm atest
-+ code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 short sel0 sel1 sel2 sel3
++ code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 short sel0 sel1 sel2 sel3 pd
 
 * input short
 xshort inip inin inqp inqn short vdd vss ossiq_inshort
@@ -17,8 +17,8 @@ xs1cqp s1qp s1vgqp code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss o
 xs1cqn s1qn s1vgqn code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_capbank
 
 * stage 1 amplifiers
-xa1 s1vgin s1vgip s1ip s1in vcm ig1a ig1b ic1a ic1b code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_amp
-xa2 s1vgqn s1vgqp s1qp s1qn vcm ig2a ig2b ic2a ic2b code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_amp
+xa1 s1vgin s1vgip s1ip s1in vcm ig1a ig1b ic1a ic1b code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 pd pdb vdd vss ossiq_amp
+xa2 s1vgqn s1vgqp s1qp s1qn vcm ig2a ig2b ic2a ic2b code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 pd pdb vdd vss ossiq_amp
 
 * biquad network
 xbq s1ip s1in s1qp s1qn b1vgip b1vgin b1vgqp b1vgqn b1ip b1in b1qp b1qn
@@ -28,10 +28,10 @@ xbq s1ip s1in s1qp s1qn b1vgip b1vgin b1vgqp b1vgqn b1ip b1in b1qp b1qn
 * all four share one compensation (ossiq_opamp_bq). Its 9.5 um miller units put their crossing inside
 * the margins at codes 0 and 15 over the whole range, which lowers their wt by 1.5, so their banks below
 * take phase-lead legs of 7.2 um in place of 4.3 um
-xa3 b1vgin b1vgip b1ip b1in vcm ig3a ig3b ic3a ic3b code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_amp_bq
-xa4 b1vgqn b1vgqp b1qp b1qn vcm ig4a ig4b ic4a ic4b code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_amp_bq
-xa5 b2vgin b2vgip outip outin vcm ig5a ig5b ic5a ic5b code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_amp_bq
-xa6 b2vgqn b2vgqp outqp outqn vcm ig6a ig6b ic6a ic6b code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss ossiq_amp_bq
+xa3 b1vgin b1vgip b1ip b1in vcm ig3a ig3b ic3a ic3b code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 pd pdb vdd vss ossiq_amp_bq
+xa4 b1vgqn b1vgqp b1qp b1qn vcm ig4a ig4b ic4a ic4b code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 pd pdb vdd vss ossiq_amp_bq
+xa5 b2vgin b2vgip outip outin vcm ig5a ig5b ic5a ic5b code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 pd pdb vdd vss ossiq_amp_bq
+xa6 b2vgqn b2vgqp outqp outqn vcm ig6a ig6b ic6a ic6b code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 pd pdb vdd vss ossiq_amp_bq
 
 * biquad capacitor array and its switches
 xarr b1ip fi1p g1i1p g2i1p g4i1p g8i1p b1in fi1n g1i1n g2i1n g4i1n g8i1n
@@ -49,7 +49,23 @@ xswq2n b2vgqn fq2n g1q2n g2q2n g4q2n g8q2n code0 code1 code2 code3 codeb0 codeb1
 
 * bias
 xbias vdd vss ig1a ig1b ic1a ic1b ig2a ig2b ic2a ic2b ig3a ig3b ic3a ic3b
-+ ig4a ig4b ic4a ic4b ig5a ig5b ic5a ic5b ig6a ig6b ic6a ic6b vtap ossiq_bias
++ ig4a ig4b ic4a ic4b ig5a ig5b ic5a ic5b ig6a ig6b ic6a ic6b vtap pd pdb ossiq_bias
+
+* power-down
+* the sequencer drives pd at full swing, and the inverter beside the bias gives the pfet switches pdb;
+* its pfet is 0.25 um long, since it leaks with pd high
+xpdinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpdinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* outputs held at vcm by transmission gates, 0.42 um wide, since with the inputs at the common mode
+* the network carries no current; pfets 0.25 um long for their leakage
+xholdipn outip pd vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdipp outip pdb vcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdinn outin pd vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdinp outin pdb vcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdqpn outqp pd vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdqpp outqp pdb vcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdqnn outqn pd vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdqnp outqn pdb vcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * test mux
 xmux atest s1ip s1in s1qp s1qn b1ip b1in b1qp b1qn outip outin outqp outqn vcm vtap
@@ -101,6 +117,8 @@ cwcb1 codeb1 vss 28f
 cwcb2 codeb2 vss 28f
 cwcb3 codeb3 vss 28f
 cwsh short vss 20f
+cwpd pd vss 60f
+cwpdb pdb vss 150f
 cws0 sel0 vss 20f
 cws1 sel1 vss 20f
 cws2 sel2 vss 20f

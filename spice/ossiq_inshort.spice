@@ -4,8 +4,9 @@
 * the controller output sees only a minimum inverter
 xinvp shortb0 short vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinvn shortb0 short vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* drives the well pull-ups and the shortb driver
-xonp shorton shortb0 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* drives the well pull-ups and the shortb driver; 0.25 um long, since at 0.15 um it leaks 0.7 uA at ff, 85 C
+* with the short off
+xonp shorton shortb0 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xonn shorton shortb0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * about 25 pF of pair switch gates on shortb, edges within 4 ns at ss, -40 C
 xoffp shortb shorton vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58

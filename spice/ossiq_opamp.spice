@@ -1,4 +1,4 @@
-.subckt ossiq_opamp inp inn outp outn cmfb cm zg ibg ibc code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss
+.subckt ossiq_opamp inp inn outp outn cmfb cm zg ibg ibc code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 pd vdd vss
 
 * bias receivers
 * 2/1 um unit at 5 uA, long so the tail ratio holds at low drain voltage
@@ -152,12 +152,14 @@ xmholdn4 topn4 codeb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.
 xmholdn8 topn8 codeb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * start-up clamp
-* long device, under 1 uA so the detector rests near vss
-xmdetload detect vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long device, under 1 uA so the detector rests near vss, off in power-down
+xmdetload detect pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * lets go once the sensed common mode passes about 0.6 V
 xmdet detect cm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pulls the driver gate below the load current
 xmclampp firstn detect vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * matched to mclampp
 xmclampn firstp detect vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* holds the detector low in power-down, where the clamps would otherwise turn the drivers on
+xmdethold detect pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ossiq_opamp

@@ -1,4 +1,4 @@
-.subckt ossiq_opamp_bq inp inn outp outn cmfb cm zg ibg ibc code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vdd vss
+.subckt ossiq_opamp_bq inp inn outp outn cmfb cm zg ibg ibc code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 pd vdd vss
 
 * every device as in ossiq_opamp except the zero resistors and the miller units
 
@@ -134,8 +134,9 @@ xmholdn4 topn4 codeb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.
 xmholdn8 topn8 codeb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * start-up clamp
-xmdetload detect vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdetload detect pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdet detect cm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmclampp firstn detect vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmclampn firstp detect vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdethold detect pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ossiq_opamp_bq

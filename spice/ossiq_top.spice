@@ -4,10 +4,10 @@
 .include ossiq_core.spice
 
 .subckt ossiq_top vdd vss inip inin inqp inqn outip outin outqp outqn vcm atest
-+ rst_n sclk sdi sload sdo
++ rst_n sclk sdi sload sdo pd
 
 xcore vdd vss inip inin inqp inqn outip outin outqp outqn vcm atest
-+ code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 short sel0 sel1 sel2 sel3 ossiq_core
++ code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 short sel0 sel1 sel2 sel3 pd ossiq_core
 
 xctrl rst_n sclk sdi sload sdo code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 short sel0 sel1 sel2 sel3
 + vdd vss ossiq_ctrl

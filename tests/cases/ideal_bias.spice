@@ -13,7 +13,7 @@ cin g s {cin}
 .ends
 
 .subckt ossiq_bias vdd vss ig1a ig1b ic1a ic1b ig2a ig2b ic2a ic2b ig3a ig3b ic3a ic3b
-+ ig4a ig4b ic4a ic4b ig5a ig5b ic5a ic5b ig6a ig6b ic6a ic6b vtap
++ ig4a ig4b ic4a ic4b ig5a ig5b ic5a ic5b ig6a ig6b ic6a ic6b vtap pd pdb
 + g1=1m r1=100k c1=159.155p g2=1m r2=3k c2=17.45p rin=30k cin=2p
 + rs=1m ls=1e-15 rz=1k lz=1m cz=1n g3=1m r3=1k c3=1p g4=0.5m r4=1k c4=1p
 

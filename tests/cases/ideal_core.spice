@@ -34,7 +34,7 @@ xamp vgn vgp outp outn vcm ideal_amp
 .param cross_i=1 cross_q=1 damping_i=1 damping_q=1
 
 .subckt ossiq_core vdd vss inip inin inqp inqn outip outin outqp outqn vcm atest
-+ code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 short sel0 sel1 sel2 sel3
++ code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 short sel0 sel1 sel2 sel3 pd
 
 * stage 1
 rini inip s1vgip {r/2}

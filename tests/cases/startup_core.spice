@@ -48,7 +48,7 @@ bcgate cgate 0 v = v(vdd) - 1.16 - tap_step * v(tapped) + v(slow) + tap_tone * v
 .ends
 
 .subckt ossiq_core vdd vss inip inin inqp inqn outip outin outqp outqn vcm atest
-+ code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 short sel0 sel1 sel2 sel3
++ code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 short sel0 sel1 sel2 sel3 pd
 
 * band for the code search
 bcm cmbuf 0 v = v(vcm)

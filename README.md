@@ -72,6 +72,7 @@ Every row is judged on the views below. A drawn block is extracted as capacitanc
 | atest | output | analog test pad |
 | rst_n, sclk, sdi, sload | input | serial test port, rst_n asynchronous and active low |
 | sdo | output | serial data out, the last stage of the shift register |
+| pd | input | power-down from the sequencer, active high; the latch keeps the code |
 
 The serial word is 9 bits, shifted in MSB first on rising sclk and copied to the outputs while sload is high (sload is raised only while sclk is low). Bits 8:5 are the bank code (reset 6), bit 4 the input short (reset 0) and bits 3:0 the test mux select (reset 0, off). Select values 1 to 4 tap the stage 1 outputs (I+, I-, Q+, Q-), 5 to 8 the biquad's first integrator, 9 to 12 the filter outputs, 13 vcm and 14 a mirror leg of the bias. 0 and 15 are off. The controller drives the bank code and its complement into ossiq_core, so the core itself has no logic of its own on the code lines.
 
@@ -115,4 +116,4 @@ The block-level decks `bias_ref`, `atest_select` and `atest_inshort` run through
 | tools/ | the controller's synthesis and netlist conversion, the system and model benches, the parameter fit, the capacitor array generator, the operating-point log count, report readers and plots |
 | tests/ | tests of the measurements and tools, their cases and the planted faults |
 | signoff/ | the sign-off configurations, the copies of the locked limits and the pending list |
-| doc/ | datasheet, design review, design failures, run times, the model, the controller, the layouts and the crossings |
+| doc/ | datasheet, design review, design failures, run times, the model, the controller, the layouts, the crossings and the power-down |
