@@ -106,7 +106,7 @@ Runs of ``signoff sim signoff/ossiq.toml standby --corner C -j 1`` on this chang
      - 0.40
      - 0.80
 
-The tone's level settles last at every corner, the common modes within 0.1 to 0.5 µs and the bias tap within 0.1 µs. The input pins carry under 0.1 µA in standby. The operating point with ``pd`` high needs dynamic gmin stepping at tt, ss_hot and ff_cold and converges directly at ss_cold; it ends on a true DC solution, and the latch is defined by the reset. One standby run costs about 45 s of CPU, 26 s of it the extraction that every ``signoff sim`` makes first.
+The tone's level settles last at every corner, the common modes within 0.1 to 0.5 µs and the bias tap within 0.1 µs. The input pins carry under 0.1 µA in standby. The operating point with ``pd`` high needs dynamic gmin stepping at tt, ss_hot and ff_cold and converges directly at ss_cold; it ends on a true DC solution, and the latch is defined by the reset. One standby deck took 19 to 44 s of CPU, from ``/usr/bin/time`` of ``signoff sim`` less the 26 s of extraction that it makes first, with two to four other runs on the machine. The five runs of a sign-off (four corners and ff, 85 C, 1.98 V) come to about 2 to 3 CPU minutes.
 
 Normal operation
 ----------------
@@ -141,15 +141,15 @@ The rows below were run on this change and on its parent with ``signoff sim sign
      - 57.23°
      - 56.83°
    * - differential margin at ss_cold_low_rc, 85 C, 1.98 V (worst crossing)
-     - CROSS_DIFF_BEFORE
-     - CROSS_DIFF_AFTER
+     - 49.997°
+     - 49.961°
    * - common-mode margin at ss_cold_low_rc, -40 C, 1.8 V (worst crossing)
-     - CROSS_CM_BEFORE
-     - CROSS_CM_AFTER
+     - 54.498°
+     - 53.951°
    * - common-mode margin at ff_cold, -40 C, 1.62 V (worst stretch corner)
-     - FF_CM_BEFORE
-     - FF_CM_AFTER
+     - 51.643° (differential 50.212°)
+     - 51.241° (differential 50.214°)
 
-The common-mode margins lose 0.4 to 0.9° at tt, from the switches and the hold on ``cmfb`` and the new ``pd`` wiring in the opamp cells. The differential margins move by under 0.05°.
+The crossing was run with ``signoff sim signoff/ossiq_crossings.toml loops --corner ss_cold_low_rc --at vdd=1.98,1.8 --at temp=85,-40``, and ff_cold with ``--at vdd=1.62 --at temp=-40``, the sweep points where the last sign-off found the worst margins. The common-mode margins lose 0.4 to 1.1°, from the switches and the hold on ``cmfb`` and the new ``pd`` wiring in the opamp cells, and keep 51.2° or more. The differential margins move by under 0.04°. At the worst crossing the differential margin was already 0.003° under the stretch aim of 50° and is now 0.039° under it (signoff/pending, pm_stretch_crossing). The locked stretch rows' worst point, ff_cold at -40 C and 1.62 V, keeps 50.21°. The other points of the locked stretch sweep at ss_hot and ff_cold were not run again.
 
-The opamp cells carry one more nfet and the ``pd`` pin, trunk and two gate tracks. The stage 1 cell grew from 22,429 to 22,507 um² and the biquad cell from 24,028 to 24,113 um², 0.35% each, and ``signoff run signoff/ossiq_opamp.toml`` ends in ``SIGNOFF PASS`` (DRC, LVS, extraction, the amplifier bench and its planted fault).
+The opamp cells carry one more nfet and the ``pd`` pin, trunk and two gate tracks. The stage 1 cell grew from 22,429 to 22,507 um² and the biquad cell from 24,028 to 24,113 um², 0.35% each, and ``signoff run signoff/ossiq_opamp.toml`` ends in ``SIGNOFF PASS`` (DRC, LVS, extraction, the amplifier bench and its planted fault). Its amplifier margin amp_pm is 46.59°, 46.6° in the last sign-off.
