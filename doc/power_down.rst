@@ -150,6 +150,6 @@ The rows below were run on this change and on its parent with ``signoff sim sign
      - 51.643° (differential 50.212°)
      - 51.241° (differential 50.214°)
 
-The crossing was run with ``signoff sim signoff/ossiq_crossings.toml loops --corner ss_cold_low_rc --at vdd=1.98,1.8 --at temp=85,-40``, and ff_cold with ``--at vdd=1.62 --at temp=-40``, the sweep points where the last sign-off found the worst margins. The common-mode margins lose 0.4 to 1.1°, from the switches and the hold on ``cmfb`` and the new ``pd`` wiring in the opamp cells, and keep 51.2° or more. The differential margins move by under 0.04°. At the worst crossing the differential margin was already 0.003° under the stretch aim of 50° and is now 0.039° under it (signoff/pending, pm_stretch_crossing). The locked stretch rows' worst point, ff_cold at -40 C and 1.62 V, keeps 50.21°. The other points of the locked stretch sweep at ss_hot and ff_cold were not run again.
+The crossing was run with ``signoff sim signoff/ossiq_crossings.toml loops --corner ss_cold_low_rc --at vdd=1.98,1.8 --at temp=85,-40``, and ff_cold with ``--at vdd=1.62 --at temp=-40``, the sweep points where the last sign-off found the worst margins. The common-mode margins lose 0.4 to 1.1°, from the switches and the hold on ``cmfb`` and the new ``pd`` wiring in the opamp cells, and keep 51.2° or more. The differential margins move by under 0.04°. At the worst crossing the differential margin was already 0.003° under the stretch aim of 50° and is now 0.039° under it (signoff/pending, pm_stretch_crossing). The whole sweep of the locked stretch rows (1.62, 1.8 and 1.98 V, -40 and 85 C at tt, ss_hot and ff_cold) was run again after the change, with ``signoff sim signoff/ossiq.toml loops --corner C --at vdd=1.62,1.8,1.98 --at temp=-40,85 --samples 0``. Its worst points are 50.21° differential and 51.24° common mode, both at ff_cold, -40 C, 1.62 V, so both stretch rows are still met. At ss_hot the worst differential margin is 57.59° (57.7° in the last sign-off).
 
 The opamp cells carry one more nfet and the ``pd`` pin, trunk and two gate tracks. The stage 1 cell grew from 22,429 to 22,507 um² and the biquad cell from 24,028 to 24,113 um², 0.35% each, and ``signoff run signoff/ossiq_opamp.toml`` ends in ``SIGNOFF PASS`` (DRC, LVS, extraction, the amplifier bench and its planted fault). Its amplifier margin amp_pm is 46.59°, 46.6° in the last sign-off.
