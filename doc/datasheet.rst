@@ -332,7 +332,7 @@ The noise density is referred to the I input source with the Q input quiet, whic
 Serial port
 -----------
 
-The controller holds a 9-bit shift register and a load latch. A rising edge of ``sclk`` shifts ``sdi`` in MSB first, and ``sdo`` is the last stage of the shift register. The latch is transparent while ``sload`` is high and drives the bank code, its complement, the input short and the test mux select into the core, which has no logic of its own on these lines. ``rst_n`` is asynchronous and active low, and sets both the shift register and the latch to the reset word ``0x0c0``, so a load with no new data after reset keeps the reset state.
+The controller holds a 12-bit shift register and a load latch. A rising edge of ``sclk`` shifts ``sdi`` in MSB first, and ``sdo`` is the last stage of the shift register. The latch is transparent while ``sload`` is high and drives the input short and the test mux select into the core, which has no logic of its own on these lines. The bank code and its complement are the word's code while ``force`` is set and the tuning loop's code while it is clear. ``rst_n`` is asynchronous and active low, and sets both the shift register and the latch to the reset word ``0x8c0`` (forced, code 6, loop idle), so a load with no new data after reset keeps the reset state.
 
 .. list-table:: Register map
    :header-rows: 1
@@ -341,10 +341,22 @@ The controller holds a 9-bit shift register and a load latch. A rising edge of `
      - Field
      - Reset
      - Meaning
+   * - 11
+     - ``force``
+     - 1
+     - the filter takes the word's code; when clear it takes the loop's code
+   * - 10
+     - ``background``
+     - 0
+     - background checks of the tuning loop
+   * - 9
+     - ``request``
+     - 0
+     - a load with this bit set starts one search
    * - 8:5
      - ``code``
      - 6
-     - capacitor bank code
+     - capacitor bank code while forced
    * - 4
      - ``short``
      - 0
@@ -354,7 +366,7 @@ The controller holds a 9-bit shift register and a load latch. A rising edge of `
      - 0
      - test tap: 0 and 15 off, 1 to 4 stage 1 (I+, I-, Q+, Q-), 5 to 8 int1, 9 to 12 outputs, 13 vcm, 14 bias mirror leg
 
-Bit 8 is shifted in first, so after nine rising edges the first bit sent lies in bit 8 and appears on ``sdo``. A word is shifted in with nine ``sclk`` pulses and loaded with one ``sload`` pulse while ``sclk`` is low. ``sclk`` may stop low during the load or keep running. ``sdi`` is sampled on the rising edge of ``sclk`` and ``sdo`` changes just after it, so the tester reads ``sdo`` on the falling edge.
+Bit 11 is shifted in first. A word is shifted in with twelve ``sclk`` pulses and loaded with one ``sload`` pulse while ``sclk`` is low. ``sclk`` may stop low during the load or keep running. ``sdi`` is sampled on the rising edge of ``sclk`` and ``sdo`` changes just after it, so the tester reads ``sdo`` on the falling edge. The first rising edge after a load replaces the word being shifted out by the loop's status (its code, busy, valid, background and power-down), and the read sequence is given in the reference manual (Test controller, Status read-back).
 
 .. list-table:: Serial timing at the pins
    :header-rows: 1

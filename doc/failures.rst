@@ -671,3 +671,13 @@ Full-width tracks on the drawn opamp
 ------------------------------------
 
 The first cut of the opamp ran every metal 2 track over the whole width of its column, whichever side the net's devices lay on. The extraction gave 122 and 134 fF on the inputs and 231 and 268 fF on the first-stage nodes, and the amplifier's margin at ff_cold, -40 C, 1.62 V fell to 45.3° against 47.8° on the schematic (``signoff sim signoff/ossiq_opamp.toml amp --corner ff_cold``). On the macro the loops bench gave 48.9° on xa1 at code 0 there, below the 50° stretch aim. Each track now runs from its net's trunk over its own stubs only, which gave 109.5 and 117.7 fF on the inputs, 169.9 and 194.6 fF on the first-stage nodes, 46.6° on the amplifier and 50.1° on the macro at the same point.
+
+Reset recovery of the load toggles against sload
+------------------------------------------------
+
+The first cut of the tuning loop toggled two flops on the rising edge of ``sload`` to tell the refclk side of a load and of a request, both cleared by ``rst_n``. At the slow Liberty corner the flow gave -1.25 ns of setup slack (-1.74 ns fast) on the recovery check of ``rst_n`` at the load toggle, because the serial timing lets ``rst_n`` rise 2 to 4 ns after a falling ``sclk`` edge, just as ``sload`` may rise. The load toggle now changes only once ``sclk`` has shifted a bit after reset, and the request toggle only for a word with its request bit set, which the reset word has clear. Both flops therefore sample their own state at the first load after reset, and the recovery and removal checks of ``rst_n`` at these two flops are taken out of the constraints with that reason.
+
+Routed controller with undriven outputs
+---------------------------------------
+
+The same first cut was refused by the flow's annotation check, which found drivers with no parasitics: the SUM outputs of five half adders that the stock flow maps comparisons onto, seven more dummy loads of the larger clock tree, and the unused output of a tie cell for the constant 1 at the input of the refclk reset synchroniser. Each drives no net, so the SPEF has nothing for it. The flow now maps no adders (``ADDER_MAP_FILE`` empty), clock tree synthesis inserts no dummy loads (``-dont_use_dummy_load``), and the synchroniser's first stage samples ``rst_n`` itself in place of a constant, which is the same level once the reset is released.

@@ -25,7 +25,12 @@ export PRE_CTS_TCL = $(FLOW_DIR)/padding.tcl
 export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(FLOW_DIR)/padding.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/padding.tcl
 
-# about 400 um2 of cells; the core must hold one met4 and one met5 strap
-export DIE_AREA = 0 0 60 60
-export CORE_AREA = 5 5 55 55
+# about 3700 um2 of cells; the core must hold one met4 and one met5 strap
+export DIE_AREA = 0 0 100 100
+export CORE_AREA = 5 5 95 95
 export PLACE_DENSITY = 0.5
+
+# comparisons mapped to the kit's adders leave SUM pins driving nothing, and CTS dummy loads leave
+# outputs the same way; the sign-off reads any driver without parasitics as a SPEF mismatch
+export ADDER_MAP_FILE =
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load

@@ -20,6 +20,9 @@ module ossiq_filter #(
   // rates in rad/s at code_measured, signed as they enter each integrator
   real code_measured = 6.0;
 
+  // a testbench may clear this to stop the steps through long runs that need no filter
+  bit stepping = 1'b1;
+
   real s1_in_i = -2.0 * W_O,  s1_in_q = -2.0 * W_O;
   real s1_damp_i = -W_O,      s1_damp_q = -W_O;
   real s1_cross_i = -W_C,     s1_cross_q = W_C;
@@ -103,10 +106,12 @@ module ossiq_filter #(
   endtask
 
   // fourth-order runge-kutta, inputs held over the step
-  always #(STEP_NS) begin : step
+  always begin : step
     real h, k, ui, uq;
     real a0, a1, a2, a3, a4, a5, b0, b1, b2, b3, b4, b5;
     real c0, c1, c2, c3, c4, c5, e0, e1, e2, e3, e4, e5;
+    wait (stepping);
+    #(STEP_NS);
 
     // an unknown code would scale every rate to infinity and leave the states at nan for good,
     // so the states hold until the controller drives known levels

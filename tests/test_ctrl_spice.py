@@ -124,8 +124,11 @@ def test_controller_netlist_shifts_and_loads_at_tt(tmp_path):
     lines += [f".include {ROOT / 'build/ossiq_ctrl.spice'}", "vsup vdd 0 1.8", "vgnd vss 0 0"]
     lines += [f"v{name} {name} 0 {pwl}" for name, pwl in sources.items()]
     lines += [f"c{pin} {pin} 0 50f" for pin in pins]
-    lines += ["xctrl rst_n sclk sdi sload sdo code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 short sel0 sel1 sel2 sel3 "
-              "vdd vss ossiq_ctrl",
+    # refclk stopped, pd low and the replica silent, so the loop stays idle on its reset code
+    lines += ["vrefclk refclk 0 0", "vpd pd 0 0", "vrclk rclk 0 0"]
+    lines += ["xctrl rst_n sclk sdi sload sdo refclk pd rclk ren trial0 trial1 trial2 trial3 "
+              "trialb0 trialb1 trialb2 trialb3 code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 short "
+              "sel0 sel1 sel2 sel3 vdd vss ossiq_ctrl",
               ".control", "set num_threads=1", "save " + " ".join(pins),
               f"tran 0.1n {reads[-1] + 10:g}n",
               "set wr_singlescale", "set wr_vecnames", "set numdgt=6",

@@ -82,7 +82,7 @@ def test_worst_picks_lowest_in_either_order():
 
 def test_word_bits_and_pins():
     bits = bench.word_bits(5, 1, 9)
-    assert bits == [0, 1, 0, 1, 1, 1, 0, 0, 1]
+    assert bits == [1, 0, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1]
     levels = bench.pin_levels(bits)
     assert [levels[f"code{index}"] for index in range(4)] == [1, 0, 1, 0]
     assert levels["short"] == 1
@@ -90,6 +90,30 @@ def test_word_bits_and_pins():
     assert [levels[f"codeb{index}"] for index in range(4)] == [0, 1, 0, 1]
     with pytest.raises(bench.BenchError):
         bench.word_bits(16, 0, 0)
+    with pytest.raises(bench.BenchError):
+        bench.word_bits(5, 0, 0, force=2)
+
+
+def test_loop_code_on_the_pins_without_force():
+    bits = bench.word_bits(12, 0, 3, force=0, background=1, request=1)
+    assert bits[:3] == [0, 1, 1]
+    levels = bench.pin_levels(bits)
+    assert [levels[f"code{index}"] for index in range(4)] == [0, 1, 1, 0]
+    levels = bench.pin_levels(bits, loop_code=9)
+    assert [levels[f"code{index}"] for index in range(4)] == [1, 0, 0, 1]
+    assert [levels[f"codeb{index}"] for index in range(4)] == [0, 1, 1, 0]
+    assert [levels[f"sel{index}"] for index in range(4)] == [1, 1, 0, 0]
+
+
+def test_filter_complement_keeps_the_loop_bits():
+    tuned = bench.word_bits(5, 0, 0)
+    complement = bench.filter_complement(tuned)
+    assert complement == [1, 0, 0, 1, 0, 1, 0, 1, 1, 1, 1, 1]
+    assert [bench.pin_levels(complement)[f"code{index}"] for index in range(4)] == [0, 1, 0, 1]
+    with pytest.raises(bench.BenchError):
+        bench.filter_complement(tuned[1:])
+    with pytest.raises(bench.BenchError):
+        bench.pin_levels(tuned + [0])
 
 
 def test_compare_bits_finds_wrong_and_undecided_pins():
@@ -121,8 +145,8 @@ def test_serial_sources_shift_msb_first_and_load_with_clock_low(overlap):
     rises = np.flatnonzero((sclk[:-1] < VDD / 2) & (sclk[1:] >= VDD / 2))
     loads = np.flatnonzero((sload[:-1] >= VDD / 2) & (sload[1:] < VDD / 2))
     opens = np.flatnonzero((sload[:-1] < VDD / 2) & (sload[1:] >= VDD / 2))
-    assert len(rises) == 18 and len(loads) == 2
-    shift, latched, shifted_at_reads = [0] * 9, [], []
+    assert len(rises) == 24 and len(loads) == 2
+    shift, latched, shifted_at_reads = [0] * 12, [], []
     for index in range(len(grid) - 1):
         if index in rises:
             assert abs(sdi[index - 20] - sdi[index + 20]) < 1e-9
@@ -142,7 +166,7 @@ def test_serial_sources_shift_msb_first_and_load_with_clock_low(overlap):
 
 def test_top_plan_leaves_the_filter_time_to_settle():
     tuned = bench.word_bits(5, 0, 0)
-    _, reads = bench.serial_sources([[1 - bit for bit in tuned], tuned], VDD, overlap=True)
+    _, reads = bench.serial_sources([bench.filter_complement(tuned), tuned], VDD, overlap=True)
     plan = bench.top_plan()
     period = 1 / bench.TONE_HZ
     last_load = (reads[-1] - bench.SETTLE_NS) * 1e-9
@@ -179,7 +203,7 @@ def top_waveforms(image_i, image_q, words, levels_at_reads=None):
 
 def test_judge_top_known_rejection_worst_path_either_way():
     tuned = bench.word_bits(5, 0, 0)
-    words = [[1 - bit for bit in tuned], tuned]
+    words = [bench.filter_complement(tuned), tuned]
     wanted = 4 * bench.TONE_VOLTS
     for image_i, image_q, worst_path in ((wanted / 40, wanted / 30, "q"), (wanted / 30, wanted / 40, "i")):
         times, columns, reads = top_waveforms(image_i, image_q, words)
@@ -192,7 +216,7 @@ def test_judge_top_known_rejection_worst_path_either_way():
 
 def test_judge_top_flags_a_wrong_bit_and_a_dead_filter():
     tuned = bench.word_bits(5, 0, 0)
-    words = [[1 - bit for bit in tuned], tuned]
+    words = [bench.filter_complement(tuned), tuned]
     wrong = dict(bench.pin_levels(tuned), sel2=1)
     times, columns, reads = top_waveforms(0.003, 0.003, words, levels_at_reads=wrong)
     failures, _, _ = bench.judge_top(times, columns, VDD, words, reads)

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 RTL = "rtl/ossiq_ctrl.sv"
 MODEL = "model/ossiq_filter.sv"
+REPLICA = "model/ossiq_replica.sv"
 NETLIST = "build/ossiq_ctrl.v"
 CELL_MODELS = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
@@ -103,11 +104,11 @@ def cell_models():
 def run_bench(arguments):
     folder = work_folder("ctrl_bench")
     plusargs = [f"+model_params={Path(arguments.model_params).resolve()}"] if arguments.model_params else []
-    text = simulate("ctrl_bench", "ctrl_bench", ["tb/ctrl_bench.sv", arguments.rtl, arguments.model], folder,
+    text = simulate("ctrl_bench", "ctrl_bench", ["tb/ctrl_bench.sv", arguments.rtl, arguments.model, arguments.replica], folder,
                     plusargs=plusargs)
     checks, failures = read_bench_log(text)
     for line in text.splitlines():
-        if line.startswith(("FAIL ", "model: ")):
+        if line.startswith(("FAIL ", "model: ", "loop: ")):
             print(line)
     print(f"checks = {checks}")
     print(f"failures = {failures}")
@@ -132,8 +133,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="the controller's Icarus benches")
     parser.add_argument("--rtl", default=RTL)
     commands = parser.add_subparsers(dest="command", required=True)
-    bench = commands.add_parser("bench", help="self-checking bench around the filter model")
+    bench = commands.add_parser("bench", help="self-checking bench around the filter and replica models")
     bench.add_argument("--model", default=MODEL)
+    bench.add_argument("--replica", default=REPLICA)
     bench.add_argument("--model-params", help="parameter file for the model, else the plan's values")
     bench.set_defaults(run=run_bench)
     reset = commands.add_parser("reset", help="unknown outputs under reset, RTL and netlist")

@@ -40,21 +40,41 @@ TAPS = {1: "xdut.s1ip", 2: "xdut.s1in", 3: "xdut.s1qp", 4: "xdut.s1qn",
         9: "outip", 10: "outin", 11: "outqp", 12: "outqn", 13: "vcm", 14: "xdut.vtap"}
 
 
-# control word
+# control word: force, background, request, code[3:0], short, sel[3:0], bit 11 first
+WORD_BITS = 12
+FORCE_BIT = 11
+FILTER_BITS = 9
+# the loop's code from reset until its first search
+LOOP_RESET_CODE = 6
 
-def word_bits(code, short, sel):
-    """Latch bits 8:0 of a control word, MSB first."""
+
+def word_bits(code, short, sel, force=1, background=0, request=0):
+    """Bits 11:0 of a control word, MSB first, by default a forced code with the loop idle."""
     if not (0 <= code < 16 and short in (0, 1) and 0 <= sel < 16):
         raise BenchError(f"no such control word: code {code} short {short} sel {sel}")
-    word = (code << 5) | (short << 4) | sel
-    return [(word >> bit) & 1 for bit in range(8, -1, -1)]
+    if not (force in (0, 1) and background in (0, 1) and request in (0, 1)):
+        raise BenchError(f"no such control word: force {force} background {background} request {request}")
+    word = (force << 11) | (background << 10) | (request << 9) | (code << 5) | (short << 4) | sel
+    return [(word >> bit) & 1 for bit in range(WORD_BITS - 1, -1, -1)]
 
 
-def pin_levels(bits):
-    """Expected logic level of each controller output pin for bits 8:0."""
-    code = bits[0:4][::-1]
-    sel = bits[5:9][::-1]
-    levels = dict(zip(PINS, code + [bits[4]] + sel))
+def filter_complement(bits):
+    """The word with its code, short and select inverted, and force, background and request kept."""
+    if len(bits) != WORD_BITS:
+        raise BenchError(f"a control word has {WORD_BITS} bits, not {len(bits)}")
+    return bits[:WORD_BITS - FILTER_BITS] + [1 - bit for bit in bits[WORD_BITS - FILTER_BITS:]]
+
+
+def pin_levels(bits, loop_code=LOOP_RESET_CODE):
+    """Expected logic level of each controller output pin for bits 11:0; without force the code is the loop's."""
+    if len(bits) != WORD_BITS:
+        raise BenchError(f"a control word has {WORD_BITS} bits, not {len(bits)}")
+    if bits[0]:
+        code = bits[3:7][::-1]
+    else:
+        code = [(loop_code >> bit) & 1 for bit in range(4)]
+    sel = bits[8:12][::-1]
+    levels = dict(zip(PINS, code + [bits[7]] + sel))
     levels.update({name: 1 - level for name, level in zip(COMPLEMENTS, code)})
     return levels
 
@@ -77,14 +97,14 @@ def serial_sources(words, vdd, reset_ns=10.0, overlap=False):
     """PWL strings for rst_n, sclk, sdi and sload, and the time after each load to read the pins.
 
     Data changes just after each falling edge, and sload is raised only with sclk held low after
-    the ninth rising edge. With overlap, the next word is shifted in while the latch still holds
+    the last rising edge. With overlap, the next word is shifted in while the latch still holds
     the last one, and is loaded only after the last word has been read at the pins. Without it,
     the shift register still holds the loaded word when it is read.
     """
     rst = [(0, 0), (reset_ns, 0), (reset_ns + EDGE_NS, vdd)]
     sclk, sdi, sload, reads = [(0, 0)], [(0, 0)], [(0, 0)], []
     level = 0
-    start = reset_ns + 2 * SCLK_NS
+    start = reset_ns + SCLK_NS
     for bits in words:
         for index, bit in enumerate(bits):
             rise = start + index * SCLK_NS
@@ -94,7 +114,7 @@ def serial_sources(words, vdd, reset_ns=10.0, overlap=False):
                 level = bit
             fall = rise + SCLK_NS / 2
             sclk += [(rise, 0), (rise + EDGE_NS, vdd), (fall, vdd), (fall + EDGE_NS, 0)]
-        load = start + 9 * SCLK_NS
+        load = start + len(bits) * SCLK_NS
         if reads:
             load = max(load, reads[-1] + SCLK_NS)
         sload += [(load, 0), (load + EDGE_NS, vdd), (load + SCLK_NS, vdd), (load + SCLK_NS + EDGE_NS, 0)]
@@ -465,7 +485,7 @@ def main():
 
         # ossiq_top, complement then tuned word, then the tones
         tuned = word_bits(code, 0, 0)
-        words = [[1 - bit for bit in tuned], tuned]
+        words = [filter_complement(tuned), tuned]
         levels = levels_file(ROOT / "spice/ossiq_top.spice", netlist, folder)
         deck, reads = top_deck(header, netlist, levels, vdd, words, "top.dat")
         run_ngspice(deck, folder, "top")

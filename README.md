@@ -73,7 +73,7 @@ Every row is judged on the views below. A drawn block is extracted as capacitanc
 | rst_n, sclk, sdi, sload | input | serial test port, rst_n asynchronous and active low |
 | sdo | output | serial data out, the last stage of the shift register |
 
-The serial word is 9 bits, shifted in MSB first on rising sclk and copied to the outputs while sload is high (sload is raised only while sclk is low). Bits 8:5 are the bank code (reset 6), bit 4 the input short (reset 0) and bits 3:0 the test mux select (reset 0, off). Select values 1 to 4 tap the stage 1 outputs (I+, I-, Q+, Q-), 5 to 8 the biquad's first integrator, 9 to 12 the filter outputs, 13 vcm and 14 a mirror leg of the bias. 0 and 15 are off. The controller drives the bank code and its complement into ossiq_core, so the core itself has no logic of its own on the code lines.
+The serial word is 12 bits, shifted in MSB first on rising sclk and copied to the outputs while sload is high (sload is raised only while sclk is low). Bit 11 forces the word's bank code (reset 1, else the tuning loop's code drives the bank), bit 10 enables the loop's background checks and bit 9 requests a search (both reset 0), and the loop's status is read back on sdo as described in `doc/controller.rst`. Bits 8:5 are the bank code (reset 6), bit 4 the input short (reset 0) and bits 3:0 the test mux select (reset 0, off). Select values 1 to 4 tap the stage 1 outputs (I+, I-, Q+, Q-), 5 to 8 the biquad's first integrator, 9 to 12 the filter outputs, 13 vcm and 14 a mirror leg of the bias. 0 and 15 are off. The controller drives the bank code and its complement into ossiq_core, so the core itself has no logic of its own on the code lines.
 
 ## Set-up
 
