@@ -288,7 +288,7 @@ OpenSTA's annotation report (``report_parasitic_annotation -report_unannotated``
 
 The constraints time ``sload`` as a second clock of the ``sclk`` period that is high from 12 to 18 ns, inside the ``sclk`` low phase with the 2 ns gaps of the serial timing. The latch hold check then covers the next rising ``sclk`` edge after ``sload`` falls. ``refclk`` is a 62.5 ns clock in a group of its own, asynchronous to ``sclk`` and ``sload``, for the reasons under Clock domains. ``pd`` and ``rclk`` are given an input delay on ``refclk`` only so that their paths have a start, and their paths to registers are false paths, because they enter through synchronisers. The recovery and removal checks of ``rst_n`` at the two load toggles are not timed, because the toggles keep their state at the first load after reset (Design failures, Reset recovery of the load toggles against sload). The static outputs (``code``, ``code_n``, ``short``, ``sel``, ``ren``, ``trial`` and ``trial_n``) carry a 10 ns bound from the latch or from a ``refclk`` register and no hold check. ``code_n`` is loaded with 3 pF and ``code`` with 0.6 pF, the estimated gate loads of the bank switches, ``trial_n`` with 0.3 pF and ``trial`` with 0.1 pF for the replica's one bank, and every input is driven by a ``buf_2``. Derates of 0.95 (early) and 1.05 (late) apply to every cell and net.
 
-The figures below come from ``bash flow/run.sh`` on the commit that added the loop, run in a work folder of its own, which took 358 s of CPU, against 63 s for the serial port alone. Most of it is pin access and routing (98 s in global routing and 175 s in detailed routing). It has not been run under ``signoff sim`` for this commit.
+The figures below come from ``signoff sim signoff/ossiq.toml flow --corner tt`` on the commit that added the loop, and ``bash flow/run.sh`` in a work folder of its own gave the same figures. The flow took 358 s of CPU, against 63 s for the serial port alone, most of it in pin access and routing (98 s in global routing and 175 s in detailed routing).
 
 .. list-table::
    :header-rows: 1

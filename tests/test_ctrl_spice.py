@@ -129,12 +129,12 @@ def test_controller_netlist_shifts_and_loads_at_tt(tmp_path):
     lines += ["xctrl rst_n sclk sdi sload sdo refclk pd rclk ren trial0 trial1 trial2 trial3 "
               "trialb0 trialb1 trialb2 trialb3 code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 short "
               "sel0 sel1 sel2 sel3 vdd vss ossiq_ctrl",
-              ".control", "set num_threads=1", "save " + " ".join(pins),
-              f"tran 0.1n {reads[-1] + 10:g}n",
+              ".option klu", ".control", "set num_threads=1", "save " + " ".join(pins),
+              f"tran 0.1n {reads[-1] + 10:g}n 0 1n",
               "set wr_singlescale", "set wr_vecnames", "set numdgt=6",
               "wrdata ctrl.dat " + " ".join(f"v({pin})" for pin in pins), ".endc", ".end", ""]
     (tmp_path / "ctrl.sp").write_text("\n".join(lines))
-    done = subprocess.run(["ngspice", "-b", "ctrl.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    done = subprocess.run(["ngspice", "-b", "ctrl.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=900)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     times, columns = system_bench.read_table(tmp_path / "ctrl.dat", [f"v({pin})" for pin in pins])
 
