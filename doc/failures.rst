@@ -685,4 +685,4 @@ The same first cut was refused by the flow's annotation check, which found drive
 Controller netlist slow in ngspice
 ----------------------------------
 
-With the tuning loop the Yosys netlist grew from 26 cells (466 kit MOS instances) to 356 cells (4335 instances), 97 of them flip-flops and latches. ngspice's load time grows faster than the number of kit instances (tool notes), and the 1.2 µs gate-level test of the controller alone (``tests/test_ctrl_spice.py``) took 551 s of CPU with KLU and a 1 ns step limit, where it had run in well under its 300 s time-out before. A controller of 5 ms of interval and 10-bit counts cannot lose enough cells to undo this, so the fix is open. Every deck that includes the controller at transistor level, the system bench's ``ossiq_top`` among them, will pay this load time at each corner until the loop's part of the netlist is simulated some cheaper way.
+With the tuning loop the Yosys netlist grew from 26 cells (466 kit MOS instances) to 356 cells (4335 instances), 97 of them flip-flops and latches. ngspice's load time grows faster than the number of kit instances (tool notes), and the 1.2 µs gate-level test of the controller alone (``tests/test_ctrl_spice.py``) took 551 s of CPU with KLU and a 1 ns step limit, where it had run in well under its 300 s time-out before. It now passes with a 900 s time-out, in 548 s. A controller of 5 ms of interval and 10-bit counts cannot lose enough cells to undo this, so the fix is open. Every deck that includes the controller at transistor level, the system bench's ``ossiq_top`` among them, will pay this load time at each corner until the loop's part of the netlist is simulated some cheaper way.
