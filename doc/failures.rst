@@ -706,3 +706,18 @@ Short pfets leaked 1.5 µA at ff, 85 C
 -------------------------------------
 
 With the bias branches off, standby at ff, 85 C, 1.98 V was still 1.51 µA. A pfet of 0.15 um length leaks about 57 nA a micron there with its gate on its source and 1.98 V across it, against 2 pA for 0.25 um (operating point of one device, ``sky130_fd_pr__pfet_01v8``). The input short's 16 um driver pfet gave 0.69 µA of it with the short off, and the two 1 um pfets of the CMFB's new drain switches 0.68 µA over the six amplifiers. Both, and every other pfet that the power-down added, are now 0.25 um long, and standby fell to 0.17 µA.
+
+Reset recovery of the load toggles against sload
+------------------------------------------------
+
+The first cut of the tuning loop toggled two flops on the rising edge of ``sload`` to tell the refclk side of a load and of a request, both cleared by ``rst_n``. At the slow Liberty corner the flow gave -1.25 ns of setup slack (-1.74 ns fast) on the recovery check of ``rst_n`` at the load toggle, because the serial timing lets ``rst_n`` rise 2 to 4 ns after a falling ``sclk`` edge, just as ``sload`` may rise. The load toggle now changes only once ``sclk`` has shifted a bit after reset, and the request toggle only for a word with its request bit set, which the reset word has clear. Both flops therefore sample their own state at the first load after reset, and the recovery and removal checks of ``rst_n`` at these two flops are taken out of the constraints with that reason.
+
+Routed controller with undriven outputs
+---------------------------------------
+
+The same first cut was refused by the flow's annotation check, which found drivers with no parasitics: the SUM outputs of five half adders that the stock flow maps comparisons onto, seven more dummy loads of the larger clock tree, and the unused output of a tie cell for the constant 1 at the input of the refclk reset synchroniser. Each drives no net, so the SPEF has nothing for it. The flow now maps no adders (``ADDER_MAP_FILE`` empty), clock tree synthesis inserts no dummy loads (``-dont_use_dummy_load``), and the synchroniser's first stage samples ``rst_n`` itself in place of a constant, which is the same level once the reset is released.
+
+Controller netlist slow in ngspice
+----------------------------------
+
+With the tuning loop the Yosys netlist grew from 26 cells (466 kit MOS instances) to 356 cells (4335 instances), 97 of them flip-flops and latches. ngspice's load time grows faster than the number of kit instances (tool notes), and the 1.2 µs gate-level test of the controller alone (``tests/test_ctrl_spice.py``) took 551 s of CPU with KLU and a 1 ns step limit, where it had run in well under its 300 s time-out before. It now passes with a 900 s time-out, in 548 s. A controller of 5 ms of interval and 10-bit counts cannot lose enough cells to undo this, so the fix is open. Every deck that includes the controller at transistor level, the system bench's ``ossiq_top`` among them, will pay this load time at each corner until the loop's part of the netlist is simulated some cheaper way.
