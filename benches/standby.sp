@@ -37,9 +37,12 @@ vpd pdsrc 0 pwl(0 {vdd} 0.2u {vdd} 0.202u 0)
 rpd pdsrc pd 50
 vrst rst_n 0 pwl(0 0 50n 0 52n {vdd})
 vsclk sclk 0 0
+* refclk stopped: the standby figure assumes the sequencer gates it in power-down
+vrefclk refclk 0 0
 vsdi sdi 0 0
 vsload sload 0 0
-rsdo sdo 0 1meg
+* sdo drives a cmos input in the radio; a resistive load would add its own current to the
+* standby figure, since the reset word puts sdo high
 csdo sdo 0 1p
 
 * standby state guess
@@ -53,7 +56,7 @@ csdo sdo 0 1p
 .nodeset v(xtop.xcore.pdb)=0 v(xtop.xcore.xbias.pgate)={vdd} v(xtop.xcore.xbias.cgate)={vdd}
 .nodeset v(xtop.xcore.xbias.gate)=0 v(xtop.xcore.xbias.start)=0 v(xtop.xcore.vtap)=0
 
-xtop vdd vss inip inin inqp inqn outip outin outqp outqn vcm atest rst_n sclk sdi sload sdo pd ossiq_top
+xtop vdd vss inip inin inqp inqn outip outin outqp outqn vcm atest rst_n sclk sdi sload sdo pd refclk ossiq_top
 
 .save v(vdd) v(pd) i(vsup) i(vip) i(vin) i(vqp) i(vqn) v(outip) v(outin) v(outqp) v(outqn)
 + v(xtop.xcore.s1ip) v(xtop.xcore.s1in) v(xtop.xcore.s1qp) v(xtop.xcore.s1qn)

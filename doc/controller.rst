@@ -193,8 +193,8 @@ While ``pd`` is high, ``ren`` falls at once through a gate and the loop pauses o
      - Value
      - Meaning
    * - ``TARGET``
-     - 256
-     - count at the tuned code, to be set from the replica's transistor-level periods
+     - 259
+     - count half a code above the tuned code at tt, from the replica's transistor-level periods (Tuning replica)
    * - ``PERIODS``
      - 16
      - replica periods counted in one measurement
@@ -226,7 +226,7 @@ Bench
 
 ``tb/ctrl_bench.sv`` is a self-checking testbench around the RTL, the real-number model of the filter (``model/ossiq_filter.sv``) and a real-number model of the replica (``model/ossiq_replica.sv``), driven through the serial port at 50 MHz with ``sdi`` and ``sload`` moved 2 ns clear of the ``sclk`` edges. After each rising edge it checks ``sdo`` against its own model of the shift register, status captures included, and the code, short and select lines against the last word loaded and the loop's code. It counts failures and prints each one. ``tools/ctrl_bench.py bench`` compiles and runs it in Icarus and prints ``failures``. It exits non-zero if Icarus fails or the bench does not reach its end.
 
-The replica model toggles ``rclk`` while ``ren`` is high with the period rc · T_UNIT · (14.5 + code), T_UNIT being 48 ns. Its RC factor rc is set by the bench, and can drift at a set rate, which goes on while the replica is off. Each time it is enabled it starts after a delay drawn from a fixed seed, so its edges keep no fixed phase to ``refclk``. With 16 periods of a 62.5 ns clock the count is 12.29 · rc · (14.5 + code), 252 at code 6 and rc 1.
+The replica model toggles ``rclk`` while ``ren`` is high with the period rc · T_UNIT · (14.5 + code), T_UNIT being 49.6 ns, the unit period of the replica's schematic at tt. Its RC factor rc is set by the bench, and can drift at a set rate, which goes on while the replica is off. Each time it is enabled it starts after a delay drawn from a fixed seed, so its edges keep no fixed phase to ``refclk``. With 16 periods of a 62.5 ns clock the count is 12.70 · rc · (14.5 + code), 260 at code 6 and rc 1.
 
 The sequences are, in order:
 

@@ -67,6 +67,9 @@ Pins
    * - ``pd``
      - input
      - power-down from the radio's sequencer, active high, full swing; the code is kept (Power-down)
+   * - ``refclk``
+     - input
+     - the radio's 16 MHz crystal clock for the tuning loop; may stop while the code is forced, and should be stopped in power-down (Automatic tuning)
 
 The input load is the differential impedance at the pins under a differential I drive, from an AC analysis of ``ossiq_core`` at tt and code 5 on the netlists of commit 52db48e (schematic blocks, extracted array), made with a copy of the response deck.
 
@@ -407,6 +410,105 @@ The residual error of the centre is at most half a step, under 3.5% at every cod
 
 .. image:: ossiq_centre.png
    :width: 640
+
+Power-down
+----------
+
+While ``pd`` is high every bias branch is off. The bias reference, its start-up circuit and its V_GS/R loop stop, so every mirror, tail, sink, CMFB and zero-resistor bias is off. The CMFB holds each opamp's first-stage load gates low, which turns the output drivers off, and each opamp's start-up detector is disabled with its node held low. The four filter outputs are held at ``vcm`` by transmission gates, the level that the next stage expects, so the resistor network carries no current while the inputs rest at the common mode. The controller and its latch stay powered, so the code and the loop's state are kept, and the loop's replica is off. When ``pd`` falls, the reference starts by itself and the filter returns to its previous state.
+
+.. list-table:: power-down, ``signoff sim signoff/ossiq.toml standby`` (schematic blocks, extracted opamps and array), ``rst_n`` low during the standby operating point, ``refclk`` stopped
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff, 85 C, 1.98 V
+     - Limit
+   * - standby current (µA)
+     - 0.012
+     - 0.028
+     - 0.009
+     - 0.014
+     - 0.165
+     - 1
+   * - wake-up (µs)
+     - 0.40
+     - 1.20
+     - 1.20
+     - 0.40
+     - 0.80
+     - 20
+
+Wake-up is the latest of three events after ``pd`` falls: the bias tap within 1% of its settled value, all twelve output and virtual-ground common modes within 5 mV, and a +2.5 MHz quadrature tone at the output within 0.2 dB of its settled level. These figures were taken before the controller grew the tuning loop and before the replica was added to ``ossiq_top`` (Power-down in the reference manual), and the standby figure assumes ``refclk`` stopped, because a running clock would toggle the loop's flip-flops.
+
+Automatic tuning
+----------------
+
+The tuning loop finds the bank code itself, as the tester's search does, from a replica of the filter's time constant. ``ossiq_replica`` is a charge-balance oscillator built from the filter's own resistor unit and MIM unit, whose period is r·C(trial), with C(trial) of (14.5 + trial) units against the filter's (15 + trial). The controller counts ``refclk`` cycles over 16 replica periods, after two periods are discarded, and keeps a trial bit of its successive-approximation search while the count is at most 259. The half unit puts the threshold half a step between two codes, so the loop takes the code whose centre lies closest to 2.5 MHz. In background mode the loop measures again at a fixed interval and moves its code by at most one step, and only when the count leaves a band of 3 counts about the threshold, so a temperature drift is followed without codes toggling.
+
+A request bit of the serial word starts one search, the background bit enables the periodic checks, and the force bit selects the word's code (set) or the loop's code (clear) for the filter. The reset word forces code 6 with the loop idle, so the tester's access is unchanged. The loop's code, busy and valid flags are read back on ``sdo`` after any load (Serial port). A typical sequence after power-up is to load a word with request and background set and force clear, wait for the loop's first code (at most about 90 µs), and read the status to confirm it.
+
+.. list-table:: tuning bench, ``signoff sim`` of ``tuning`` on ``signoff/ossiq.toml`` and ``signoff/ossiq_crossings.toml`` (schematic replica, extracted opamps and array, the controller's rule applied to the replica's transistor-level periods)
+   :header-rows: 1
+
+   * - Corner
+     - Loop code
+     - Closest-centre code
+     - Code error
+     - Lock (µs)
+     - Replica current (µA)
+   * - tt
+     - 5
+     - 5
+     - 0
+     - 74.6
+     - 48.3
+   * - ss_hot
+     - 1
+     - 1
+     - 0
+     - 88.7
+     - 37.2
+   * - ss_cold
+     - 1
+     - 2
+     - 0 (two centres equally far within 0.5%)
+     - 85.3
+     - 31.5
+   * - ff_cold
+     - 13
+     - 13
+     - 0
+     - 71.1
+     - 62.2
+   * - ss_cold_nominal_rc
+     - 6
+     - 6
+     - 0
+     - 76.3
+     - 36.1
+   * - ss_cold_low_rc
+     - 13
+     - 12
+     - 1
+     - 72.2
+     - 42.6
+   * - ff_hot_low_vdd
+     - 5
+     - 5
+     - 0
+     - 77.1
+     - 41.8
+   * - ff_hot_high_rc
+     - 1
+     - 1
+     - 0
+     - 88.7
+     - 56.6
+
+At ss_cold_low_rc the replica runs 1.4% fast against the filter, most likely because the opamps' share of the filter's capacitance does not appear in the replica, and the loop takes one code above the closest centre (``signoff/pending``). The loop's search and background steps are checked in the controller's bench around a real-number model of the replica (Test controller). The whole macro with the loop at transistor level has not been simulated (``signoff/pending``).
 
 Test mode
 ---------

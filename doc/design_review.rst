@@ -262,3 +262,63 @@ The macro signed off on its four corners was reviewed again by reading every net
      - low
      - None, a goal and not a repair. It is printed as row irr_stretch.
      - row irr_stretch
+
+Review of power-down and the tuning loop
+----------------------------------------
+
+Power-down and the tuning loop change the architecture, so both were worked through in the same way before and while they were built, with one-device decks and the new benches. The failing cases below were shown by those runs or by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Each opamp's start-up detector load (pfet 0.42/8 µm, gate on vss) draws 2.17 µA at ff, 85 C, 1.98 V (operating point of the single device), so the six alone give 13 µA in power-down against 1 µA.
+     - high
+     - The detector load's gate moved to ``pd``, and a small nfet holds the detector node low in power-down, so the clamps stay off.
+     - standby bench, row standby_current_leaky
+   * - T2
+     - With the tails and sinks off but the first-stage loads also off, the drivers' gates float, and outputs held by a switch form a path from vdd through a driver that leakage turns on.
+     - high
+     - The CMFB pulls the load gates low in power-down, so the first-stage nodes sit at vdd and the drivers are off.
+     - standby bench at every corner
+   * - T3
+     - A pfet of 0.15 µm length leaks about 57 nA a micron at ff, 85 C, 1.98 V, so the input short's 16 µm driver and the new switches alone exceed the standby limit.
+     - high
+     - Every pfet that conducts across the supply in power-down is 0.25 µm long.
+     - row standby_current_leaky
+   * - T4
+     - A search that keeps a trial bit while the count is under the target returns the largest code below the target, which is half a step off the closest centre on average.
+     - medium
+     - The replica's bank is (14.5 + code) units against the filter's (15 + code), so the threshold falls half a step between codes.
+     - tuning bench, row tuning_code
+   * - T5
+     - One code step is about 4.8% of the period near the middle of the range. A count over two replica periods resolves 3% and cannot place the threshold.
+     - medium
+     - 16 periods of about 1 µs against 62.5 ns give about 256 counts, 0.4% a count, and the background band is 3 counts.
+     - controller bench, searches at 35 RC points and drifts
+   * - T6
+     - A background loop that measures only its own code cannot tell when a step up is due, and one that steps whenever the count crosses the target toggles on a drift that stops at a boundary.
+     - medium
+     - Each check measures the current code and, only if no step down is due, the next code up, and a step needs the count outside a band of 3 counts.
+     - controller bench, drift up, down and stopped
+   * - T7
+     - The loop's code reaches the static code lines from the refclk domain while the tester's latch drives them from the sclk domain.
+     - medium
+     - Synchronised load and request events, and a mux from the loop's register and the latch selected by the force bit, so forced codes work with refclk stopped.
+     - controller bench and reset test, flow with refclk at 16 MHz
+   * - T8
+     - The replica's period misses the filter's effective RC by the opamps' share of the filter's capacitance, which moves with the corner.
+     - medium
+     - None yet. The loop takes one code high at ss_cold_low_rc, and the four locked corners and three crossings tune to the closest centre.
+     - tuning bench at every corner and crossing, ``signoff/pending``
+   * - T9
+     - The whole macro with the loop at transistor level needs about 75 µs of transient with a 4335-transistor controller, many times the sign-off's CPU budget.
+     - medium
+     - The system bench keeps the code forced with refclk held low, the loop is checked on a real-number replica and on the replica's transistor-level periods apart.
+     - ``signoff/pending``, system_loop

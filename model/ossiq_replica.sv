@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module ossiq_replica #(
-  parameter real T_UNIT_NS = 48.0,
+  parameter real T_UNIT_NS = 49.6,
   parameter int SEED = 1
 ) (
   input  logic       enable,

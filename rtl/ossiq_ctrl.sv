@@ -1,9 +1,9 @@
 module ossiq_ctrl #(
   // background interval in refclk cycles, 4.1 ms at 16 MHz
   parameter int INTERVAL = 65536,
-  // refclk cycles over PERIODS replica periods at the tuned code; a placeholder until the
-  // replica's transistor-level periods are known
-  localparam int TARGET = 256,
+  // refclk cycles in PERIODS replica periods half a code above the tuned code at tt, from the
+  // replica's transistor-level periods (tuning bench)
+  localparam int TARGET = 259,
   // replica periods counted in one measurement
   localparam int PERIODS = 16,
   // whole replica periods ignored after ren rises or the trial code changes

@@ -29,7 +29,7 @@ module ctrl_bench;
   localparam real REFCLK_NS = 62.5;
   localparam int INTERVAL = 2000;
   localparam real INTERVAL_NS = INTERVAL * REFCLK_NS;
-  localparam int TARGET = 256;
+  localparam int TARGET = 259;
   localparam int PERIODS = 16;
   localparam int DISCARD = 2;
   localparam int HYSTERESIS = 3;
@@ -452,8 +452,8 @@ module ctrl_bench;
     expect_true("loop code on the pins with force clear", code === loop_model);
 
     // a search while forced leaves the pins alone
-    replica.set_rc(0.8);
-    expect_true("rc 0.8 gives code 11 alone", search_codes() == 16'h0800);
+    replica.set_rc(0.785);
+    expect_true("rc 0.785 gives code 11 alone", search_codes() == 16'h0800);
     load_word(word(1, 0, 1, 4'd2, 0, 4'd0), "search while forced");
     pin_changes = code_changes;
     wait_search("search while forced");

@@ -408,6 +408,9 @@ def top_deck(header, netlist, levels, vdd, words, data_file):
         lines.append(f"r{name} drive_{name} {name} 50")
     lines += ["rsdo sdo 0 1meg", "csdo sdo 0 1p", ""]
 
+    # both words force the code with the loop idle, so refclk is held low
+    lines += ["* sequencer: filter on, reference clock stopped", "vpd pd 0 0", "vrefclk refclk 0 0", ""]
+
     lines += ["* operating point guess, as in the core benches"]
     nodes = [f"xtop.xcore.{stage}{side}" for stage in ("s1", "b1") for side in ("ip", "in", "qp", "qn")]
     nodes += OUTPUTS
@@ -417,7 +420,7 @@ def top_deck(header, netlist, levels, vdd, words, data_file):
     lines.append(".param shorted=0")
     guesses = (ROOT / "benches/opguess.inc").read_text()
     lines.append(guesses.replace("v(xdut.", "v(xtop.xcore."))
-    lines += ["", "xtop vdd vss inip inin inqp inqn outip outin outqp outqn vcm atest rst_n sclk sdi sload sdo ossiq_top", ""]
+    lines += ["", "xtop vdd vss inip inin inqp inqn outip outin outqp outqn vcm atest rst_n sclk sdi sload sdo pd refclk ossiq_top", ""]
 
     saved = OUTPUTS + [f"xtop.{pin}" for pin in PINS + COMPLEMENTS]
     lines += [".control", "save " + " ".join(saved),

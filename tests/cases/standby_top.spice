@@ -83,7 +83,7 @@ rstart start 0 1meg
 .ends
 
 .subckt ossiq_top vdd vss inip inin inqp inqn outip outin outqp outqn vcm atest
-+ rst_n sclk sdi sload sdo pd
++ rst_n sclk sdi sload sdo pd refclk
 xcore vdd vss inip inin inqp inqn outip outin outqp outqn vcm pd standby_core
 * latch outputs at the reset word
 rcode0 code0 vss 10k

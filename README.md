@@ -14,9 +14,10 @@ Ossiq is a low-IF complex bandpass filter macro for the receiver of a 2.4 GHz IE
   |             4 capbanks        caparray: 8 banks, one common-centroid  |
   |  bias (constant gm, start-up) -> opamps        atest mux -------------+--> atest
   +-----------------------------------------------------------------------+
-  |  ossiq_ctrl: shift register, load latch -> code[3:0], short, sel[3:0] |
+  |  ossiq_ctrl: shift register, load latch, tuning loop -> code, short,  |
+  |  sel; ossiq_replica: RC oscillator on the trial code -> rclk          |
   +-----------------------------------------------------------------------+
-     rst_n sclk sdi sload                                   sdo
+     rst_n sclk sdi sload refclk pd                         sdo
   (x: I/Q cross-coupling resistors)
 ```
 
@@ -60,7 +61,7 @@ Every row is judged on the views below. A drawn block is extracted as capacitanc
 | ossiq_cmfb, ossiq_zbias | schematic | |
 | ossiq_bias, ossiq_capswitch, ossiq_capbank, ossiq_stage1, ossiq_biquad, ossiq_inshort, ossiq_atest | schematic | |
 | ossiq_ctrl | synthesised cell netlist (`build/ossiq_ctrl.spice`) | |
-| ossiq_replica (tuning replica, not yet in ossiq_top) | schematic | |
+| ossiq_replica (tuning replica, in ossiq_top beside the controller) | schematic | |
 
 ## Ports of ossiq_top
 
@@ -74,6 +75,7 @@ Every row is judged on the views below. A drawn block is extracted as capacitanc
 | rst_n, sclk, sdi, sload | input | serial test port, rst_n asynchronous and active low |
 | sdo | output | serial data out, the last stage of the shift register |
 | pd | input | power-down from the sequencer, active high; the latch keeps the code |
+| refclk | input | the radio's 16 MHz crystal clock for the tuning loop, stopped in power-down |
 
 The serial word is 12 bits, shifted in MSB first on rising sclk and copied to the outputs while sload is high (sload is raised only while sclk is low). Bit 11 forces the word's bank code (reset 1, else the tuning loop's code drives the bank), bit 10 enables the loop's background checks and bit 9 requests a search (both reset 0), and the loop's status is read back on sdo as described in `doc/controller.rst`. Bits 8:5 are the bank code (reset 6), bit 4 the input short (reset 0) and bits 3:0 the test mux select (reset 0, off). Select values 1 to 4 tap the stage 1 outputs (I+, I-, Q+, Q-), 5 to 8 the biquad's first integrator, 9 to 12 the filter outputs, 13 vcm and 14 a mirror leg of the bias. 0 and 15 are off. The controller drives the bank code and its complement into ossiq_core, so the core itself has no logic of its own on the code lines.
 
