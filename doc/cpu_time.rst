@@ -5,6 +5,29 @@ The clean-clone run of ``.ci/run`` on commit 7cf17d7 (2026-12-23, an 8-core mach
 
 The CPU time of one run of each bench was measured on the netlists of commit 7cf17d7, three or four benches at a time on the otherwise idle machine, each as ``signoff sim CONFIG BENCH --corner C --samples 0`` (one supply and temperature for the swept benches). A run's time is taken from its folder, from the deck's creation to its last output, which leaves out the extraction of the drawn array and the two opamp cells that each ``signoff sim`` makes first. That extraction takes about 26 s of CPU, and a sign-off run makes it once for each configuration and each fault that simulates. The response, offset, start-up, IM3 and power decks use KLU since commit 7cf17d7. On the same netlists and under the same load, KLU took the response deck from 34.9 to 21.1 s, the offset deck from 38.4 to 24.5 s, the start-up deck from 74.7 to 53.1 s, the IM3 deck from 155.9 to 124.9 s and the power deck from 37.0 to 22.1 s, with the same figures to the printed digits (the start-up time moved from 0.071253 to 0.071291 µs).
 
+The clean-clone run of ``.ci/run`` on commit a4c9b74 (2026-12-23, the same machine, ``signoff run -j 4``), the first with power-down, the tuning replica and the tuning loop in the controller, took 3864 s of wall time and 197.0 CPU minutes (11553 s user and 267 s system, ``/usr/bin/time -v``), exited 0 and ended with SIGNOFF PASS on ``signoff/ossiq.toml``, ``signoff/ossiq_caparray.toml`` and ``signoff/ossiq_opamp.toml`` and SIGNOFF OPEN on ``signoff/ossiq_crossings.toml`` (the tuning loop's code at one crossing, ``signoff/pending``). The tests took 579 s of wall time, 548 s of it the controller's gate-level test, so the sign-off itself was about 185 CPU minutes, over the 150 allowed (``signoff/pending``, cpu_budget).
+
+The controller's netlist grew from 26 cells to 356 (4335 kit transistors), and every deck that holds ``ossiq_top`` pays for it. One run of each new or grown bench, measured with ``/usr/bin/time`` of ``signoff sim signoff/ossiq.toml BENCH --corner tt`` on commit a4c9b74 or its parents (extraction of the drawn cells included, one or two runs at a time):
+
+.. list-table:: new and grown benches
+   :header-rows: 1
+
+   * - Bench
+     - CPU a run (s)
+     - Runs in a whole sign-off
+   * - system, tt
+     - 638, against about 100 before the tuning loop
+     - 4
+   * - standby, tt
+     - about 175, most of it the operating point with ``pd`` high, which needs gmin stepping
+     - 5
+   * - tuning
+     - about 77 (core search 13 s, four replica transients 35 s, extraction 26 s)
+     - 8, four in each of two configurations
+   * - flow
+     - 358, against 63 before
+     - 1
+
 Runs at a time
 --------------
 

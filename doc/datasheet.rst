@@ -146,7 +146,7 @@ The macro is judged at four corners of process, supply, temperature and passives
 Performance
 -----------
 
-The figures below come from ``signoff run signoff/ossiq.toml`` on commit 6020037 (2026-12-23), and ``.ci/run`` on a clean clone of 7cf17d7 gave the same figures to the digits given here. Every figure but the model's rows is from transistors, with the six opamps and the biquad's capacitor array drawn and extracted (capacitance only) and every other block simulated from its schematic. The model rows compare the real-number model with those transistors in the same run and sample. Image rejection and offset are the worst of ten fixed-seed mismatch samples at each corner and the model rows the worst of four, and every row is taken at the tuned code of its corner. The margin rows are the worst over 1.62, 1.8 and 1.98 V and -40 and 85 C with the corner's process and passives, and ss_cold repeats ss_hot under that sweep. The operating-point rows count steps of gmin stepping, source stepping or transient operating point in the worst of ten samples, so they describe the simulation and not the circuit.
+The figures below come from ``.ci/run`` on a clean clone of commit a4c9b74 (2026-12-23). The power-down switches and the larger controller add devices to every netlist, which moves each mismatch sample's draw, so the worst image rejection and offset samples differ from the earlier run of commit 6020037 (29.36 dB and 6.10 mV). Every figure but the model's rows is from transistors, with the six opamps and the biquad's capacitor array drawn and extracted (capacitance only) and every other block simulated from its schematic. The model rows compare the real-number model with those transistors in the same run and sample. Image rejection and offset are the worst of ten fixed-seed mismatch samples at each corner and the model rows the worst of four, and every row is taken at the tuned code of its corner. The margin rows are the worst over 1.62, 1.8 and 1.98 V and -40 and 85 C with the corner's process and passives, and ss_cold repeats ss_hot under that sweep. The operating-point rows count steps of gmin stepping, source stepping or transient operating point in the worst of ten samples, so they describe the simulation and not the circuit.
 
 .. list-table::
    :header-rows: 1
@@ -165,10 +165,10 @@ The figures below come from ``signoff run signoff/ossiq.toml`` on commit 6020037
      - 13
    * - image rejection, worst sample
      - at least 28 dB
-     - 29.42
-     - 30.07
-     - 29.36
-     - 29.63
+     - 29.35
+     - 30.03
+     - 29.48
+     - 29.58
    * - gain at +2.5 MHz
      - 5 to 7 dB
      - 5.95
@@ -189,10 +189,10 @@ The figures below come from ``signoff run signoff/ossiq.toml`` on commit 6020037
      - 0.30
    * - output offset, inputs shorted, worst sample
      - at most 20 mV
-     - 5.61
-     - 5.86
-     - 6.10
-     - 5.51
+     - 6.79
+     - 7.09
+     - 7.30
+     - 6.64
    * - noise, I input, 1 to 4 MHz
      - at most 120 µV
      -
@@ -213,16 +213,16 @@ The figures below come from ``signoff run signoff/ossiq.toml`` on commit 6020037
      -
    * - differential phase margin, worst opamp, codes 0, 15 and tuned, 1.62 to 1.98 V, -40 and 85 C
      - at least 45°
-     - 54.6
-     - 57.7
+     - 54.8
+     - 57.6
      - see ss_hot
-     - 50.1
+     - 50.2
    * - common-mode phase margin, same
      - at least 45°
-     - 57.2
-     - 62.7
+     - 56.8
+     - 62.3
      - see ss_hot
-     - 51.6
+     - 51.2
    * - bias reference loop margin, same sweep (own row)
      - at least 45°
      - 56.0
@@ -246,13 +246,13 @@ The figures below come from ``signoff run signoff/ossiq.toml`` on commit 6020037
      - 0.11
      - 0.11
      - 0.12
-     - 0.12
+     - 0.13
    * - model's own image rejection, worst sample (model, own row)
      - at least 28 dB
-     - 29.55
-     - 30.25
+     - 29.58
+     - 30.30
+     - 29.45
      - 29.76
-     - 29.82
    * - operating-point fallback steps, code search, worst sample
      - 0
      - 0
@@ -314,7 +314,7 @@ The V_GS/R loop that holds the second-stage current in the cold is broken at the
 Margins and open items
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Every row of the specification is met at every corner in the table's run, and both margins hold at least 50° over the whole supply and temperature range at every corner and crossing. The specification's stretch aim of 30 dB image rejection is missed in 17 of the 40 samples, by 0.64 dB at worst (29.36 dB at ss_cold). The band edges are the rows closest to their limits, the upper edge 3.77% at ss_cold and the lower edge 2.22% at ff_cold against 5%, because the code step at the slow end of the range is 6% of the capacitance and the centre there can lie close to half a step from 2.5 MHz. At ss, -40 C, 1.62 V with low resistors and capacitors, a crossing and not one of the four corners, the gain is 5.48 dB against its lower limit of 5 dB, because the bank switches conduct poorly there (Design failures, Gain margin at the cold crossing with low passives).
+Every row of the specification is met at every corner in the table's run, and both margins hold at least 50° over the whole supply and temperature range at every corner and crossing. The specification's stretch aim of 30 dB image rejection is missed in 17 of the 40 samples, by 0.65 dB at worst (29.35 dB at tt). The band edges are the rows closest to their limits, the upper edge 3.77% at ss_cold and the lower edge 2.22% at ff_cold against 5%, because the code step at the slow end of the range is 6% of the capacitance and the centre there can lie close to half a step from 2.5 MHz. At ss, -40 C, 1.62 V with low resistors and capacitors, a crossing and not one of the four corners, the gain is 5.48 dB against its lower limit of 5 dB, because the bank switches conduct poorly there (Design failures, Gain margin at the cold crossing with low passives).
 
 On the schematic array with schematic opamps, recorded before the opamps were drawn, which leaves out the metal 4 overlap that the extraction counts inside every MIM unit, the lower edge misses its limit at tt (5.19%), at ff_cold (7.43%) and at three crossings, because the resistor strings were set on the drawn array that the locked rows judge (Schematic array).
 
@@ -416,7 +416,7 @@ Power-down
 
 While ``pd`` is high every bias branch is off. The bias reference, its start-up circuit and its V_GS/R loop stop, so every mirror, tail, sink, CMFB and zero-resistor bias is off. The CMFB holds each opamp's first-stage load gates low, which turns the output drivers off, and each opamp's start-up detector is disabled with its node held low. The four filter outputs are held at ``vcm`` by transmission gates, the level that the next stage expects, so the resistor network carries no current while the inputs rest at the common mode. The controller and its latch stay powered, so the code and the loop's state are kept, and the loop's replica is off. When ``pd`` falls, the reference starts by itself and the filter returns to its previous state.
 
-.. list-table:: power-down, ``signoff sim signoff/ossiq.toml standby`` (schematic blocks, extracted opamps and array), ``rst_n`` low during the standby operating point, ``refclk`` stopped
+.. list-table:: power-down, bench standby in ``.ci/run`` on a clean clone of commit a4c9b74 (schematic blocks, extracted opamps and array), ``rst_n`` low during the standby operating point, ``refclk`` stopped
    :header-rows: 1
 
    * - Figure
@@ -427,21 +427,21 @@ While ``pd`` is high every bias branch is off. The bias reference, its start-up 
      - ff, 85 C, 1.98 V
      - Limit
    * - standby current (µA)
+     - 0.016
+     - 0.031
      - 0.012
-     - 0.028
-     - 0.009
-     - 0.014
-     - 0.165
+     - 0.020
+     - 0.200
      - 1
    * - wake-up (µs)
      - 0.40
      - 1.20
      - 1.20
      - 0.40
-     - 0.80
+     - not run
      - 20
 
-Wake-up is the latest of three events after ``pd`` falls: the bias tap within 1% of its settled value, all twelve output and virtual-ground common modes within 5 mV, and a +2.5 MHz quadrature tone at the output within 0.2 dB of its settled level. These figures were taken before the controller grew the tuning loop and before the replica was added to ``ossiq_top`` (Power-down in the reference manual), and the standby figure assumes ``refclk`` stopped, because a running clock would toggle the loop's flip-flops.
+Wake-up is the latest of three events after ``pd`` falls: the bias tap within 1% of its settled value, all twelve output and virtual-ground common modes within 5 mV, and a +2.5 MHz quadrature tone at the output within 0.2 dB of its settled level. The standby figure assumes ``refclk`` stopped, because a running clock would toggle the loop's flip-flops, and ``sdo`` loaded by a CMOS input only, because the reset word drives it high. The design is described in the reference manual (Power-down).
 
 Automatic tuning
 ----------------

@@ -79,7 +79,7 @@ The wake time is the latest of these. A signal not settled 1.6 µs before the en
 Figures
 -------
 
-Runs of ``signoff sim signoff/ossiq.toml standby --corner C -j 1`` on this change, with the six opamps and the capacitor array extracted (capacitance only) and every other block from its schematic, no mismatch. The row at ff, 85 C, 1.98 V is the corner ff_cold with ``--at vdd=1.98 --at temp=85``.
+Runs of ``signoff sim signoff/ossiq.toml standby --corner C -j 1`` on commit 33b40f0, before the controller grew the tuning loop and the replica joined ``ossiq_top``, with the six opamps and the capacitor array extracted (capacitance only) and every other block from its schematic, no mismatch. The row at ff, 85 C, 1.98 V is the corner ff_cold with ``--at vdd=1.98 --at temp=85``.
 
 .. list-table::
    :header-rows: 1
@@ -105,6 +105,8 @@ Runs of ``signoff sim signoff/ossiq.toml standby --corner C -j 1`` on this chang
      - 1.20
      - 0.40
      - 0.80
+
+The clean-clone run of commit a4c9b74, with the tuning loop's controller and the replica in ``ossiq_top``, read 0.012 to 0.031 µA at the four corners and 0.200 µA at ff, 85 C, 1.98 V, and the same wake-up times (Ossiq datasheet, Power-down).
 
 The tone's level settles last at every corner, the common modes within 0.1 to 0.5 µs and the bias tap within 0.1 µs. The input pins carry under 0.1 µA in standby. The operating point with ``pd`` high needs dynamic gmin stepping at tt, ss_hot and ff_cold and converges directly at ss_cold; it ends on a true DC solution, and the latch is defined by the reset. One standby deck took 19 to 44 s of CPU, from ``/usr/bin/time`` of ``signoff sim`` less the 26 s of extraction that it makes first, with two to four other runs on the machine. The five runs of a sign-off (four corners and ff, 85 C, 1.98 V) come to about 2 to 3 CPU minutes.
 

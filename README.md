@@ -23,32 +23,36 @@ Ossiq is a low-IF complex bandpass filter macro for the receiver of a 2.4 GHz IE
 
 ## Results
 
-The figures below come from `signoff run signoff/ossiq.toml` on commit 6020037 (2026-12-23), with the six opamps and the biquad's capacitor array drawn and extracted (capacitance only) and every other block from its schematic (Views, below). `.ci/run` on a clean clone of 7cf17d7 gave the same figures to the digits given here. Image rejection, offset and the model's rows are the worst of their fixed-seed mismatch samples at each corner (ten, ten and four), and the operating-point rows count steps of gmin stepping, source stepping or transient operating point in the worst of ten samples. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, resistors and capacitors high), ss_cold (ss, 1.62 V, -40 C, high) and ff_cold (ff, 1.98 V, -40 C, low). The margin rows sweep 1.62, 1.8 and 1.98 V and -40 and 85 C at each corner's process and passives, where ss_cold repeats ss_hot. Every row is taken at the tuned code, the code whose centre frequency lies closest to 2.5 MHz.
+The figures below come from `.ci/run` on a clean clone of commit a4c9b74 (2026-12-23), with the six opamps and the biquad's capacitor array drawn and extracted (capacitance only) and every other block, the tuning replica included, from its schematic (Views, below). The power-down switches and the larger controller add devices to every netlist, which moves each mismatch sample's draw, so the worst image rejection and offset samples differ from earlier runs. Image rejection, offset and the model's rows are the worst of their fixed-seed mismatch samples at each corner (ten, ten and four), and the operating-point rows count steps of gmin stepping, source stepping or transient operating point in the worst of ten samples. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, resistors and capacitors high), ss_cold (ss, 1.62 V, -40 C, high) and ff_cold (ff, 1.98 V, -40 C, low). The margin rows sweep 1.62, 1.8 and 1.98 V and -40 and 85 C at each corner's process and passives, where ss_cold repeats ss_hot. Every row is taken at the tuned code, the code whose centre frequency lies closest to 2.5 MHz.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | tuned code |  | 5 | 1 | 2 | 13 |
-| image rejection, worst sample | at least 28 dB | 29.42 | 30.07 | 29.36 | 29.63 |
+| image rejection, worst sample | at least 28 dB | 29.35 | 30.03 | 29.48 | 29.58 |
 | gain at +2.5 MHz | 5 to 7 dB | 5.95 | 6.08 | 6.10 | 5.90 |
 | lower edge error | at most 5% | 1.82 | 1.01 | 1.19 | 2.22 |
 | upper edge error | at most 5% | 1.92 | 2.27 | 3.77 | 0.30 |
-| output offset, inputs shorted, worst sample | at most 20 mV | 5.61 | 5.86 | 6.10 | 5.51 |
+| output offset, inputs shorted, worst sample | at most 20 mV | 6.79 | 7.09 | 7.30 | 6.64 |
 | noise, I input, 1 to 4 MHz | at most 120 µV |  | 110.1 |  |  |
 | IM3, 700 mVpp output | at most -35 dBc |  | -57.4 | -54.1 |  |
 | supply power | at most 10 mW | 9.36 |  |  |  |
-| differential phase margin, worst opamp, codes 0, 15 and tuned, over supply and temperature | at least 45° | 54.6 | 57.7 |  | 50.1 |
-| common-mode phase margin, same | at least 45° | 57.2 | 62.7 |  | 51.6 |
+| differential phase margin, worst opamp, codes 0, 15 and tuned, over supply and temperature | at least 45° | 54.8 | 57.6 |  | 50.2 |
+| common-mode phase margin, same | at least 45° | 56.8 | 62.3 |  | 51.2 |
 | bias reference loop margin, same sweep (own row) | at least 45° | 56.0 | 58.2 |  | 54.7 |
 | start-up settling | at most 20 µs | 0.07 | 0.07 | 0.10 | 0.08 |
 | whole macro in transient, code loaded serially, image rejection | at least 28 dB | 29.97 | 30.70 | 30.94 | 30.23 |
-| model against transistors, image rejection, worst sample (model) | at most 2 dB | 0.11 | 0.11 | 0.12 | 0.12 |
-| model's own image rejection, worst sample (model, own row) | at least 28 dB | 29.55 | 30.25 | 29.76 | 29.82 |
+| model against transistors, image rejection, worst sample (model) | at most 2 dB | 0.11 | 0.11 | 0.12 | 0.13 |
+| model's own image rejection, worst sample (model, own row) | at least 28 dB | 29.58 | 30.30 | 29.45 | 29.76 |
 | operating-point fallback steps, code search, worst sample | 0 | 0 | 0 | 0 | 0 |
 | the same, short on and taps selected | 0 | 0 | 0 | 0 | 0 |
+| supply current in power-down (own row; ff, 85 C, 1.98 V: 0.200 µA) | at most 1 µA | 0.016 | 0.031 | 0.012 | 0.020 |
+| wake-up after power-down (own row) | at most 20 µs | 0.40 | 1.20 | 1.20 | 0.40 |
+| tuning loop's code less the closest-centre code (own row) | 0 | 0 | 0 | 0 (tie) | 0 |
+| tuning loop's time to its first code (own row) | at most 100 µs | 74.6 | 88.7 | 85.3 | 71.1 |
 
-The stretch aim of 30 dB image rejection is missed in 17 of the 40 samples, by 0.64 dB at worst (ss_cold), while the stretch margins of 50° are met (50.1° and 51.6°, both at ff_cold, -40 C, 1.62 V). How each row moved when the opamps were drawn is in `doc/layout.rst` (Opamp layout, Rows before and after). The controller's rows come from the same run: its self-checking bench around the model finds no failure in 1556 checks, no output is unknown after reset in the RTL or the cell netlist, and the routed controller has no violation, with setup and hold slack of 3.08 and 0.69 ns at the slow Liberty corner and 3.83 and 0.21 ns at the fast one, 5% derate, sclk at 50 MHz, and every driver but the clock tree's two dummy loads annotated with wires. The four planted circuit and logic faults of `signoff/ossiq.toml` (a dead bias start-up, one unit missing from a stage 1 cross-coupling string, entered twice because it must fail both irr and the model's own row model_irr, and a shift register that resets to zero) are caught by startup, irr, model_irr and the controller's bench, so the verdict of `signoff/ossiq.toml` is `SIGNOFF PASS`.
+The stretch aim of 30 dB image rejection is missed in 17 of the 40 samples, by 0.65 dB at worst (tt), while the stretch margins of 50° are met (50.2° and 51.2°, both at ff_cold, -40 C, 1.62 V). How each row moved when the opamps were drawn is in `doc/layout.rst` (Opamp layout, Rows before and after). The controller's rows come from the same run: its self-checking bench around the filter model and the replica model finds no failure in 12137 checks, no output is unknown after reset in the RTL or the cell netlist, and the routed controller has no violation, with setup and hold slack of 3.36 and 0.27 ns at the slow Liberty corner and 3.78 and 0.12 ns at the fast one, 5% derate, sclk at 50 MHz and refclk at 16 MHz. The five planted circuit and logic faults of `signoff/ossiq.toml` (a dead bias start-up, one unit missing from a stage 1 cross-coupling string, entered twice because it must fail both irr and the model's own row model_irr, a shift register that resets to zero, and the tuning search's comparison inverted) are caught by startup, irr, model_irr and the controller's bench, so the verdict of `signoff/ossiq.toml` is `SIGNOFF PASS`.
 
-At the crossings of the specification's ranges (`doc/crossings.rst`) every case tunes inside the code range and meets gain, edges and image rejection, and both margins and the bias reference's margin hold over the same supply and temperature sweep as the locked rows (`signoff/ossiq_crossings.toml`, `SIGNOFF PASS`, worst differential margin 50.0° at ss, low RC, 85 C, 1.98 V). The drawn array (`doc/layout.rst`) has its own configuration, `signoff/ossiq_caparray.toml`, which passes DRC, LVS, the I/Q capacitance match (array_iq, at most 0.5%) and its own rows on the wiring loads (every bank's bottom plate and fixed group within 20% of the others in capacitance to vss, and the coupling from one integrator into another's summing nodes), and catches both planted layout faults. The drawn opamps have their own configuration, `signoff/ossiq_opamp.toml`, which passes DRC, LVS and the stage 1 amplifier's margin in its network (amp_pm, 46.6° worst at ff_cold, -40 C, 1.62 V on the extracted cell), and catches its planted layout fault. Every locked row was also run once on the schematic array before the opamps were drawn (`doc/schematic_array.rst`). `signoff/pending` lists what stays open beyond the locked rows: the bank switches' resistance in the cold, the noise aim of 105 µV, the plan's opamp DC gain, the MIM overlap that Magic's extraction counts, and the stretch aims on the schematic array. The model's code search (`make model-search`) now picks the transistors' code at every corner. The datasheet is `doc/datasheet.rst`.
+At the crossings of the specification's ranges (`doc/crossings.rst`) every case tunes inside the code range and meets gain, edges and image rejection, and both margins and the bias reference's margin hold over the same supply and temperature sweep as the locked rows (`signoff/ossiq_crossings.toml`, worst differential margin 49.96° at ss, low RC, 85 C, 1.98 V, under the 50° stretch aim). Its verdict is `SIGNOFF OPEN`, because at that crossing the tuning loop takes code 13 where the closest centre is code 12. The drawn array (`doc/layout.rst`) has its own configuration, `signoff/ossiq_caparray.toml`, which passes DRC, LVS, the I/Q capacitance match (array_iq, at most 0.5%) and its own rows on the wiring loads (every bank's bottom plate and fixed group within 20% of the others in capacitance to vss, and the coupling from one integrator into another's summing nodes), and catches both planted layout faults. The drawn opamps have their own configuration, `signoff/ossiq_opamp.toml`, which passes DRC, LVS and the stage 1 amplifier's margin in its network (amp_pm, 46.6° worst at ff_cold, -40 C, 1.62 V on the extracted cell), and catches its planted layout fault. Every locked row was also run once on the schematic array before the opamps were drawn (`doc/schematic_array.rst`). `signoff/pending` lists what stays open beyond the locked rows: the bank switches' resistance in the cold, the noise aim of 105 µV, the plan's opamp DC gain, the MIM overlap that Magic's extraction counts, the stretch aims on the schematic array and at one crossing, the tuning loop's code at that crossing, the whole macro with the loop at transistor level, standby with refclk running, and the CPU time of the sign-off (197 CPU minutes for the whole of `.ci/run` on a4c9b74, against 150 for the sign-off). The model's code search (`make model-search`) now picks the transistors' code at every corner. The datasheet is `doc/datasheet.rst`.
 
 ## Views
 
