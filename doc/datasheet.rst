@@ -314,7 +314,7 @@ The V_GS/R loop that holds the second-stage current in the cold is broken at the
 Margins and open items
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Every row of the specification is met at every corner in the table's run, and both margins hold at least 50° over the whole supply and temperature range at every corner and crossing. The specification's stretch aim of 30 dB image rejection is missed in 17 of the 40 samples, by 0.65 dB at worst (29.35 dB at tt). The band edges are the rows closest to their limits, the upper edge 3.77% at ss_cold and the lower edge 2.22% at ff_cold against 5%, because the code step at the slow end of the range is 6% of the capacitance and the centre there can lie close to half a step from 2.5 MHz. At ss, -40 C, 1.62 V with low resistors and capacitors, a crossing and not one of the four corners, the gain is 5.48 dB against its lower limit of 5 dB, because the bank switches conduct poorly there (Design failures, Gain margin at the cold crossing with low passives).
+Every row of the specification is met at every corner in the table's run, and both margins hold at least 50° over the whole supply and temperature range at every corner, and at every crossing but one point, where the differential margin is 49.96° (ss, low RC, 85 C, 1.98 V). The specification's stretch aim of 30 dB image rejection is missed in 17 of the 40 samples, by 0.65 dB at worst (29.35 dB at tt). The band edges are the rows closest to their limits, the upper edge 3.77% at ss_cold and the lower edge 2.22% at ff_cold against 5%, because the code step at the slow end of the range is 6% of the capacitance and the centre there can lie close to half a step from 2.5 MHz. At ss, -40 C, 1.62 V with low resistors and capacitors, a crossing and not one of the four corners, the gain is 5.48 dB against its lower limit of 5 dB, because the bank switches conduct poorly there (Design failures, Gain margin at the cold crossing with low passives).
 
 On the schematic array with schematic opamps, recorded before the opamps were drawn, which leaves out the metal 4 overlap that the extraction counts inside every MIM unit, the lower edge misses its limit at tt (5.19%), at ff_cold (7.43%) and at three crossings, because the resistor strings were set on the drawn array that the locked rows judge (Schematic array).
 
