@@ -721,3 +721,8 @@ Controller netlist slow in ngspice
 ----------------------------------
 
 With the tuning loop the Yosys netlist grew from 26 cells (466 kit MOS instances) to 356 cells (4335 instances), 97 of them flip-flops and latches. ngspice's load time grows faster than the number of kit instances (tool notes), and the 1.2 µs gate-level test of the controller alone (``tests/test_ctrl_spice.py``) took 551 s of CPU with KLU and a 1 ns step limit, where it had run in well under its 300 s time-out before. It now passes with a 900 s time-out, in 548 s. A controller of 5 ms of interval and 10-bit counts cannot lose enough cells to undo this, so the fix is open. Every deck that includes the controller at transistor level, the system bench's ``ossiq_top`` among them, will pay this load time at each corner until the loop's part of the netlist is simulated some cheaper way.
+
+Standby read through the tester's sdo load
+------------------------------------------
+
+Once the controller's reset word set the force bit, ``sdo`` sat high through power-down, and the standby bench read 1.81 µA at tt and 2.03 µA at 85 C, 1.98 V. A deck with separate supplies for the controller and the replica showed 1.797 µA in the controller and 75 pA in the replica, while the controller alone drew 4.3 nA at tt: the current was the 1 MΩ that the deck had put on ``sdo``. In the radio ``sdo`` drives a CMOS input, so the deck now loads it with 1 pF only, and the clean-clone run of commit a4c9b74 read 0.012 to 0.031 µA at the corners.
