@@ -725,4 +725,4 @@ With the tuning loop the Yosys netlist grew from 26 cells (466 kit MOS instances
 Standby read through the tester's sdo load
 ------------------------------------------
 
-Once the controller's reset word set the force bit, ``sdo`` sat high through power-down, and the standby bench read 1.81 µA at tt and 2.03 µA at 85 C, 1.98 V. A deck with separate supplies for the controller and the replica showed 1.797 µA in the controller and 75 pA in the replica, while the controller alone drew 4.3 nA at tt: the current was the 1 MΩ that the deck had put on ``sdo``. In the radio ``sdo`` drives a CMOS input, so the deck now loads it with 1 pF only, and the clean-clone run of commit a4c9b74 read 0.012 to 0.031 µA at the corners.
+Once the controller's reset word set the force bit, ``sdo`` sat high through power-down, and the standby bench read 1.81 µA at tt and 2.03 µA at tt, 85 C, 1.98 V. A deck with separate supplies for the controller and the replica showed 1.797 µA in the controller and 75 pA in the replica, while the controller alone drew 4.3 nA at tt: the current was the 1 MΩ that the deck had put on ``sdo``. In the radio ``sdo`` drives a CMOS input, so the deck now loads it with 1 pF only, and the clean-clone run of commit a4c9b74 read 0.012 to 0.031 µA at the corners.
