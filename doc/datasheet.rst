@@ -3,7 +3,7 @@ Ossiq datasheet
 
 Ossiq is a low-IF complex bandpass filter macro on SKY130 for the receiver of a 2.4 GHz IEEE 802.15.4 radio. It takes the I and Q outputs of a quadrature mixer, passes a 3 MHz channel centred at +2.5 MHz and rejects the image at -2.5 MHz. The filter is a third-order Butterworth lowpass prototype with a 1.5 MHz cutoff, shifted to +2.5 MHz by cross-coupling the I and Q paths, so the passband runs from 1 to 4 MHz. It is an active-RC filter built from a first-order complex stage with a gain of 2 and a complex Tow-Thomas biquad with a gain of 1, on six fully differential two-stage Miller opamps with NMOS inputs.
 
-Every time constant is a ratio of poly resistor units and MIM capacitor units. One 4-bit bank code switches all twelve integrating capacitors and the Miller capacitors of every opamp, so one code sets the centre frequency and the opamps' excess phase together at each process corner and temperature. The code is found once at test and loaded through the serial port. An input short, an analog test mux to one pad and the serial test controller give a production tester access to the code and to internal nodes.
+Every time constant is a ratio of poly resistor units and MIM capacitor units. One 4-bit bank code switches all twelve integrating capacitors and the Miller capacitors of every opamp, so one code sets the centre frequency and the opamps' excess phase together at each process corner and temperature. The rows hold at the code tuned at the part's own supply and temperature, which the tester finds and loads through the serial port. A code found at room temperature and held to -40 C misses the lower-edge limit at ss_cold, so the code is found again when the temperature moves (Tuning). An input short, an analog test mux to one pad and the serial test controller give a production tester access to the code and to internal nodes.
 
 .. code-block:: text
 
@@ -399,6 +399,27 @@ Tuning
 
 The tuned code at a corner is the single bank code whose centre frequency lies closest to 2.5 MHz, and every row above is taken at it. The centre is the mean of the two -3 dB edges of the quadrature-driven gain, taken 3 dB below the maximum of the passband. A tie goes to the lower code.
 
+The tuned code moves with supply and temperature as well as with process. A code found at 27 C, 1.8 V and held to -40 C, 1.62 V misses the lower-edge limit, so the code is found again when the temperature moves:
+
+.. list-table:: code found at 27 C, 1.8 V and held to -40 C, 1.62 V; ``signoff sim signoff/ossiq.toml response --samples 0`` with ``--at`` at each point, and a copy of the response deck with the code held, on commit fdbb558 (schematic blocks, extracted opamps and array); the ss_cold figure at code 2 is the clean-clone run of commit a4c9b74, the same circuit
+   :header-rows: 1
+
+   * - Process and passives
+     - Code at 27 C, 1.8 V
+     - Code at -40 C, 1.62 V
+     - Lower edge error at -40 C, 1.62 V, own code (%)
+     - The same, held code (%)
+   * - ss, high (ss_cold)
+     - 1
+     - 2
+     - 1.19
+     - 5.88, over the limit of 5
+   * - tt
+     - 5
+     - 6
+     - 0.12
+     - 5.10, over the limit of 5
+
 The centre falls as the code adds capacitance, by about 3% to 7% a step, so the tester finds the code by halving the code range:
 
 1. Drive the inputs in quadrature, with Q lagging I, and sweep the tone from 0.2 to 12 MHz, as the benches do, so that both edges are found at every code.
@@ -441,14 +462,16 @@ While ``pd`` is high every bias branch is off. The bias reference, its start-up 
      - not run
      - 20
 
-Wake-up is the latest of three events after ``pd`` falls: the bias tap within 1% of its settled value, all twelve output and virtual-ground common modes within 5 mV, and a +2.5 MHz quadrature tone at the output within 0.2 dB of its settled level. The standby figure assumes ``refclk`` stopped, because a running clock would toggle the loop's flip-flops, and ``sdo`` loaded by a CMOS input only, because the reset word drives it high. The design is described in the reference manual (Power-down).
+Wake-up is the latest of three events after ``pd`` falls: the bias tap within 1% of its settled value, all twelve output and virtual-ground common modes within 5 mV, and a +2.5 MHz quadrature tone at the output within 0.2 dB of its settled level. The tone's level is counted in whole 0.4 µs cycles from the fall of ``pd``, so the figures are resolved to one cycle, and a swing inside a cycle is averaged out. The standby figure assumes ``refclk`` stopped, because a running clock would toggle the loop's flip-flops, and ``sdo`` loaded by a CMOS input only, because the reset word drives it high. The design is described in the reference manual (Power-down).
 
 Automatic tuning
 ----------------
 
-The tuning loop finds the bank code itself, as the tester's search does, from a replica of the filter's time constant. ``ossiq_replica`` is a charge-balance oscillator built from the filter's own resistor unit and MIM unit, whose period is r·C(trial), with C(trial) of (14.5 + trial) units against the filter's (15 + trial). The controller counts ``refclk`` cycles over 16 replica periods, after two periods are discarded, and keeps a trial bit of its successive-approximation search while the count is at most 259. The half unit puts the threshold half a step between two codes, so the loop takes the code whose centre lies closest to 2.5 MHz. In background mode the loop measures again at a fixed interval and moves its code by at most one step, and only when the count leaves a band of 3 counts about the threshold, so a temperature drift is followed without codes toggling.
+The tuning loop finds the bank code itself, as the tester's search does, from a replica of the filter's time constant. ``ossiq_replica`` is a charge-balance oscillator built from the filter's own resistor unit and MIM unit, whose period is r·C(trial), with C(trial) of (14.5 + trial) units against the filter's (15 + trial). The controller counts ``refclk`` cycles over 16 replica periods, after two periods are discarded, and keeps a trial bit of its successive-approximation search while the count is at most 259. The half unit puts the threshold half a step between two codes, so at tt, 1.8 V, 27 C, where the threshold was set, the loop takes the code whose centre lies closest to 2.5 MHz. Elsewhere in the supply and temperature range it can take the neighbouring code. At tt, 1.98 V, 27 C the replica's period at code 6 is 1014.6 ns (Tuning replica), a count of 259, so the loop takes code 6, whose centre lies 2.5% from 2.5 MHz, where code 5 lies 2.0% from it (2.4370 and 2.5491 MHz, ``signoff sim signoff/ossiq.toml response --corner tt --at vdd=1.98 --samples 0`` on commit fdbb558). The rows are met at code 6 there, with the edges 3.08% and 2.36% off (a copy of the response deck with the code held, same run conditions). In background mode the loop measures again at a fixed interval and moves its code by at most one step, and only when the count leaves a band of 3 counts about the threshold, so a temperature drift is followed without codes toggling.
 
-A request bit of the serial word starts one search, the background bit enables the periodic checks, and the force bit selects the word's code (set) or the loop's code (clear) for the filter. The reset word forces code 6 with the loop idle, so the tester's access is unchanged. The loop's code, busy and valid flags are read back on ``sdo`` after any load (Serial port). A typical sequence after power-up is to load a word with request and background set and force clear, wait for the loop's first code (at most about 90 µs), and read the status to confirm it.
+A request bit of the serial word starts one search, the background bit enables the periodic checks, and the force bit selects the word's code (set) or the loop's code (clear) for the filter. The reset word forces code 6 with the loop idle, so the tester's access is unchanged. The loop's code, busy and valid flags are read back on ``sdo`` after any load (Serial port). A typical sequence after power-up is to load a word with request and background set and force clear, wait for the loop's first code (at most about 90 µs), and read the status to confirm it. The Performance rows are met at the closest-centre code, which the tester's search finds (Tuning), so a part that must meet the edge rows is tuned by the tester with force set.
+
+Code error is the loop's code less the closest-centre code, and it is 0 where the two centres around 2.5 MHz lie equally far from it within 0.5% of 2.5 MHz, whether or not the loop's code meets the other rows.
 
 .. list-table:: tuning bench, ``signoff sim`` of ``tuning`` on ``signoff/ossiq.toml`` and ``signoff/ossiq_crossings.toml`` (schematic replica, extracted opamps and array, the controller's rule applied to the replica's transistor-level periods)
    :header-rows: 1
@@ -474,7 +497,7 @@ A request bit of the serial word starts one search, the background bit enables t
    * - ss_cold
      - 1
      - 2
-     - 0 (two centres equally far within 0.5%)
+     - 0 by the 0.5% rule; at the loop's code 1 the lower edge lies 5.88% from 1 MHz, over its limit of 5% (Tuning)
      - 85.3
      - 31.5
    * - ff_cold

@@ -315,10 +315,15 @@ Power-down and the tuning loop change the architecture, so both were worked thro
    * - T8
      - The replica's period misses the filter's effective RC by the opamps' share of the filter's capacitance, which moves with the corner.
      - medium
-     - None yet. The loop takes one code high at ss_cold_low_rc, and the four locked corners and three crossings tune to the closest centre.
+     - None yet. The loop takes one code high at ss_cold_low_rc and one code low at ss_cold (T10).
      - tuning bench at every corner and crossing, ``signoff/pending``
    * - T9
      - The whole macro with the loop at transistor level needs about 75 µs of transient with a 4335-transistor controller, many times the sign-off's CPU budget.
      - medium
      - The system bench keeps the code forced with refclk held low, the loop is checked on a real-number replica and on the replica's transistor-level periods apart.
      - ``signoff/pending``, system_loop
+   * - T10
+     - At ss_cold the loop's code 1, and a code held from 27 C to -40 C, miss the lower-edge limit (5.88%).
+     - medium
+     - Datasheet: the tester tunes with force set, again when the temperature moves.
+     - datasheet, Tuning

@@ -74,7 +74,7 @@ The standby bench (``benches/standby.sp``) simulates ``ossiq_top`` with the cont
    * - level of the tone at the output, mean of ``|I + jQ|`` over each cycle
      - 0.2 dB
 
-The wake time is the latest of these. A signal not settled 1.6 µs before the end, or a tap under 0.3 V, reports 1000 µs, which fails the row. The bench also checks that the code lines still carry the reset word at the end. ``tests/test_standby.py`` checks the measurement on a stand-in with known time constants.
+The wake time is the latest of these. The tone's level is counted in whole 0.4 µs cycles from the fall of ``pd``, so the wake time is resolved to one cycle, and a swing inside a cycle is averaged out. A signal not settled 1.6 µs before the end, or a tap under 0.3 V, reports 1000 µs, which fails the row. The bench also checks that the code lines still carry the reset word at the end. ``tests/test_standby.py`` checks the measurement on a stand-in with known time constants.
 
 Figures
 -------

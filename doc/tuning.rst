@@ -44,7 +44,7 @@ Controller rule and TARGET
 
 After ren rises or the trial code changes the controller discards two periods and then counts whole refclk cycles (62.5 ns) over 16 replica periods. Successive approximation from the MSB keeps a trial bit when the count is at most TARGET, so the loop's code is the largest code whose count is at most TARGET.
 
-TARGET is 259. It was chosen at tt from the transistor-level periods below. The filter's centre passes 2.5 MHz at code 5.42 (centres 2.5475 MHz at code 5 and 2.4352 MHz at code 6), and the replica's period at code 5.92, interpolated between 967.2 and 1016.8 ns, is 1012.9 ns, which gives a count of 259.3.
+TARGET is 259. It was chosen at tt from the transistor-level periods below. The filter's centre passes 2.5 MHz at code 5.42 (centres 2.5475 MHz at code 5 and 2.4352 MHz at code 6), and the replica's period at code 5.92, interpolated between 967.2 and 1016.8 ns, is 1012.9 ns, which gives a count of 259.3. Away from tt, 1.8 V, 27 C the loop can take the code next to the closest-centre one: at 1.98 V code 6 counts 259 from the quick deck's 1014.6 ns, and the loop keeps it where the closest centre is code 5 (Ossiq datasheet, Automatic tuning).
 
 .. list-table:: replica at tt, TUNING_SWEEP=1 signoff sim signoff/ossiq.toml tuning --corner tt (schematic replica)
    :header-rows: 1
@@ -106,7 +106,7 @@ The same run gave a supply current of 47.2 to 49.0 µA while running and a start
 Tuning bench
 ------------
 
-The command bench ``tuning`` (``tools/tuning_bench.py``) runs at every corner. It finds the closest-centre code on ossiq_core with the response bench's search, then the centres of that code's neighbours that the search did not visit. It then runs the controller's search on the replica at transistor level, one transient per visited trial code, and reads each period as the mean of the last six periods from rclk's crossings. The count is floor(16·T / 62.5 ns). Where the two centres nearest 2.5 MHz lie within 0.5% of 2.5 MHz of the same distance from it, either code counts as right.
+The command bench ``tuning`` (``tools/tuning_bench.py``) runs at every corner. It finds the closest-centre code on ossiq_core with the response bench's search, then the centres of that code's neighbours that the search did not visit. It then runs the controller's search on the replica at transistor level, one transient per visited trial code, and reads each period as the mean of the last six periods from rclk's crossings. The count is floor(16·T / 62.5 ns). Where the two centres nearest 2.5 MHz lie within 0.5% of 2.5 MHz of the same distance from it, code_error is 0 for either code. That rule does not look at the edges: at ss_cold the loop's code 1 passes it, and the lower edge at code 1 misses its limit (Ossiq datasheet, Tuning).
 
 .. list-table:: figures
    :header-rows: 1
@@ -159,7 +159,7 @@ From ``signoff sim signoff/ossiq.toml tuning --corner C`` and ``signoff sim sign
      - 0
      - 85.29
      - 31.5
-     - tie, 2.5908 and 2.4191 MHz
+     - tie rule, 2.5908 and 2.4191 MHz; lower edge off its limit at code 1
    * - ff_cold
      - 13
      - 13

@@ -21,7 +21,8 @@ SYNC_CYCLES = 3
 TARGET = 259
 
 CENTRE_HZ = 2.5e6
-# two centres this close to equally far from 2.5 MHz make either code right
+# two centres this close to equally far from 2.5 MHz give either code a code_error of 0;
+# the rule does not look at the edges, which one of the two codes can miss
 TIE_FRACTION = 0.005
 
 REN_NS = 200.0
@@ -56,10 +57,10 @@ def search(period_of, target=TARGET):
 
 
 def closest_code(centres):
-    """The code whose centre lies closest to 2.5 MHz and the codes that count as right.
+    """The code whose centre lies closest to 2.5 MHz and the codes whose code_error is 0.
 
-    centres maps codes to centre frequencies. The right set holds both codes around 2.5 MHz where
-    their distances differ by no more than TIE_FRACTION of 2.5 MHz.
+    centres maps codes to centre frequencies. The second set holds the closest code and, where the
+    two distances from 2.5 MHz differ by no more than TIE_FRACTION of 2.5 MHz, its neighbour.
     """
     if not centres:
         raise BenchError("no centre frequency")

@@ -47,7 +47,7 @@ The figures below come from `.ci/run` on a clean clone of commit a4c9b74 (2026-1
 | the same, short on and taps selected | 0 | 0 | 0 | 0 | 0 |
 | supply current in power-down (own row; ff, 85 C, 1.98 V: 0.200 µA) | at most 1 µA | 0.016 | 0.031 | 0.012 | 0.020 |
 | wake-up after power-down (own row) | at most 20 µs | 0.40 | 1.20 | 1.20 | 0.40 |
-| tuning loop's code less the closest-centre code (own row) | 0 | 0 | 0 | 0 (tie) | 0 |
+| tuning loop's code less the closest-centre code (own row) | 0 | 0 | 0 | 0 by the 0.5% tie rule, but at the loop's code 1 the lower edge misses its limit (datasheet, Tuning) | 0 |
 | tuning loop's time to its first code (own row) | at most 100 µs | 74.6 | 88.7 | 85.3 | 71.1 |
 
 The stretch aim of 30 dB image rejection is missed in 17 of the 40 samples, by 0.65 dB at worst (tt), while the stretch margins of 50° are met (50.2° and 51.2°, both at ff_cold, -40 C, 1.62 V). How each row moved when the opamps were drawn is in `doc/layout.rst` (Opamp layout, Rows before and after). The controller's rows come from the same run: its self-checking bench around the filter model and the replica model finds no failure in 12137 checks, no output is unknown after reset in the RTL or the cell netlist, and the routed controller has no violation, with setup and hold slack of 3.36 and 0.27 ns at the slow Liberty corner and 3.78 and 0.12 ns at the fast one, 5% derate, sclk at 50 MHz and refclk at 16 MHz. The five planted circuit and logic faults of `signoff/ossiq.toml` (a dead bias start-up, one unit missing from a stage 1 cross-coupling string, entered twice because it must fail both irr and the model's own row model_irr, a shift register that resets to zero, and the tuning search's comparison inverted) are caught by startup, irr, model_irr and the controller's bench, so the verdict of `signoff/ossiq.toml` is `SIGNOFF PASS`.
