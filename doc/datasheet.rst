@@ -3,7 +3,7 @@ Ossiq datasheet
 
 Ossiq is a low-IF complex bandpass filter macro on SKY130 for the receiver of a 2.4 GHz IEEE 802.15.4 radio. It takes the I and Q outputs of a quadrature mixer, passes a 3 MHz channel centred at +2.5 MHz and rejects the image at -2.5 MHz. The filter is a third-order Butterworth lowpass prototype with a 1.5 MHz cutoff, shifted to +2.5 MHz by cross-coupling the I and Q paths, so the passband runs from 1 to 4 MHz. It is an active-RC filter built from a first-order complex stage with a gain of 2 and a complex Tow-Thomas biquad with a gain of 1, on six fully differential two-stage Miller opamps with NMOS inputs.
 
-Every time constant is a ratio of poly resistor units and MIM capacitor units. One 4-bit bank code switches all twelve integrating capacitors and the Miller capacitors of every opamp, so one code sets the centre frequency and the opamps' excess phase together at each process corner and temperature. The rows hold at the code tuned at the part's own supply and temperature, which the tester finds and loads through the serial port. A code found at room temperature and held to -40 C misses the lower-edge limit at ss_cold, so the code is found again when the temperature moves (Tuning). An input short, an analog test mux to one pad and the serial test controller give a production tester access to the code and to internal nodes.
+Every time constant is a ratio of poly resistor units and MIM capacitor units. One 4-bit bank code switches all twelve integrating capacitors and the Miller capacitors of every opamp, so one code sets the centre frequency and the opamps' excess phase together at each process corner and temperature. The rows hold at the code tuned at the part's own supply and temperature, which the tester finds and loads through the serial port. A code found at room temperature and held to -40 C, 1.62 V misses the lower-edge limit at ss_cold and at tt, so the code is found again when the temperature moves (Tuning). An input short, an analog test mux to one pad and the serial test controller give a production tester access to the code and to internal nodes.
 
 .. code-block:: text
 
